@@ -1,0 +1,109 @@
+error amplifier on its type-III network, behavioural modulator and off-chip lc in place of the power stage
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../../circuits/error_amp.sp
+.include ../../circuits/compensation.sp
+
+.param vdd=5.0
+.param vm1v={vdd/3}
+.param vrampbot=0.3
+.param rampv=1.0
+.param dmax=0.85
+.param rbridge=0.84
+.param iload=0.1
+
+vsup vm1 0 {vm1v}
+vref vss 0 0.45
+ibias ib 0 20u
+vhold hold 0 0
+
+xea vm1 0 vss vfb vea ib hold error_amp
+xcomp sense vfb vea 0 compensation
+* comparator inputs and wiring, estimated
+cvea vea 0 40f
+
+* pwm modulator, duty (vea - bottom) times dmax over the ramp, 2 ns of comparator, shifter and driver delay
+bmod m0 0 v = {2*vdd*dmax/rampv}*(v(vea)-{vrampbot})
+rsrc m0 m1 50
+tdly m1 0 m2 0 z0=50 td=2n
+rterm m2 0 50
+blx lx 0 v = v(m2)
+
+* bridge on-resistance, inductor, output capacitor and load
+rb lx l1 {rbridge}
+ll l1 l2 60n
+rdcr l2 vo 0.042
+co vo c1 16n
+resr c1 0 0.11
+rload vo 0 {1.8/iload}
+
+* loop injection
+vinj sense vo dc 0 ac 1
+
+* network alone, driven from each side with the others held
+vza1 za_vout 0 0
+vza2 za_vfb 0 0
+iza 0 za_vea dc 0 ac 1
+xza za_vout za_vfb za_vea 0 compensation
+vzb1 zb_vea 0 0
+vzb2 zb_vfb 0 0
+izb 0 zb_vout dc 0 ac 1
+xzb zb_vout zb_vfb zb_vea 0 compensation
+
+.save v(vea) v(vfb) v(vo) v(sense) v(za_vea) v(zb_vout) i(vsup)
+.control
+set num_threads=1
+op
+let vea_dc = v(vea)
+let vo_dc = v(vo)
+let ea_ua = -i(vsup)*1e6
+echo "vea_dc_v = $&vea_dc"
+echo "vout_dc_v = $&vo_dc"
+echo "amp_current_ua = $&ea_ua"
+ac dec 50 10 1g
+
+* network elements from the driving-point admittances
+let yf = 1/v(za_vea)
+let yi = 1/v(zb_vout)
+let w = 2*pi*frequency
+let ctot = imag(yf[0])/w[0]
+let cin3 = imag(yi[0])/w[0]
+let r1 = 1/real(yi[0])
+* 400 mhz, well above both poles
+let ihi = 380
+let c1 = imag(yf[ihi])/w[ihi]
+let r2 = 1/real(yf[ihi])
+let r3 = 1/(real(yi[ihi]) - 1/r1)
+let c2 = ctot - c1
+let fz1 = 1/(2*pi*r2*c2)/1e6
+let fz2 = 1/(2*pi*(r1+r3)*cin3)/1e6
+let fp1 = 1/(2*pi*r3*cin3)/1e6
+let fp2 = (c1+c2)/(2*pi*r2*c1*c2)/1e6
+echo "zero1_mhz = $&fz1"
+echo "zero2_mhz = $&fz2"
+echo "pole1_mhz = $&fp1"
+echo "pole2_mhz = $&fp2"
+
+* amplifier gain with the network as its load, gain-bandwidth read in its -20 db/decade range
+let amp = -v(vea)/v(vfb)
+let amp_db = db(amp)
+let amp_dc_db = amp_db[0]
+echo "amp_dc_gain_db = $&amp_dc_db"
+meas ac a10 find amp_db at=10e6
+let gbw_mhz = 10*10^(a10/20)
+echo "amp_gbw_mhz = $&gbw_mhz"
+let amp_ph = 180/pi*cph(amp)
+meas ac ph10 find amp_ph at=10e6
+echo "amp_phase_10mhz_deg = $&ph10"
+
+* converter loop
+let loop = -v(vo)/v(sense)
+let loop_db = db(loop)
+let loop_ph = 180/pi*cph(loop)
+meas ac fc when loop_db=0 fall=last
+meas ac ph_c find loop_ph at=fc
+let fc_mhz = fc/1e6
+let pm = 180 + ph_c
+echo "crossover_mhz = $&fc_mhz"
+echo "phase_margin_deg = $&pm"
+.endc
+.end

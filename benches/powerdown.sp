@@ -1,0 +1,24 @@
+powerdown: supply current and device voltages with EN low
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../circuits/tavstack.sp
+.param vdd=5.25 vio=1.8 vref=0.9 refon=1
+
+.model sequencer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_off.vvp"]
+.include board.sp
+
+ven en_source 0 0
+ren en_source en 1k
+vsense sense vout 0
+vload vout load 0
+rload load 0 36
+
+.option reltol=3e-3
+
+.control
+set num_threads=1
+* the converter's operating point has more than one solution, so it is reached by a transient from zero
+optran 0 0 0 10n 20u 0
+tran 1n 3u 0 10n
+write powerdown.raw
+.endc
+.end

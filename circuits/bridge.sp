@@ -1,0 +1,72 @@
+.subckt bridge vin vm2 vm1 gnd lx pa_on gm_down na_off
+
+* p stack
+* 6 mm: 0.74 ohm at 1.58 v drive
+Xpa x1 gt vin vin sky130_fd_pr__pfet_01v8 w=250 l=0.15 nf=50 m=24 ad=36.25 as=37.7 pd=264.5 ps=275.1 nrd=0.00116 nrs=0.00116
+* 6 mm: matches pa
+Xpb x2 vm2 x1 x1 sky130_fd_pr__pfet_01v8 w=250 l=0.15 nf=50 m=24 ad=36.25 as=37.7 pd=264.5 ps=275.1 nrd=0.00116 nrs=0.00116
+* 8 mm: 0.55 ohm at 1.58 v drive
+* the lvt device at 0.35 um lowered the rising-edge drain-source peak by only 0.1 v for 50 % more gate charge, so the standard device stays
+Xpc lx gm x2 x2 sky130_fd_pr__pfet_01v8 w=250 l=0.15 nf=50 m=32 ad=36.25 as=37.7 pd=264.5 ps=275.1 nrd=0.00116 nrs=0.00116
+
+* n stack
+* 4 mm: 0.26 ohm at 1.58 v drive
+Xnc lx gm y2 y2 sky130_fd_pr__nfet_01v8 w=250 l=0.15 nf=50 m=16 ad=36.25 as=37.7 pd=264.5 ps=275.1 nrd=0.00116 nrs=0.00116
+* 4 mm: matches nc
+Xnb y2 vm1 y1 y1 sky130_fd_pr__nfet_01v8 w=250 l=0.15 nf=50 m=16 ad=36.25 as=37.7 pd=264.5 ps=275.1 nrd=0.00116 nrs=0.00116
+* 4 mm: matches nc
+Xna y1 gb gnd gnd sky130_fd_pr__nfet_01v8 w=250 l=0.15 nf=50 m=16 ad=36.25 as=37.7 pd=264.5 ps=275.1 nrd=0.00116 nrs=0.00116
+
+* blocking devices
+* 100 um: recharges x1 to vm2 within a few hundred ps
+Xnp1 x1 gt vm2 vm2 sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4 nrd=0.0029 nrs=0.0029
+* 20 um: weak, so x2 can rise above gm and turn pc on during the hard rising edge
+Xnp2 x2 vm2 gm gm sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145
+* 100 um: as np1
+Xpn1 y1 gb vm1 vm1 sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4 nrd=0.0029 nrs=0.0029
+* 100 um: as np1
+Xpn2 y2 vm1 gm gm sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4 nrd=0.0029 nrs=0.0029
+
+* gt output stage
+* 500 um pull-up: pa turns off within 0.2 ns, so lx starts to fall at once
+Xgtp gt pa_on vin vin sky130_fd_pr__pfet_01v8 w=500 l=0.15 nf=100 ad=72.5 as=73.95 pd=529 ps=539.6 nrd=0.00058 nrs=0.00058
+* 60 um pull-down: pa turns on over about 0.4 ns, which limits the rise of x2 ahead of lx
+Xgtn gt pa_on vm2 vm2 sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 nrd=0.004833 nrs=0.004833
+
+* gm output stage
+* 480/240 um: clamps gm at the rails, because pc and nc couple about half of each lx step into gm
+Xgmp gm gm_down vm2 vm2 sky130_fd_pr__pfet_01v8 w=480 l=0.15 nf=96 ad=69.6 as=71.05 pd=507.8 ps=518.4 nrd=0.0006042 nrs=0.0006042
+Xgmn gm gm_down vm1 vm1 sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.25 pd=253.9 ps=264.5 nrd=0.001208 nrs=0.001208
+
+* gb output stage
+* 400/200 um: fan-out 8 into na
+Xgbp gb na_off vm1 vm1 sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=80 ad=58 as=59.45 pd=423.2 ps=433.8 nrd=0.000725 nrs=0.000725
+Xgbn gb na_off gnd gnd sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2 nrd=0.00145 nrs=0.00145
+
+* lx to gm tracking
+* 3 pf: makes gm follow lx rather than x2 through the edge
+Xtrack lx gm sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
+
+* fixed p-wells to the deep n-well as estimated junction loads at 0.25 ff/um2
+* the kit's p-well to deep n-well diode draws amperes in reverse bias in ngspice, so wells are capacitors
+Cwna gnd vin 1.2p
+Cwnp1 vm2 vin 30f
+Cwgtn vm2 vin 20f
+Cwgmn vm1 vin 72.5f
+
+* switching p-wells, same estimate
+Cwnc y2 vin 1.2p
+Cwnb y1 vin 1.2p
+Cwnp2 gm vin 0.01p
+
+* estimated wire loads
+Clx lx gnd 1p
+Cgm gm gnd 0.3p
+Cgt gt gnd 0.3p
+Cgb gb gnd 0.3p
+Cx1 x1 gnd 0.2p
+Cx2 x2 gnd 0.2p
+Cy1 y1 gnd 0.2p
+Cy2 y2 gnd 0.2p
+
+.ends bridge

@@ -1,0 +1,43 @@
+.include ladder.sp
+.include rail_holder.sp
+.include domain_decap.sp
+.include input_buffer.sp
+.include sequencer.sp
+.include controller.sp
+.include gate_drive.sp
+.include power_stage.sp
+
+.subckt tavstack vin gnd lx vout ref clk en pgood
+
+* domain rails
+xladder vin gnd gn2 ref2 gp2 gn1 ref1 gp1 ladder
+xhold2 vin vm2 vm1 gn2 ref2 gp2 hold_top hold_mid rail_holder
+xhold1 vm2 vm1 gnd gn1 ref1 gp1 hold_mid bias_en rail_holder
+xdecap3 vin vm2 domain_decap
+xdecap2 vm2 vm1 domain_decap
+xdecap1 vm1 gnd domain_decap
+
+* holder enables carried up the stack
+xhold_mid bias_en hold_mid vm2 vm1 gnd level_shift_mid
+xhold_top hold_mid hold_top vin vm2 vm1 level_shift_top
+
+* pins
+xclk clk clk_i vm1 gnd input_buffer
+xen en en_i vm1 gnd input_buffer
+
+* sequencing and regulation
+xseq clk_i en_i vm1 gnd bias_en ea_en drv_en ss_en pgood sequencer
+xctl vm1 gnd ref vout clk_i bias_en ea_en ss_en pwm controller
+
+* power path
+xgd vin vm2 vm1 gnd pwm drv_en lx top_on mid_up bot_on gate_drive
+xps vin vm2 vm1 gnd lx top_on mid_up bot_on power_stage
+
+* estimated wire loads
+* rails run the height of the macro, the pwm net crosses the controller
+cwire_vm2 vm2 gnd 2p
+cwire_vm1 vm1 gnd 2p
+cwire_pwm pwm gnd 5f
+cwire_clk clk_i gnd 10f
+
+.ends tavstack

@@ -1,0 +1,281 @@
+"""Figures of the tavstack testbenches, printed as 'name = number' for the sign-off tool.
+
+Run after a deck, from the project root: python3 -m tavmeas.bench BENCH [RUN_FOLDER].
+The run folder defaults to $SIGNOFF_DIR and must hold BENCH.raw, run.sp and cells.spice.
+"""
+
+import os
+import sys
+
+import numpy as np
+
+from .netlist import flatten, read_deck
+from .raw import read_raw, signal
+from .stress import settled_mask, transition_times, worst_pair
+from .waves import (MeasureError, average, crossings, efficiency_percent, overshoot_percent,
+                    peak_to_peak, phase_margin, settling_time, tone)
+
+TARGET = 1.8
+AVERAGE_CYCLES = 20
+STEADY_GUARD = 1e-9
+SEQUENCER_OUTPUTS = ("xdut.bias_en", "xdut.ea_en", "xdut.drv_en", "xdut.ss_en")
+
+
+class Run:
+    def __init__(self, folder, bench):
+        self.folder = folder
+        raw_path = os.path.join(folder, f"{bench}.raw")
+        self.waves = read_raw(raw_path)
+        if "time" not in self.waves:
+            raise MeasureError(f"{raw_path} is not a transient")
+        self.time = np.real(self.waves["time"])
+        self._devices = None
+
+    def wave(self, name):
+        return np.real(signal(self.waves, name))
+
+    @property
+    def devices(self):
+        if self._devices is None:
+            paths = [os.path.join(self.folder, name) for name in ("cells.spice", "run.sp")]
+            missing = [path for path in paths if not os.path.exists(path)]
+            if missing:
+                raise MeasureError(f"missing {', '.join(missing)}")
+            self._devices = flatten(read_deck(*paths))
+        return self._devices
+
+    def clock_edges(self):
+        edges = crossings(self.time, self.wave("clk"), 0.5 * self.wave("clk").max(), +1)
+        if len(edges) < 2:
+            raise MeasureError("the clock does not run")
+        return np.array(edges)
+
+    def period(self):
+        return float(np.median(np.diff(self.clock_edges())))
+
+    def last_cycles(self, count):
+        edges = self.clock_edges()
+        if len(edges) <= count:
+            raise MeasureError(f"fewer than {count} clock cycles")
+        return float(edges[-count - 1]), float(edges[-1])
+
+    def stress(self, start, stop, events=()):
+        mask = (self.time >= start) & (self.time <= stop)
+        peak = worst_pair(self.waves, self.devices, mask)
+        steady = None
+        if events is not None:
+            quiet = mask & settled_mask(self.time, events, STEADY_GUARD)
+            steady = worst_pair(self.waves, self.devices, quiet)
+        return peak, steady
+
+    def lx_events(self, start, stop):
+        half = 0.5 * float(np.median(self.wave("vin")))
+        names = [("lx", half)]
+        for name in SEQUENCER_OUTPUTS:
+            if name in self.waves:
+                names.append((name, 0.5 * float(np.median(self.wave("xdut.vm1")))))
+        return transition_times(self.waves, names, start, stop)
+
+
+def emit(name, value, unit=""):
+    print(f"{name} = {value:.6g}")
+
+
+def note(text):
+    print(f"note: {text}")
+
+
+def print_stress(prefix, peak, steady):
+    emit(f"{prefix}stress_peak_v", peak.volts)
+    note(f"{prefix}stress_peak_v set by {peak.device} ({peak.pair}) at {peak.time * 1e9:.3f} ns")
+    if steady is not None:
+        emit(f"{prefix}stress_steady_v", steady.volts)
+        note(f"{prefix}stress_steady_v set by {steady.device} ({steady.pair}) at {steady.time * 1e9:.3f} ns")
+
+
+def gb_rise_lx(run, start, stop):
+    gb = run.wave("xdut.xps.xbridge.gb")
+    half = 0.5 * float(np.median(run.wave("xdut.vm1")))
+    values = []
+    for moment in crossings(run.time, gb, half, +1):
+        if start <= moment <= stop:
+            values.append(float(np.interp(moment, run.time, run.wave("lx"))))
+    if not values:
+        raise MeasureError("GB never rises in the window")
+    return max(values)
+
+
+def steady(run):
+    start, stop = run.last_cycles(AVERAGE_CYCLES)
+    vout = run.wave("vout")
+    iout = run.wave("i(vload)")
+    emit("vout_avg_v", average(run.time, vout, start, stop))
+    emit("ripple_mv", 1e3 * peak_to_peak(run.time, vout, start, stop))
+    emit("efficiency_pct", efficiency_percent(run.time, vout, iout, run.wave("vsup"), -run.wave("i(vsup)"), start, stop))
+    emit("iout_ma", 1e3 * average(run.time, iout, start, stop))
+    stress_start = max(run.time[0], stop - 1e-6)
+    lx = run.wave("lx")
+    emit("lx_min_v", float(lx[run.time >= stress_start].min()))
+    emit("lx_at_gb_rise_v", gb_rise_lx(run, stress_start, stop))
+    peak, quiet = run.stress(stress_start, stop, run.lx_events(stress_start, stop))
+    print_stress("", peak, quiet)
+
+
+def load_step(run):
+    period = run.period()
+    load = run.wave("i(vload)")
+    middle = load.min() + 0.75 * (load.max() - load.min())
+    ups = crossings(run.time, load, middle, +1)
+    downs = crossings(run.time, load, middle, -1)
+    if not ups or not downs or downs[0] < ups[0]:
+        raise MeasureError("the load does not step up and back")
+    step_up, step_down = ups[0], downs[0]
+    vout = run.wave("vout")
+    before = average(run.time, vout, step_up - AVERAGE_CYCLES * period, step_up)
+    after = vout[(run.time >= step_up) & (run.time <= step_down)]
+    emit("dip_mv", 1e3 * (before - float(after.min())))
+    seconds, settled = settling_time(run.time, vout, TARGET, 0.02, step_up, period, stop=step_down)
+    if not settled:
+        note("the output had not settled before the load stepped back; settle_us is a lower bound")
+    emit("settle_us", seconds * 1e6)
+    peak, _ = run.stress(step_up - 100e-9, run.time[-1], None)
+    print_stress("", peak, None)
+
+
+def idle(run):
+    start = run.time[-1] - 500e-9
+    for name in ("xdut.bias_en", "xdut.ea_en", "xdut.drv_en"):
+        level = run.wave(name)[run.time >= start]
+        if level.min() < 0.5 * float(np.median(run.wave("xdut.vm1"))):
+            raise MeasureError(f"{name} is not high through the idle window")
+    edges = [moment for moment in crossings(run.time, run.wave("lx"), 0.5 * float(np.median(run.wave("vsup")))) if moment >= start]
+    if edges:
+        raise MeasureError(f"LX switched {len(edges)} times in the idle window")
+    emit("supply_current_ma", 1e3 * average(run.time, -run.wave("i(vsup)"), start, run.time[-1]))
+
+
+def wakeup(run):
+    period = run.period()
+    enable = _enable_edge(run, +1)
+    vout = run.wave("vout")
+    seconds, settled = settling_time(run.time, vout, TARGET, 0.02, enable, period)
+    if not settled:
+        note("the output had not settled by the end of the run; settle_us is a lower bound")
+    emit("settle_us", seconds * 1e6)
+    emit("overshoot_pct", overshoot_percent(run.time, vout, TARGET, enable, period))
+    half = 0.5 * float(np.median(run.wave("xdut.vm1")))
+    for name in ("bias_en", "drv_en", "ss_en"):
+        rises = [moment for moment in crossings(run.time, run.wave("xdut." + name), half, +1) if moment > enable]
+        if not rises:
+            raise MeasureError(f"{name} never rises")
+        emit(f"{name}_ns", (rises[0] - enable) * 1e9)
+    peak, _ = run.stress(run.time[0], run.time[-1], None)
+    print_stress("", peak, None)
+
+
+def sleep(run):
+    disable = _enable_edge(run, -1)
+    half = 0.5 * float(np.median(run.wave("xdut.vm1")))
+    falls = [moment for moment in crossings(run.time, run.wave("xdut.bias_en"), half, -1) if moment > disable]
+    if not falls:
+        raise MeasureError("the power-down sequence did not finish within the run")
+    emit("shutdown_us", (falls[0] - disable) * 1e6)
+    emit("lx_min_v", float(run.wave("lx").min()))
+    peak, _ = run.stress(run.time[0], run.time[-1], None)
+    print_stress("", peak, None)
+
+
+def powerdown(run):
+    start = run.time[-1] - 1e-6
+    emit("supply_current_ua", 1e6 * average(run.time, -run.wave("i(vsup)"), start, run.time[-1]))
+    emit("vm1_v", average(run.time, run.wave("xdut.vm1"), start, run.time[-1]))
+    emit("vm2_v", average(run.time, run.wave("xdut.vm2"), start, run.time[-1]))
+    quiet_start = run.time[-1] - 2e-6
+    peak, quiet = run.stress(quiet_start, run.time[-1], [])
+    emit("stress_steady_v", quiet.volts)
+    note(f"stress_steady_v set by {quiet.device} ({quiet.pair})")
+
+
+def loop(run):
+    tones = _tones(run)
+    start = _marker(run, "loop_window_start")
+    stop = run.time[-1]
+    before = run.wave("vout")
+    after = run.wave("sense")
+    gains = []
+    for frequency in tones:
+        returned = tone(run.time, before, frequency, start, stop)
+        injected = tone(run.time, after, frequency, start, stop)
+        gains.append(-returned / injected)
+        emit(f"loop_gain_db_{frequency / 1e6:g}mhz", 20 * np.log10(abs(gains[-1])))
+        emit(f"loop_phase_deg_{frequency / 1e6:g}mhz", float(np.degrees(np.angle(gains[-1]))))
+    crossover, margin = phase_margin(tones, gains)
+    emit("crossover_mhz", crossover / 1e6)
+    emit("phase_margin_deg", margin)
+
+
+def _marker(run, name):
+    path = os.path.join(run.folder, "markers.txt")
+    if not os.path.exists(path):
+        raise MeasureError(f"{path} is missing")
+    with open(path) as handle:
+        for line in handle:
+            fields = line.replace("=", " ").split()
+            if len(fields) == 2 and fields[0] == name:
+                return float(fields[1])
+    raise MeasureError(f"marker {name} is not in {path}")
+
+
+def _tones(run):
+    path = os.path.join(run.folder, "markers.txt")
+    tones = []
+    with open(path) as handle:
+        for line in handle:
+            fields = line.replace("=", " ").split()
+            if len(fields) == 2 and fields[0].startswith("tone"):
+                tones.append(float(fields[1]))
+    if len(tones) < 2:
+        raise MeasureError("fewer than two injection tones in markers.txt")
+    return tones
+
+
+def _enable_edge(run, direction):
+    level = 0.5 * float(run.wave("en").max())
+    edges = crossings(run.time, run.wave("en"), level, direction)
+    if not edges:
+        raise MeasureError("EN has no such edge")
+    return edges[0]
+
+
+BENCHES = {
+    "steady": steady,
+    "load_step": load_step,
+    "idle": idle,
+    "wakeup": wakeup,
+    "sleep": sleep,
+    "powerdown": powerdown,
+    "loop": loop,
+}
+
+
+def main(argv):
+    if len(argv) < 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m tavmeas.bench {{{','.join(BENCHES)}}} [RUN_FOLDER]", file=sys.stderr)
+        return 2
+    folder = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("no run folder and no SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[1]](Run(folder, argv[1]))
+    except (MeasureError, ValueError, OSError, KeyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    # a converter run writes several hundred megabytes; keep it only on request or failure
+    if os.environ.get("SIGNOFF_DIR") and not os.environ.get("TAVMEAS_KEEP_RAW"):
+        os.remove(os.path.join(folder, f"{argv[1]}.raw"))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
