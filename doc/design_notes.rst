@@ -107,3 +107,18 @@ Holder taps dragged by the followers
 ------------------------------------
 
 When the holders were enabled, VM1 fell from 1.66 V to 1.40 V and VM2 from 3.33 V to 3.07 V, and the ladder taps fell with them. The followers' gate capacitance couples the rail into the 100 kOhm taps, so the gate bias moved with the rail it was meant to hold. 20 pF of MIM from each gate tap to ground now holds the taps.
+
+Rails low after a short settling transient
+------------------------------------------
+
+With a 200 ns transient operating point the 20 pF tap capacitors had not charged through the 100 kOhm ladder, the holders' gates sat near 1 V and VM1 fell to 1.25 V once the converter switched, which put 3.5 V across PC. The transient operating point now runs for 20 us in 10 ns steps, which settles the taps. A board must likewise hold EN low for about 20 us after VIN is up.
+
+Loop gain read through a settling output
+----------------------------------------
+
+The first injection run placed its window while the soft-start was still raising the output, and a tone at 2 MHz with one period in the window read the drift as loop gain (-4.9 dB where about +15 dB was expected). Each tone is now fitted together with an offset and a straight line, and the window starts at 2.5 us. The loop figures still disagree with the amplifier's AC testbench, so the injection method itself stays under review.
+
+Cost of a converter run
+-----------------------
+
+A 2.5 us run first took over 20 minutes of one core, most of it in 153 gate-drive devices and a time step held at 0.1 ns. With the lean gate drive, a 0.5 ns largest step and reltol of 3e-3, steady takes 4 to 9 minutes. Against reltol of 2e-3 and a 0.25 ns step, the output average moved by 0.1 %, efficiency by 0.1 point and the stress peak by 0.02 V at tt and 50 mA, while LX's minimum moved by 0.1 V because the coarser step resolves the edge less finely.

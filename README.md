@@ -107,7 +107,7 @@ The sign-off command `signoff` is a tool that the project needs; it is installed
 | EN | input | 0 to 1.8 V | high runs the converter, low is power-down |
 | PGOOD | output | 0 to VM1 | asserted once the wake-up sequence has completed |
 
-EN must be low while VIN ramps, because the sequencer has no power-on reset. CLK must run whenever EN is high and until a power-down sequence has finished.
+EN must be low while VIN ramps, because the sequencer has no power-on reset, and for about 20 us after VIN is up, while the ladder charges the holders' bias taps. CLK must run whenever EN is high and until a power-down sequence has finished.
 
 ## Layout of the repository
 
