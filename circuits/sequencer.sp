@@ -8,6 +8,7 @@ Aout [bias_d ea_d drv_d ss_d pgood_d] [bias_r ea_r drv_r ss_r pgood_r] sequencer
 
 * output buffers on vm1
 * the bridges stand for the flip-flops' own output stage; these inverters set the levels
+* 2/1 then 4/2 um: minimum first stage off the bridge, then fan-out 2 into a few 10 ff enable inputs
 Xbias1 bias_n bias_r vm1 vm1 sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 Xbias0 bias_n bias_r gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 Xbias3 bias_en bias_n vm1 vm1 sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
@@ -29,6 +30,7 @@ Xss3 ss_en ss_n vm1 vm1 sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 Xss2 ss_en ss_n gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 
 * pgood leaves the macro: 4x the others
+* 4/2 then 16/8 um: drives the pin and its 2 pf of board load in about 1 ns
 Xpg1 pgood_n pgood_r vm1 vm1 sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 Xpg0 pgood_n pgood_r gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 Xpg3 pgood pgood_n vm1 vm1 sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.036 nrs=0.036
