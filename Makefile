@@ -5,7 +5,7 @@ BENCH ?= steady
 CORNER ?= tt
 
 RTL_BUILD := build/rtl
-VVP := $(RTL_BUILD)/sequencer_off.vvp $(RTL_BUILD)/sequencer.vvp
+VVP := $(RTL_BUILD)/sequencer_off.vvp $(RTL_BUILD)/sequencer_regulating.vvp
 
 .PHONY: all rtl tables test sim signoff clean
 
@@ -13,13 +13,16 @@ all: rtl
 
 rtl: $(VVP)
 
-$(RTL_BUILD)/sequencer.vvp: rtl/sequencer.sv
-	@mkdir -p $(RTL_BUILD)
-	iverilog -g2012 -o $@ $<
+# a testbench's starting state comes from the wrapper around the sequencer
+START := rtl/sequencer.sv benches/sequencer/sequencer_start.sv
 
-$(RTL_BUILD)/sequencer_off.vvp: rtl/sequencer.sv
+$(RTL_BUILD)/sequencer_off.vvp: $(START)
 	@mkdir -p $(RTL_BUILD)
-	iverilog -g2012 -DSTART_OFF -o $@ $<
+	iverilog -g2012 -s sequencer_start -o $@ $^
+
+$(RTL_BUILD)/sequencer_regulating.vvp: $(START)
+	@mkdir -p $(RTL_BUILD)
+	iverilog -g2012 -s sequencer_start -Psequencer_start.REGULATING=1 -o $@ $^
 
 tables:
 	$(PYTHON) tools/sizing_tables.py

@@ -37,7 +37,8 @@ Xpg3 pgood pgood_n vm1 vm1 sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=3
 Xpg2 pgood pgood_n gnd gnd sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.74 pd=8.58 ps=12.87 nrd=0.0725 nrs=0.0725
 
 * 20 ps sampling and 150 ps edges, about a flip-flop's clock-to-output
-.model sequencer_sample adc_bridge(in_low=0.75 in_high=0.85 rise_delay=20p fall_delay=20p)
+* one threshold, because a band between two passes x to the logic, and 0 to x then x to 1 are two rising clock edges
+.model sequencer_sample adc_bridge(in_low=0.8 in_high=0.8 rise_delay=20p fall_delay=20p)
 .model sequencer_drive dac_bridge(out_low=0 out_high=1.55 out_undef=0.8 input_load=1f t_rise=150p t_fall=150p)
 
 .ends sequencer

@@ -84,15 +84,6 @@ module sequencer #(
     endcase
   end
 
-  // simulation starts in power-down, as after a power-up with EN low
-`ifdef START_OFF
-  initial begin
-    state   = OFF;
-    count   = '0;
-    en_sync = 2'b00;
-  end
-`endif
-
   logic bias_en, ea_en, drv_en, ss_en, pgood;
 
   always_comb begin
