@@ -10,9 +10,9 @@
 .subckt tavstack vin gnd lx vout ref clk en pgood
 
 * domain rails
-xladder vin gnd gn2 ref2 gp2 gn1 ref1 gp1 ladder
-xhold2 vin vm2 vm1 gn2 ref2 gp2 hold_top hold_mid rail_holder
-xhold1 vm2 vm1 gnd gn1 ref1 gp1 hold_mid bias_en rail_holder
+xladder vin gnd ref2p ref2n ref1p ref1n ladder
+xhold2 vin vin vm2 vm1 ref2n ref2p hold_top hold_mid rail_holder
+xhold1 vin vm2 vm1 gnd ref1n ref1p hold_mid bias_en rail_holder
 xdecap3 vin vm2 domain_decap
 xdecap2 vm2 vm1 domain_decap
 xdecap1 vm1 gnd domain_decap

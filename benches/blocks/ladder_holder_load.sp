@@ -1,14 +1,17 @@
-ladder and rail holders under domain load steps
+ladder and rail holders under domain loads
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* other corners: ss or ff here, then the kit's continuous/parameters_res_high and _cap_high (or _low) includes
 .include ../../circuits/ladder.sp
 .include ../../circuits/rail_holder.sp
 .include ../../circuits/domain_decap.sp
 .param vdd=5.0 enable=1
+.temp 27
 
 vin vin 0 {vdd}
-xladder vin 0 gn2 ref2 gp2 gn1 ref1 gp1 ladder
-xhold2 vin vm2 vm1 gn2 ref2 gp2 en_top en_mid2 rail_holder
-xhold1 vm2 vm1 0 gn1 ref1 gp1 en_mid1 en_bot rail_holder
+.nodeset v(vm1)={vdd/3} v(vm2)={2*vdd/3}
+xladder vin 0 ref2p ref2n ref1p ref1n ladder
+xhold2 vin vin vm2 vm1 ref2n ref2p en_top en_mid2 rail_holder
+xhold1 vin vm2 vm1 0 ref1n ref1p en_mid1 en_bot rail_holder
 xcap3 vin vm2 domain_decap
 xcap2 vm2 vm1 domain_decap
 xcap1 vm1 0 domain_decap
@@ -23,23 +26,34 @@ ren_mid1 en_mid1_s en_mid1 1k
 ven_bot en_bot_s 0 {enable*vdd/3}
 ren_bot en_bot_s en_bot 1k
 
-* net domain currents: 4 ma into vm2, then 2 ma out of vm1, then both ways back
-iload2 0 vm2 pwl(0 0 1u 0 1.01u 4m 3u 4m 3.01u -4m 5u -4m 5.01u 0)
-iload1 vm1 0 pwl(0 0 1u 0 1.01u 0 5u 0 5.01u 4m 7u 4m 7.01u -4m 9u -4m)
+* 5 ma into and out of vm2, then vm1, 1.5 us each
+iload2 0 vm2 pwl(0 0 1.5u 0 1.51u 5m 3u 5m 3.01u -5m 4.5u -5m 4.51u 0)
+iload1 0 vm1 pwl(0 0 6u 0 6.01u 5m 7.5u 5m 7.51u -5m 9u -5m 9.01u 0)
 
 .control
 set num_threads=1
 op
-print v(vm1) v(vm2) i(vin)
-tran 10n 9u 0 50n
-meas tran vm1_quiet find v(vm1) at=0.9u
-meas tran vm2_quiet find v(vm2) at=0.9u
-meas tran iin_quiet_ua find i(vin) at=0.9u
-let iin_ua = -iin_quiet_ua*1e6
+tran 2n 10u 0 10n
+let top = v(vin)-v(vm2)
+let middle = v(vm2)-v(vm1)
+let bottom = v(vm1)
+let third = v(vin)/3
+
+* domain errors in mv at the end of each plateau
+foreach t 1.45u 2.95u 4.45u 7.45u 8.95u
+  echo "plateau ending $t"
+  meas tran top_v find top at=$t
+  meas tran middle_v find middle at=$t
+  meas tran bottom_v find bottom at=$t
+  meas tran third_v find third at=$t
+  let top_mv = (top_v-third_v)*1e3
+  let middle_mv = (middle_v-third_v)*1e3
+  let bottom_mv = (bottom_v-third_v)*1e3
+  print top_mv middle_mv bottom_mv
+end
+
+meas tran iin_quiet avg i(vin) from=1.2u to=1.45u
+let iin_ua = -iin_quiet*1e6
 print iin_ua
-meas tran vm2_src find v(vm2) at=2.9u
-meas tran vm2_snk find v(vm2) at=4.9u
-meas tran vm1_src find v(vm1) at=6.9u
-meas tran vm1_snk find v(vm1) at=8.9u
 .endc
 .end
