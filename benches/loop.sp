@@ -1,17 +1,19 @@
-loop: loop gain from four tones injected between the output and the sense pin
+loop: loop gain from five tones injected between the output and the sense pin, from the regulated state
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/tavstack.sp
 .param vdd=5.0 iload=0.05 vio=1.8 vref=0.9 refon=1
 
-.model sequencer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_off.vvp"]
+* 100 ps clock-to-output ahead of the bridges' edge; much less and the cosimulation reports time reversals
+.model sequencer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_regulating.vvp"] delay=100p
 .include board.sp
+.include regulated.sp
 
-ven en_source 0 pwl(0 0 10n 0 10.2n {vio})
+ven en_source 0 {vio}
 ren en_source en 1k
 vload vout load 0
 rload load 0 {1.8/iload}
 
-* 8 mv tones, whole periods in the 0.5 us window from 2.5 us
+* 0.5 us holds whole periods of every tone
 vinj1 sense inj1 0 sin(0 8m 4meg)
 vinj2 inj1 inj2 0 sin(0 8m 6meg)
 vinj3 inj2 inj3 0 sin(0 8m 8meg)
@@ -22,11 +24,9 @@ vinj5 inj4 vout 0 sin(0 8m 12meg)
 
 .control
 set num_threads=1
-* the converter's operating point has more than one solution, so it is reached by a transient from zero
-optran 0 0 0 10n 20u 0
-tran 0.05n 3u 0 0.5n
+tran 0.05n 0.9u 0 0.5n
 write loop.raw
-echo "loop_window_start = 2.5e-6" > markers.txt
+echo "loop_window_start = 0.4e-6" > markers.txt
 echo "tone1 = 4e6" >> markers.txt
 echo "tone2 = 6e6" >> markers.txt
 echo "tone3 = 8e6" >> markers.txt

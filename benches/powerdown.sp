@@ -3,7 +3,8 @@ powerdown: supply current and device voltages with EN low
 .include ../circuits/tavstack.sp
 .param vdd=5.25 vio=1.8 vref=0.9 refon=1
 
-.model sequencer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_off.vvp"]
+* 100 ps clock-to-output ahead of the bridges' edge; much less and the cosimulation reports time reversals
+.model sequencer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_off.vvp"] delay=100p
 .include board.sp
 
 ven en_source 0 0

@@ -1,13 +1,14 @@
-steady: regulation, efficiency, ripple and device stress over the last 20 cycles of a wake-up
+steady: regulation, efficiency, ripple and device stress over 20 settled cycles from the regulated state
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/tavstack.sp
 .param vdd=5.0 iload=0.05 vio=1.8 vref=0.9 refon=1
 
-.model sequencer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_off.vvp"]
+* 100 ps clock-to-output ahead of the bridges' edge; much less and the cosimulation reports time reversals
+.model sequencer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_regulating.vvp"] delay=100p
 .include board.sp
+.include regulated.sp
 
-* enabled at 10 ns from power-down
-ven en_source 0 pwl(0 0 10n 0 10.2n {vio})
+ven en_source 0 {vio}
 ren en_source en 1k
 vsense sense vout 0
 vload vout load 0
@@ -17,9 +18,38 @@ rload load 0 {1.8/iload}
 
 .control
 set num_threads=1
-* the converter's operating point has more than one solution, so it is reached by a transient from zero
-optran 0 0 0 10n 20u 0
-tran 0.05n 2.5u 0 0.5n
+
+* the window is the last 20 cycles, and the run stops once the cycle averages of the output and the rails
+* agree between its first and last five cycles (4 mV and 10 mV), going on 10 cycles at a time up to 1.2 us
+let stop_at = 0.6u
+stop when time > $&stop_at
+tran 0.05n 1.2u 0 0.5n
+while stop_at < 1.2u
+  let e3 = stop_at - 9n
+  let e2 = e3 - 50n
+  let e1 = e3 - 150n
+  let e0 = e3 - 200n
+  let i0 = mean(time lt e0) * length(time)
+  let i1 = mean(time lt e1) * length(time)
+  let i2 = mean(time lt e2) * length(time)
+  let i3 = mean(time lt e3) * length(time)
+  let area = integ(v(vout))
+  let drift = (area[i3] - area[i2]) / (time[i3] - time[i2]) - (area[i1] - area[i0]) / (time[i1] - time[i0])
+  let moved = abs(drift) gt 4m
+  foreach node xdut.vm1 xdut.vm2
+    let area = integ(v($node))
+    let drift = (area[i3] - area[i2]) / (time[i3] - time[i2]) - (area[i1] - area[i0]) / (time[i1] - time[i0])
+    let moved = moved + (abs(drift) gt 10m)
+  end
+  if moved eq 0
+    break
+  end
+  delete all
+  let stop_at = stop_at + 100n
+  stop when time > $&stop_at
+  resume
+end
+unlet area drift moved e0 e1 e2 e3 i0 i1 i2 i3 stop_at
 write steady.raw
 .endc
 .end

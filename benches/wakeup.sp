@@ -3,7 +3,8 @@ wakeup: from power-down to regulation at 50 ma
 .include ../circuits/tavstack.sp
 .param vdd=5.0 iload=0.05 vio=1.8 vref=0.9 refon=1
 
-.model sequencer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_off.vvp"]
+* 100 ps clock-to-output ahead of the bridges' edge; much less and the cosimulation reports time reversals
+.model sequencer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_off.vvp"] delay=100p
 .include board.sp
 
 * enable at 10 ns with 200 ps edges
@@ -19,7 +20,8 @@ rload load 0 {1.8/iload}
 set num_threads=1
 * the converter's operating point has more than one solution, so it is reached by a transient from zero
 optran 0 0 0 10n 20u 0
-tran 0.05n 3.5u 0 0.5n
+* past 3 us after enable, so that a settling time beyond the limit reads as one
+tran 0.05n 3.2u 0 0.5n
 write wakeup.raw
 .endc
 .end

@@ -18,6 +18,11 @@ from .waves import (MeasureError, average, crossings, efficiency_percent, oversh
 TARGET = 1.8
 AVERAGE_CYCLES = 20
 STEADY_GUARD = 1e-9
+
+# a window opens only on settled loops: cycle averages over its first and last cycles may differ by this much
+SETTLE_CYCLES = 5
+VOUT_DRIFT = 4e-3
+RAIL_DRIFT = 10e-3
 SEQUENCER_OUTPUTS = ("xdut.bias_en", "xdut.ea_en", "xdut.drv_en", "xdut.ss_en")
 
 
@@ -53,11 +58,11 @@ class Run:
     def period(self):
         return float(np.median(np.diff(self.clock_edges())))
 
-    def last_cycles(self, count):
+    def window_edges(self, count):
         edges = self.clock_edges()
         if len(edges) <= count:
             raise MeasureError(f"fewer than {count} clock cycles")
-        return float(edges[-count - 1]), float(edges[-1])
+        return edges[-count - 1:]
 
     def stress(self, start, stop, events=()):
         mask = (self.time >= start) & (self.time <= stop)
@@ -93,6 +98,43 @@ def print_stress(prefix, peak, steady):
         note(f"{prefix}stress_steady_v set by {steady.device} ({steady.pair}) at {steady.time * 1e9:.3f} ns")
 
 
+def domain_waves(run):
+    vin, vm1, vm2 = run.wave("vin"), run.wave("xdut.vm1"), run.wave("xdut.vm2")
+    return {"bottom": vm1, "middle": vm2 - vm1, "top": vin - vm2}, vin
+
+
+def rail_error(run, start, stop):
+    """Largest cycle-averaged departure of a domain from a third of VIN, in volts, with its sign."""
+    domains, vin = domain_waves(run)
+    third = average(run.time, vin, start, stop) / 3
+    errors = [average(run.time, wave, start, stop) - third for wave in domains.values()]
+    return max(errors, key=abs)
+
+
+def check_settled(run, edges, names=("vout", "xdut.vm1", "xdut.vm2"), strict=True):
+    """Fail unless the cycle averages of VOUT and the rails agree between the first and last cycles of a window.
+
+    With strict off the drifts are only printed, for a testbench whose figures come after an event that
+    moves the converter anyway.
+    """
+    if len(edges) < 2 * SETTLE_CYCLES + 1:
+        raise MeasureError(f"a settling check needs {2 * SETTLE_CYCLES} cycles")
+    first = (edges[0], edges[SETTLE_CYCLES])
+    last = (edges[-1 - SETTLE_CYCLES], edges[-1])
+    for name in names:
+        wave = run.wave(name)
+        drift = average(run.time, wave, *last) - average(run.time, wave, *first)
+        limit = VOUT_DRIFT if name == "vout" else RAIL_DRIFT
+        emit(f"drift_{name.split('.')[-1]}_mv", 1e3 * drift)
+        if strict and abs(drift) > limit:
+            raise MeasureError(f"{name} moved {1e3 * drift:.1f} mV across the window, so its loops had not settled")
+
+
+def print_window_start(run, edges):
+    emit("lx_at_gb_rise_first_v", gb_rise_lx(run, edges[0], edges[1]))
+    emit("rail_error_first_mv", 1e3 * rail_error(run, edges[0], edges[1]))
+
+
 def gb_rise_lx(run, start, stop):
     gb = run.wave("xdut.xps.xbridge.gb")
     half = 0.5 * float(np.median(run.wave("xdut.vm1")))
@@ -106,18 +148,21 @@ def gb_rise_lx(run, start, stop):
 
 
 def steady(run):
-    start, stop = run.last_cycles(AVERAGE_CYCLES)
+    edges = run.window_edges(AVERAGE_CYCLES)
+    start, stop = float(edges[0]), float(edges[-1])
+    check_settled(run, edges)
+    print_window_start(run, edges)
     vout = run.wave("vout")
     iout = run.wave("i(vload)")
     emit("vout_avg_v", average(run.time, vout, start, stop))
     emit("ripple_mv", 1e3 * peak_to_peak(run.time, vout, start, stop))
     emit("efficiency_pct", efficiency_percent(run.time, vout, iout, run.wave("vsup"), -run.wave("i(vsup)"), start, stop))
     emit("iout_ma", 1e3 * average(run.time, iout, start, stop))
-    stress_start = max(run.time[0], stop - 1e-6)
+    emit("rail_error_mv", 1e3 * rail_error(run, start, stop))
     lx = run.wave("lx")
-    emit("lx_min_v", float(lx[run.time >= stress_start].min()))
-    emit("lx_at_gb_rise_v", gb_rise_lx(run, stress_start, stop))
-    peak, quiet = run.stress(stress_start, stop, run.lx_events(stress_start, stop))
+    emit("lx_min_v", float(lx[(run.time >= start) & (run.time <= stop)].min()))
+    emit("lx_at_gb_rise_v", gb_rise_lx(run, start, stop))
+    peak, quiet = run.stress(start, stop, run.lx_events(start, stop))
     print_stress("", peak, quiet)
 
 
@@ -130,14 +175,21 @@ def load_step(run):
     if not ups or not downs or downs[0] < ups[0]:
         raise MeasureError("the load does not step up and back")
     step_up, step_down = ups[0], downs[0]
+    edges = run.clock_edges()
+    before_edges = edges[edges < step_up][-2 * SETTLE_CYCLES - 1:]
+    check_settled(run, before_edges)
+    print_window_start(run, before_edges)
     vout = run.wave("vout")
     before = average(run.time, vout, step_up - AVERAGE_CYCLES * period, step_up)
     after = vout[(run.time >= step_up) & (run.time <= step_down)]
     emit("dip_mv", 1e3 * (before - float(after.min())))
     seconds, settled = settling_time(run.time, vout, TARGET, 0.02, step_up, period, stop=step_down)
     if not settled:
-        note("the output had not settled before the load stepped back; settle_us is a lower bound")
+        raise MeasureError(f"the output had not settled {seconds * 1e6:.2f} us after the step, when the load stepped back")
     emit("settle_us", seconds * 1e6)
+    lx = run.wave("lx")
+    emit("lx_min_v", float(lx[run.time >= step_up - 100e-9].min()))
+    emit("lx_at_gb_rise_worst_v", gb_rise_lx(run, step_up - 100e-9, run.time[-1]))
     peak, _ = run.stress(step_up - 100e-9, run.time[-1], None)
     print_stress("", peak, None)
 
@@ -175,13 +227,21 @@ def wakeup(run):
 
 def sleep(run):
     disable = _enable_edge(run, -1)
-    half = 0.5 * float(np.median(run.wave("xdut.vm1")))
-    falls = [moment for moment in crossings(run.time, run.wave("xdut.bias_en"), half, -1) if moment > disable]
-    if not falls:
-        raise MeasureError("the power-down sequence did not finish within the run")
-    emit("shutdown_us", (falls[0] - disable) * 1e6)
-    emit("lx_min_v", float(run.wave("lx").min()))
-    peak, _ = run.stress(run.time[0], run.time[-1], None)
+    edges = run.clock_edges()
+    before_edges = edges[edges < disable][-2 * SETTLE_CYCLES - 1:]
+    check_settled(run, before_edges, strict=False)
+    print_window_start(run, before_edges)
+    reference = run.wave("xdut.xctl.vss")
+    floor = run.wave("xdut.xctl.xramp.vbot")
+    if reference[-1] >= floor[-1]:
+        raise MeasureError(f"the run ended with the soft-start reference at {reference[-1]:.3f} V, above the ramp floor of {floor[-1]:.3f} V")
+    below = crossings(run.time, reference - floor, 0.0, -1)
+    emit("reference_below_floor_us", (below[-1] - disable) * 1e6)
+    after = run.time >= disable
+    emit("vout_min_v", float(run.wave("vout")[after].min()))
+    emit("lx_min_v", float(run.wave("lx")[after].min()))
+    emit("lx_max_v", float(run.wave("lx")[after].max()))
+    peak, _ = run.stress(disable, run.time[-1], None)
     print_stress("", peak, None)
 
 
@@ -200,6 +260,9 @@ def loop(run):
     tones = _tones(run)
     start = _marker(run, "loop_window_start")
     stop = run.time[-1]
+    # the tones move the output by design, so only the rails are checked here and each fit takes out a drift
+    edges = run.clock_edges()
+    check_settled(run, edges[edges >= start], names=("xdut.vm1", "xdut.vm2"))
     before = run.wave("vout")
     after = run.wave("sense")
     gains = []
@@ -247,6 +310,15 @@ def _enable_edge(run, direction):
     return edges[0]
 
 
+def run_minutes(folder, bench):
+    """Simulation time of a run from its deck being written to its waveforms being written."""
+    started = os.path.getmtime(os.path.join(folder, "run.sp"))
+    finished = os.path.getmtime(os.path.join(folder, f"{bench}.raw"))
+    if finished < started:
+        raise MeasureError("the waveforms are older than the deck")
+    return (finished - started) / 60
+
+
 BENCHES = {
     "steady": steady,
     "load_step": load_step,
@@ -268,6 +340,7 @@ def main(argv):
         return 2
     try:
         BENCHES[argv[1]](Run(folder, argv[1]))
+        emit("run_minutes", run_minutes(folder, argv[1]))
     except (MeasureError, ValueError, OSError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
