@@ -3,6 +3,8 @@ SIGNOFF ?= signoff
 CONFIG := signoff/tavstack.toml
 BENCH ?= steady
 CORNER ?= tt
+# one run at the point of the typical-corner function row
+SIMFLAGS ?= --at vdd=5.0 --at iload=0.05 --samples 0
 
 RTL_BUILD := build/rtl
 VVP := $(RTL_BUILD)/sequencer_off.vvp $(RTL_BUILD)/sequencer_regulating.vvp

@@ -25,12 +25,13 @@ bstep load 0 i = 50m * min(max((time - v(tstep)) / 10n, 0), 1) * (1 - min(max((t
 set num_threads=1
 
 * the step waits until the cycle averages of the output and the rails agree between the first and last five of
-* the ten cycles before it (4 mV and 10 mV), checked every 10 cycles from 0.4 us and at most until 1 us
-let stop_at = 0.4u
+* the ten cycles before it, checked on clock edges every 10 cycles from 0.401 us and at most until 1.001 us,
+* a little tighter than the measurement (3.5 mV and 9 mV against 4 mV and 10 mV)
+let stop_at = 0.401u
 stop when time > $&stop_at
 tran 0.05n 3u 0 0.5n
-while stop_at < 1u
-  let e3 = stop_at - 9n
+while stop_at < 1.001u
+  let e3 = stop_at
   let e2 = e3 - 50n
   let e1 = e2
   let e0 = e3 - 100n
@@ -40,11 +41,11 @@ while stop_at < 1u
   let i3 = mean(time lt e3) * length(time)
   let area = integ(v(vout))
   let drift = (area[i3] - area[i2]) / (time[i3] - time[i2]) - (area[i1] - area[i0]) / (time[i1] - time[i0])
-  let moved = abs(drift) gt 4m
+  let moved = abs(drift) gt 3.5m
   foreach node xdut.vm1 xdut.vm2
     let area = integ(v($node))
     let drift = (area[i3] - area[i2]) / (time[i3] - time[i2]) - (area[i1] - area[i0]) / (time[i1] - time[i0])
-    let moved = moved + (abs(drift) gt 10m)
+    let moved = moved + (abs(drift) gt 9m)
   end
   if moved eq 0
     break
@@ -54,7 +55,7 @@ while stop_at < 1u
   stop when time > $&stop_at
   resume
 end
-let step_at = stop_at + 5n
+let step_at = stop_at + 4n
 alter vtstep dc = $&step_at
 let end_at = step_at + 1.4u
 delete all

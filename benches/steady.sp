@@ -20,7 +20,8 @@ rload load 0 {1.8/iload}
 set num_threads=1
 
 * the window is the last 20 cycles, and the run stops once the cycle averages of the output and the rails
-* agree between its first and last five cycles (4 mV and 10 mV), going on 10 cycles at a time up to 1.2 us
+* agree between its first and last five cycles, going on 10 cycles at a time up to 1.2 us, a little tighter
+* than the measurement (3.5 mV and 9 mV against 4 mV and 10 mV)
 let stop_at = 0.6u
 stop when time > $&stop_at
 tran 0.05n 1.2u 0 0.5n
@@ -35,11 +36,11 @@ while stop_at < 1.2u
   let i3 = mean(time lt e3) * length(time)
   let area = integ(v(vout))
   let drift = (area[i3] - area[i2]) / (time[i3] - time[i2]) - (area[i1] - area[i0]) / (time[i1] - time[i0])
-  let moved = abs(drift) gt 4m
+  let moved = abs(drift) gt 3.5m
   foreach node xdut.vm1 xdut.vm2
     let area = integ(v($node))
     let drift = (area[i3] - area[i2]) / (time[i3] - time[i2]) - (area[i1] - area[i0]) / (time[i1] - time[i0])
-    let moved = moved + (abs(drift) gt 10m)
+    let moved = moved + (abs(drift) gt 9m)
   end
   if moved eq 0
     break

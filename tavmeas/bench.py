@@ -175,12 +175,15 @@ def load_step(run):
     if not ups or not downs or downs[0] < ups[0]:
         raise MeasureError("the load does not step up and back")
     step_up, step_down = ups[0], downs[0]
+    # the windows before the step end where the load starts to move, not at its 75 % point
+    starts = crossings(run.time, load, load.min() + 0.05 * (load.max() - load.min()), +1)
+    step_start = max(moment for moment in starts if moment <= step_up)
     edges = run.clock_edges()
-    before_edges = edges[edges < step_up][-2 * SETTLE_CYCLES - 1:]
+    before_edges = edges[edges < step_start][-2 * SETTLE_CYCLES - 1:]
     check_settled(run, before_edges)
     print_window_start(run, before_edges)
     vout = run.wave("vout")
-    before = average(run.time, vout, step_up - AVERAGE_CYCLES * period, step_up)
+    before = average(run.time, vout, step_start - AVERAGE_CYCLES * period, step_start)
     after = vout[(run.time >= step_up) & (run.time <= step_down)]
     emit("dip_mv", 1e3 * (before - float(after.min())))
     seconds, settled = settling_time(run.time, vout, TARGET, 0.02, step_up, period, stop=step_down)
