@@ -122,3 +122,46 @@ Cost of a converter run
 -----------------------
 
 A 2.5 us run first took over 20 minutes of one core, most of it in 153 gate-drive devices and a time step held at 0.1 ns. With the lean gate drive, a 0.5 ns largest step and reltol of 3e-3, steady takes 4 to 9 minutes. Against reltol of 2e-3 and a 0.25 ns step, the output average moved by 0.1 %, efficiency by 0.1 point and the stress peak by 0.02 V at tt and 50 mA, while LX's minimum moved by 0.1 V because the coarser step resolves the edge less finely.
+
+Sequencer counting each clock edge twice
+----------------------------------------
+
+The drivers were released 0.32 us after EN at tt and slow instead of 0.6 us. The adc_bridge that samples CLK and EN had thresholds of 0.75 and 0.85 V and passes an unknown value between them, so each rising clock edge reached the logic as 0 to x and then x to 1, which Verilog counts as two rising edges. The bridge now has a single threshold of 0.8 V, and the wake-up at every corner enables the bias 24 ns after EN, releases the drivers at 611 ns and the soft-start at 661 ns (signoff run of 2026-12-21).
+
+Settled-converter testbenches started from a wake-up
+----------------------------------------------------
+
+steady, load_step and loop each ran a whole wake-up of 2.3 to 2.5 us before their windows, at about 2.3 minutes of one core per microsecond of switching, and the sleep run, a wake-up followed by the 4 us stop sequence, did not finish within its time-out. These testbenches now start from the regulated state. The sequencer's registers are set by a testbench-side wrapper (benches/sequencer/sequencer_start.sv), and benches/regulated.sp sets the output, the inductor current, the rails, the error amplifier output and the ramp from the deck's parameters with `.ic`, while the soft-start node is left to the operating point. A cosimulated output reads low at the operating point and until its first event, so the sequencer's output buffers are set through `.ic` as well and the enables dip for about 0.2 ns at the start. With d_cosim's output delay at 1 ps to shorten that dip, Icarus reported time reversals, which void a run, so the delay is 100 ps in every testbench.
+
+Looser time-step control made the modulator jitter
+--------------------------------------------------
+
+ngspice lowers trtol from 7 to 1 when the circuit holds XSPICE devices. Raising it back with `set xtrtol=7` took 2.6 times fewer time points, but from the regulated state at tt, 5.0 V and 50 mA the on-time of PA wandered from 2.6 to 4.5 ns from cycle to cycle, against 3.60 to 3.69 ns with trtol at 1, and the ripple read 142 mV against 27 mV. xtrtol of 3 still gave 61 mV. Device bypass moved the on-time by 0.25 ns, and KLU saved 6 %. The testbenches keep ngspice's default for XSPICE circuits.
+
+Load-step settling read as the hold time
+----------------------------------------
+
+The first load_step printed a settling time of 1.50 us at slow, which was exactly the time that the load was held at 100 mA. The output had not settled before the load stepped back, and the measurement returned the hold time as a lower bound, which passed the 2 us limit. A run whose output has not settled before the load steps back now fails, so the hold time bounds only the settling time that can be shown.
+
+Rails drooping under switching
+------------------------------
+
+The replica-biased followers of the earlier entries held each rail open-loop, with about 0.05 V of droop per mA of net domain current. From the regulated state at tt, 5.0 V and 50 mA, VM1 sagged from 1.667 V to 1.53 V over about 1 us, and the first settling check failed with VM1 moving 10.9 mV and VM2 19.1 mV across the steady window. Each holder now has an amplifier per follower, each in its follower's own domain, comparing the rail with a plain resistor tap of the ladder. The amplifier's output current feeds a diode that is one finger of its follower, so the loop is a current into the domain's 3 nF and its speed does not depend on the load. The ladder's replicas, the bleed resistor and the 20 pF tap capacitors are gone, and the two taps of each rail sit 14 mV apart so that the two followers do not conduct against each other. The first cuts failed in five ways, each mended:
+
+- A 0.5 um diode against a follower in 5 um fingers mirrored 2200:1 instead of 400:1, because narrow fingers have a higher threshold. The follower is now built from fingers as wide as its diode.
+- Channel-length modulation in the mirrors and a mismatch of the folded nodes gave about 10 mV of offset, which used up the dead band, and the followers drew 300 uA against each other. The mirrors are 2 um long and the cascodes longer.
+- A folded-cascode output stops about 0.2 V short of its rail, where the lvt sink follower still passed 0.1 mA at tt and a regular one 2 mA at ff. The sink side is a current-mirror amplifier that swings to the rail, with a regular-threshold follower.
+- At ss and -40 C a series NMOS enable switch sat at its diode's source voltage and nearly turned the bias off. The switch is a PMOS at the top, and the NMOS bias node is clamped instead.
+- An 800 um sink follower at a mirror ratio near 800 rang for 1.5 us, and at ff the rail sat in a limit cycle of 19 mV. The follower is 400 um at a ratio near 320.
+
+At ff and 85 C the amplifiers' offset, multiplied by the drain-induced barrier lowering of the mirror at low current, still uses up the dead band, and the followers draw 0.2 to 0.8 mA against each other with the bridge idle (0.97 mA from VIN in all). Cascoded mirrors are the expected remedy. The holders add about 60 MOSFETs to the converter, and a converter run costs about 45 % more time per simulated nanosecond (40 ns from the regulated state at tt: 12.7 s against 8.8 s of analysis at nearly the same number of time points).
+
+Loops still settling at the corners
+-----------------------------------
+
+With the error amplifier's output started from the ideal duty, steady at fast (5.25 V, 100 mA) and at tt with 4.75 V and 5 mA opened its window with the output still falling by 11.6 and 17.2 mV across it. The amplifier's output had started 50 and 40 mV away from its settled level, because the ramp's slope follows the corner's resistance and capacitance and the duty follows the stack resistance and, at light load, the dead times. The first cycles then drove the output 60 to 70 mV off, and the soft-start node, which sits behind 150 kOhm and carries the input pair's gate capacitance, took a kick of 2 to 4 mV and recovered with its own 0.3 us. The starting level now takes the duty from about 0.9 Ohm of stack and inductor resistance and the ramp's slope from the kit's sheet resistance and MIM capacitance of the corner. steady goes on in steps of 10 cycles until its window has settled, up to 1.2 us, and load_step waits the same way, up to 1 us, before its step. The kick itself is a property of the soft-start node and is left for the soft-start's redesign.
+
+Load-step window ending inside the step
+---------------------------------------
+
+load_step first failed its settling check at tt in the whole run of 2026-12-21 (the output moved 4.6 mV), although its deck had found the same ten cycles settled and stepped the load 4 ns after them. The measurement took the ten cycles before the load's 75 % point, and the last of them held the first 6 ns of the step. The windows before the step now end at the last clock edge before the load starts to move (its 5 % point), which matches the deck, and the deck's own check is a little tighter than the measurement's (3.5 against 4 mV on the output, 9 against 10 mV on a rail).

@@ -55,7 +55,7 @@ The plan of the converter was reviewed before design work by reviewers who had o
    * - 9
      - A 250 kOhm ladder falls to 220 kOhm at low resistance and 85 C and draws 23.9 uA at 5.25 V, which leaves little of the power-down budget.
      - minor
-     - The ladder draws 13 uA at 5.0 V and 27 C (385 kOhm in effect, replicas included).
+     - The ladder is a plain divider of about 330 kOhm, drawing 15.1 uA at 5.0 V and 27 C in the holders' block testbench (benches/blocks/ladder_holder_load.sp).
      - powerdown at the fast corner (powerdown_current), which also prints the rail voltages
    * - 10
      - At 5 to 10 um fingers the six power devices make 2,700 to 5,400 gate stripes, and an extraction that keeps them apart would slow every efficiency and stress run by an order of magnitude.
@@ -67,3 +67,35 @@ The plan of the converter was reviewed before design work by reviewers who had o
      - minor
      - The plan counts about 70 runs and sets a time budget for each testbench.
      - CI's wall time, recorded in the README with each landing
+
+The first converter run was then read edge by edge, and the revised plan was reviewed again. The findings that the testbenches and the sequencer answer so far are below. The others (rails with loop gain, predictive timing of GB, forced rising edges, GM's excursions, the steady stress window, power-down leakage and the loop measurement) are open and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - The drivers were released 0.32 us after EN instead of 0.6 us, because the bridge that samples CLK had an undefined band between its thresholds and each rising edge reached the logic as 0 to x and x to 1.
+     - major
+     - One threshold, with no band.
+     - wakeup, which prints the bias enable, driver release and soft-start release times
+   * - 18
+     - The landed sign-off used 259 minutes of one core, with the six sleep runs cut off at their time-out, so CI would not fit 120 minutes on 2 cores.
+     - blocker for landing
+     - steady, load_step, loop and sleep start from the regulated state, set from the deck's parameters, and sleep ends once the reference is below the ramp floor. The sleep runs now finish, but the whole sign-off still takes 478 minutes of one core, so the finding stays open.
+     - the whole run's minutes in the README; cpu_budget in signoff/pending
+   * - 23
+     - Starting from the regulated state, a testbench could open its window while a slow loop (the rails, the soft-start node) is still moving, and its figures would describe a converter that is not settled.
+     - major
+     - Each settled-converter testbench compares the cycle averages of the output and the rails over the first and last five cycles of its window, or of the ten cycles before its event, fails the run beyond 4 mV on the output or 10 mV on a rail, and prints LX at GB's rise and the rail error in the first cycle. steady and load_step make the same check in their decks and run on until it holds.
+     - steady, load_step, loop and sleep; a measurement test with a drifting output
+   * - 24
+     - At the measured rate of about 2.5 minutes of one core per microsecond of switching, the testbenches as planned would cost about 190 minutes.
+     - major for CI time
+     - Each testbench simulates only what its rows need: steady runs until its 20-cycle window has settled (0.6 to 1.2 us), load_step waits for settling (0.4 to 1.0 us) and holds 1.2 us, and sleep runs 0.6 us after enable falls. The rail holders' amplifiers then made each nanosecond 45 % dearer, and the whole run of 2026-12-21 took 478 minutes of one core, so this finding stays open.
+     - the whole run's minutes in the README; cpu_budget in signoff/pending

@@ -1,9 +1,9 @@
 # tavstack
 
-tavstack is a hard-macro synchronous buck converter for SKY130. It makes a 1.8 V core rail at up to 100 mA from a 4.75 to 5.25 V board supply, switching at 100 MHz, and it uses only 1.8 V core devices. The input is split into three stacked domains of VIN/3 (GND to VM1, VM1 to VM2, VM2 to VIN). The power stage is a three-transistor cascode bridge in which every device spans one domain, with blocking FETs that short the gate and source of each off cascode device, after "Cascode Monolithic DC-DC Converter for Reliable Operation at High Input Voltages" (Section 2) and "A 100 MHz, 91.5 % Peak Efficiency Integrated Buck Converter With a Three-MOSFETs Cascode Bridge" (Section II.A). A voltage-mode loop with type-III compensation runs in the bottom domain, and a SystemVerilog sequencer handles wake-up and power-down.
+tavstack is a hard-macro synchronous buck converter for SKY130. It makes a 1.8 V core rail at up to 100 mA from a 4.75 to 5.25 V board supply, switching at 100 MHz, and it uses only 1.8 V core devices. The input is split into three stacked domains of VIN/3 (GND to VM1, VM1 to VM2, VM2 to VIN). The power stage is a three-transistor cascode bridge in which every device spans one domain, with blocking FETs that short the gate and source of each off cascode device, after "Cascode Monolithic DC-DC Converter for Reliable Operation at High Input Voltages" (Section 2) and "A 100 MHz, 91.5 % Peak Efficiency Integrated Buck Converter With a Three-MOSFETs Cascode Bridge" (Section II.A). Each inner rail is held by a class-AB pair of source followers, each driven by an amplifier in its own domain against a plain tap of the ladder. A voltage-mode loop with type-III compensation runs in the bottom domain, and a SystemVerilog sequencer handles wake-up and power-down.
 
 ```
- VIN ─┬──── ladder (res_high_po) ── replica taps ── rail holders ── VM2, VM1
+ VIN ─┬──── ladder (res_high_po) ── taps ── rail holders (amplifier per follower) ── VM2, VM1
       │   top    VM2..VIN : level shift ─ driver_top ─ GT ─┐
       │   middle VM1..VM2 : level shift ─ driver_mid ─ GM ─┤ bridge ── LX ── 60 nH ──┬── VOUT
       │   bottom 0..VM1   : ───────────── driver_bot ─ GB ─┘                        16 nF
@@ -15,54 +15,55 @@ tavstack is a hard-macro synchronous buck converter for SKY130. It makes a 1.8 V
 
 ## Results
 
-Every figure below is from `signoff run signoff/tavstack.toml` on 2026-12-20, on the schematic (no layout is extracted yet), at the typical (tt, 5.0 V, 27 C), slow (ss, 4.75 V, -40 C, high resistance and capacitance) and fast (ff, 5.25 V, 85 C, low resistance and capacitance) corners. The worst value over the row's points is given with the point that set it. Rows that are not met are listed with their reasons in signoff/pending.
+The figures below are from one whole `signoff run signoff/tavstack.toml` on 2026-12-21, on the schematic (no layout is extracted yet), at the typical (tt, 5.0 V, 27 C), slow (ss, 4.75 V, -40 C, high resistance and capacitance) and fast (ff, 5.25 V, 85 C, low resistance and capacitance) corners. The load-step rows come from `signoff sim signoff/tavstack.toml load_step` of the same day, after the window before the step was made to end where the load starts to move. The worst value over the row's points is given with the point that set it. Rows that are not met are listed with their reasons in signoff/pending.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| function_tt (output, 50 mA) | 1.746 to 1.854 V | 1.784 V | tt, 5.0 V | met |
-| function | 1.746 to 1.854 V | 1.783 to 1.787 V | all corners | met |
-| function_mismatch (5 samples) | 1.746 to 1.854 V | 1.754 V | tt, sample 1 | met |
-| regulation (5 and 100 mA, 4.75 and 5.25 V) | 1.746 to 1.854 V | 1.738 V | slow, 4.75 V, 100 mA | not met |
-| efficiency_100ma | at least 65 % | 74.9 % | fast, 5.0 V | met |
-| load_step_dip | at most 180 mV | 86 mV | tt | met |
-| load_step_settle | at most 2 us | 1.50 us | slow | met |
-| idle_current | at most 1.5 mA | 0.53 mA | tt | met |
-| ripple (stretch) | at most 50 mV | 150 mV | slow, 4.75 V, 100 mA | not met |
-| stress_switching_steady | at most 1.98 V | 3.19 V | slow, 5.25 V, 100 mA | not met |
-| stress_switching_peak | at most 2.2 V | 3.19 V | slow, 5.25 V, 100 mA | not met |
-| stress_mismatch | at most 2.2 V | 2.74 V | tt, sample 1 | not met |
-| stress_load_step | at most 2.2 V | 3.17 V | slow, 5.25 V | not met |
-| stress_wakeup | at most 2.2 V | 3.66 V | slow, 5.25 V | not met |
-| stress_sleep | at most 2.2 V | no figure | runs exceed their budget | not met |
+| function_tt (output, 50 mA) | 1.746 to 1.854 V | 1.794 V | tt, 5.0 V | met |
+| function | 1.746 to 1.854 V | 1.794 to 1.801 V | all corners | met |
+| function_mismatch (5 samples) | 1.746 to 1.854 V | 1.775 V | tt, sample 3 (1.775 to 1.806 V) | met |
+| regulation (5 and 100 mA, 4.75 and 5.25 V) | 1.746 to 1.854 V | 1.786 V | slow, 4.75 V, 100 mA (1.786 to 1.796 V) | met |
+| efficiency_100ma | at least 65 % | 75.0 % | slow, 5.0 V | met |
+| load_step_dip | at most 180 mV | 103 mV | tt; not measured at slow | not met |
+| load_step_settle | at most 2 us | 0.36 us | tt; not measured at slow | not met |
+| idle_current | at most 1.5 mA | 0.63 mA | tt | met |
+| ripple (stretch) | at most 50 mV | 33.8 mV | slow, 4.75 V, 100 mA | met |
+| rail_error (the project's own row) | -40 to 40 mV | -26.5 mV | fast, 4.75 V, 100 mA | met |
+| stress_switching_steady | at most 1.98 V | 3.14 V | slow, 5.25 V, 100 mA | not met |
+| stress_switching_peak | at most 2.2 V | 3.14 V | slow, 5.25 V, 100 mA | not met |
+| stress_mismatch | at most 2.2 V | 2.76 V | tt, sample 4 | not met |
+| stress_load_step | at most 2.2 V | 2.83 V | tt, 5.25 V; not measured at slow | not met |
+| stress_wakeup | at most 2.2 V | 3.67 V | slow, 5.25 V | not met |
+| stress_sleep | at most 2.2 V | 3.19 V | slow, 5.25 V, 5 mA | not met |
 | stress_powerdown | at most 1.98 V | 1.89 V | fast, 5.25 V | met |
-| wakeup_settle | at most 3 us | 3.46 us | slow | not met |
-| wakeup_overshoot | at most 3 % | 7.2 % | slow | not met |
-| powerdown_current | at most 30 uA | 159 uA | fast, 85 C | not met |
-| loop_phase_margin | at least 45 degrees | 19.8 degrees | slow; no crossover found at fast | not met |
+| wakeup_settle | at most 3 us | 2.57 us | slow | met |
+| wakeup_overshoot | at most 3 % | 0 % | all corners | met |
+| powerdown_current | at most 30 uA | 162 uA | fast, 85 C | not met |
+| loop_phase_margin | at least 45 degrees | no figure | no crossover between the tones at tt and fast, rails still moving at slow | not met |
 | bias_startup | at most 500 ns | 33 ns | slow | met |
 | model_agreement, model_efficiency_20ma | | not built | | not met |
 | sequencer_bench, _reset, _routing, _slack_slow, _slack_fast | | not built | | not met |
 
-Efficiency at 5.0 V is 71.8 % at 50 mA and 75.7 % at 100 mA at tt. At 5 mA it is 27 to 31 %, because the fixed gate-drive and holder losses dominate.
+Efficiency at 5.0 V and tt is 73.5 % at 50 mA and 75.1 % at 100 mA. At 5 mA it is 23 to 34 %, because the fixed gate-drive and holder losses dominate. The domains stay within 27 mV of a third of VIN while switching at every corner. In the wake-up the bias is enabled 24 ns after EN, the drivers are released at 611 ns and the soft-start at 661 ns, at every corner.
 
-Time taken by one run of each testbench at tt, with eight runs sharing the eight cores of the machine (the same run):
+The settled-converter testbenches start from the regulated state (benches/regulated.sp) and run on until their windows have settled. A run's minutes below are its wall-clock time with eight runs sharing the eight cores of the machine, in the same whole run, as printed by the testbench (run_minutes) or, where its measurement failed, from the times of its deck and log. The whole run took 473 minutes of user and 5 of system time on one core, 73 minutes on eight.
 
-| testbench | simulated | time |
-|---|---|---|
-| steady | 2.5 us | 5.4 to 7.0 min |
-| load_step | 4 us | 12 to 13 min |
-| wakeup | 3.5 us | 10 to 11 min |
-| loop | 3 us | 9.2 min |
-| idle | 1.5 us | 1.6 min |
-| powerdown | 3 us | 1.7 to 2.1 min |
-| bias_start | 1 us | under 1 s |
-| sleep | 7 us | not finished in 30 min |
+| testbench | simulated | runs | minutes per run | minutes in all |
+|---|---|---|---|---|
+| steady | 0.6 to 1.2 us, until the 20-cycle window has settled | 28 | 4.4 to 8.9 | 170 |
+| wakeup | 3.2 us from power-down | 6 | 19 to 25 | 133 |
+| load_step | 0.4 to 1.0 us, then 1.4 us around the step | 6 | 13 to 20 | 96 |
+| sleep | 1.0 us, enable falling at 0.4 us | 6 | 6.8 to 8.7 | 48 |
+| powerdown | 3 us after a 20 us transient operating point | 6 | 4.2 to 6.2 | 32 |
+| loop | 0.9 us | 3 | 8.1 to 10 | 28 |
+| idle | 1.5 us | 1 | 3.9 | 3.9 |
+| bias_start | 1 us, the bias cell alone | 3 | under 0.1 | 0.1 |
 
-The plan allows 2 minutes for steady and 5 for any other run, so the converter is still too costly to simulate; signoff/pending records it.
+The plan allows 150 minutes of one core for the whole sign-off, so that CI fits on two cores; the run above needs about three times that, and signoff/pending records it.
 
 ## Block testbenches
 
-The block testbenches in benches/blocks/ are plain ngspice decks run by hand while designing. The figures below come from runs at tt, 27 C and VIN 5.0 V (5.25 V where marked) on 2026-12-20; they are schematic figures and are not part of the sign-off.
+The block testbenches in benches/blocks/ are plain ngspice decks run by hand while designing. The figures below come from runs at tt, 27 C and VIN 5.0 V (5.25 V where marked) on 2026-12-20, and for the rail holders at the three corners on 2026-12-21; they are schematic figures and are not part of the sign-off.
 
 | testbench | figure | value |
 |---|---|---|
@@ -78,6 +79,9 @@ The block testbenches in benches/blocks/ are plain ngspice decks run by hand whi
 | gate_drive_rest (5.25 V) | gate levels with drv_en low | GT 5.25 V, GM 1.75 V, GB 1.75 V, LX 0 V |
 | level_shift_chain (5.25 V) | delay of the middle and top shifters, rise / fall | 126 / 206 ps and 137 / 177 ps |
 | input_buffer_clock | delay, rise / fall, into 50 fF | 163 / 181 ps |
+| ladder_holder_load (tt, ss, ff) | domain error for -5, 0 and +5 mA into each rail | within 40 mV, worst -39.5 mV (middle domain, 5 mA into VM1, ss) |
+| ladder_holder_load (tt, ff at 85 C) | current from VIN with the holders enabled and disabled | 273 and 15.2 uA at tt, 968 and 20.3 uA at ff |
+| holder_step (tt, ss, ff) | 4 mA steps of domain current with 10 ns edges: peak, settling to 5 mV | 17 to 46 mV, 11 to 131 ns |
 
 The comparator misses its 0.6 ns target at low common mode, and the error amplifier's gain-bandwidth into the network is about 67 MHz against the plan's 150 MHz. The loop figures above include both.
 
@@ -90,7 +94,7 @@ make sim BENCH=steady CORNER=tt
 make test
 ```
 
-`make sim` compiles the sequencer for ngspice's d_cosim and runs one bench through `signoff sim`. `make signoff` runs the whole sign-off, which is what CI runs.
+`make sim` compiles the sequencer and its testbench-side starting states for ngspice's d_cosim and runs one bench through `signoff sim`, by default steady at the point of function_tt (SIMFLAGS sets others). `make signoff` runs the whole sign-off, which is what CI runs.
 
 The sign-off command `signoff` is a tool that the project needs; it is installed on the machine and is not part of this repository. It runs every bench of signoff/tavstack.toml at the typical, slow and fast corners, with mismatch samples where a row asks for them, and compares each figure with the locked limits in signoff/tavstack.limits.toml. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
@@ -107,7 +111,7 @@ The sign-off command `signoff` is a tool that the project needs; it is installed
 | EN | input | 0 to 1.8 V | high runs the converter, low is power-down |
 | PGOOD | output | 0 to VM1 | asserted once the wake-up sequence has completed |
 
-EN must be low while VIN ramps, because the sequencer has no power-on reset, and for about 20 us after VIN is up, while the ladder charges the holders' bias taps. CLK must run whenever EN is high and until a power-down sequence has finished.
+EN must be low while VIN ramps, because the sequencer has no power-on reset, and for about 20 us after VIN is up, while the ladder charges the holders' reference taps. CLK must run whenever EN is high and until a power-down sequence has finished.
 
 ## Layout of the repository
 
@@ -115,7 +119,7 @@ EN must be low while VIN ramps, because the sequencer has no power-on reset, and
 |---|---|
 | circuits/ | one SPICE subcircuit a block; circuits/tavstack.sp is the converter top |
 | rtl/ | the sequencer in SystemVerilog |
-| benches/ | the sign-off testbenches, plain ngspice decks; benches/blocks/ holds block testbenches |
+| benches/ | the sign-off testbenches, plain ngspice decks, with the regulated starting state in regulated.sp and the sequencer's starting states in sequencer/; benches/blocks/ holds block testbenches |
 | tavmeas/ | measurement code that the benches run after ngspice (cycle averages, settling, overshoot, ripple, efficiency, loop gain, device stress) |
 | tools/ | sizing_tables.py, which writes the gm/ID, on-resistance, gate-charge and inverter-delay tables in doc/sizing/ |
 | tests/ | pytest tests of the measurement code and the sizing script |
