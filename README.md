@@ -15,7 +15,7 @@ tavstack is a hard-macro synchronous buck converter for SKY130. It makes a 1.8 V
 
 ## Results
 
-The figures below are from one whole `signoff run signoff/tavstack.toml` on 2026-12-21, on the schematic (no layout is extracted yet), at the typical (tt, 5.0 V, 27 C), slow (ss, 4.75 V, -40 C, high resistance and capacitance) and fast (ff, 5.25 V, 85 C, low resistance and capacitance) corners. The load-step rows come from `signoff sim signoff/tavstack.toml load_step` of the same day, after the window before the step was made to end where the load starts to move. The worst value over the row's points is given with the point that set it. Rows that are not met are listed with their reasons in signoff/pending.
+The figures below are from the whole `signoff run signoff/tavstack.toml` that `.ci/run` made on a clean clone on 2026-12-21, on the schematic (no layout is extracted yet), at the typical (tt, 5.0 V, 27 C), slow (ss, 4.75 V, -40 C, high resistance and capacitance) and fast (ff, 5.25 V, 85 C, low resistance and capacitance) corners. The worst value over the row's points is given with the point that set it. Rows that are not met are listed with their reasons in signoff/pending.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
@@ -23,7 +23,7 @@ The figures below are from one whole `signoff run signoff/tavstack.toml` on 2026
 | function | 1.746 to 1.854 V | 1.794 to 1.801 V | all corners | met |
 | function_mismatch (5 samples) | 1.746 to 1.854 V | 1.775 V | tt, sample 3 (1.775 to 1.806 V) | met |
 | regulation (5 and 100 mA, 4.75 and 5.25 V) | 1.746 to 1.854 V | 1.786 V | slow, 4.75 V, 100 mA (1.786 to 1.796 V) | met |
-| efficiency_100ma | at least 65 % | 75.0 % | slow, 5.0 V | met |
+| efficiency_100ma | at least 65 % | 74.0 % | slow, 5.0 V | met |
 | load_step_dip | at most 180 mV | 103 mV | tt; not measured at slow | not met |
 | load_step_settle | at most 2 us | 0.36 us | tt; not measured at slow | not met |
 | idle_current | at most 1.5 mA | 0.63 mA | tt | met |
@@ -32,7 +32,7 @@ The figures below are from one whole `signoff run signoff/tavstack.toml` on 2026
 | stress_switching_steady | at most 1.98 V | 3.14 V | slow, 5.25 V, 100 mA | not met |
 | stress_switching_peak | at most 2.2 V | 3.14 V | slow, 5.25 V, 100 mA | not met |
 | stress_mismatch | at most 2.2 V | 2.76 V | tt, sample 4 | not met |
-| stress_load_step | at most 2.2 V | 2.83 V | tt, 5.25 V; not measured at slow | not met |
+| stress_load_step | at most 2.2 V | 2.79 V | tt, 5.25 V; not measured at slow | not met |
 | stress_wakeup | at most 2.2 V | 3.67 V | slow, 5.25 V | not met |
 | stress_sleep | at most 2.2 V | 3.19 V | slow, 5.25 V, 5 mA | not met |
 | stress_powerdown | at most 1.98 V | 1.89 V | fast, 5.25 V | met |
@@ -46,20 +46,20 @@ The figures below are from one whole `signoff run signoff/tavstack.toml` on 2026
 
 Efficiency at 5.0 V and tt is 73.5 % at 50 mA and 75.1 % at 100 mA. At 5 mA it is 23 to 34 %, because the fixed gate-drive and holder losses dominate. The domains stay within 27 mV of a third of VIN while switching at every corner. In the wake-up the bias is enabled 24 ns after EN, the drivers are released at 611 ns and the soft-start at 661 ns, at every corner.
 
-The settled-converter testbenches start from the regulated state (benches/regulated.sp) and run on until their windows have settled. A run's minutes below are its wall-clock time with eight runs sharing the eight cores of the machine, in the same whole run, as printed by the testbench (run_minutes) or, where its measurement failed, from the times of its deck and log. The whole run took 473 minutes of user and 5 of system time on one core, 73 minutes on eight.
+The settled-converter testbenches start from the regulated state (benches/regulated.sp) and run on until their windows have settled. A run's minutes below are its wall-clock time with eight runs sharing the eight cores of the machine, in the same whole run, as printed by the testbench (run_minutes) or, where its measurement failed, from the times of its deck and log. The whole run took 424 minutes of user and 4 of system time on one core, 61 minutes on eight.
 
 | testbench | simulated | runs | minutes per run | minutes in all |
 |---|---|---|---|---|
-| steady | 0.6 to 1.2 us, until the 20-cycle window has settled | 28 | 4.4 to 8.9 | 170 |
-| wakeup | 3.2 us from power-down | 6 | 19 to 25 | 133 |
-| load_step | 0.4 to 1.0 us, then 1.4 us around the step | 6 | 13 to 20 | 96 |
-| sleep | 1.0 us, enable falling at 0.4 us | 6 | 6.8 to 8.7 | 48 |
-| powerdown | 3 us after a 20 us transient operating point | 6 | 4.2 to 6.2 | 32 |
-| loop | 0.9 us | 3 | 8.1 to 10 | 28 |
-| idle | 1.5 us | 1 | 3.9 | 3.9 |
+| steady | 0.6 to 1.2 us, until the 20-cycle window has settled | 28 | 3.9 to 7.8 | 161 |
+| wakeup | 3.2 us from power-down | 6 | 15.9 to 18.0 | 104 |
+| load_step | 0.4 to 1.0 us, then 1.4 us around the step | 6 | 11.2 to 17.3 | 84 |
+| sleep | 1.0 us, enable falling at 0.4 us | 6 | 5.4 to 8.3 | 40 |
+| powerdown | 3 us after a 20 us transient operating point | 6 | 2.9 to 3.6 | 20 |
+| loop | 0.9 us | 3 | 5.6 to 6.9 | 19 |
+| idle | 1.5 us | 1 | 3.7 | 3.7 |
 | bias_start | 1 us, the bias cell alone | 3 | under 0.1 | 0.1 |
 
-The plan allows 150 minutes of one core for the whole sign-off, so that CI fits on two cores; the run above needs about three times that, and signoff/pending records it.
+The plan allows 150 minutes of one core for the whole sign-off, so that CI fits on two cores; the run above needs nearly three times that, and signoff/pending records it.
 
 ## Block testbenches
 
