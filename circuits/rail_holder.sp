@@ -31,9 +31,9 @@ Xsrc hi gn mid mid sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=800 ad=58 as=58.145 p
 
 * source side off
 Xupinvp up_off en_up hi hi sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-Xupinvn up_off en_up mid mid sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
-Xupclg gn up_off mid mid sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-Xupclp up_pbias en_up hi hi sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+Xupinvn up_off en_up mid mid sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 $ inverter, switch only
+Xupclg gn up_off mid mid sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 $ pulls gn to the rail, switch only
+Xupclp up_pbias en_up hi hi sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 $ holds the tail off, switch only
 
 * sink amplifier bias, domain below
 Xdnen down_top down_off mid mid sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
@@ -64,9 +64,9 @@ Xfoot foot en_dn lo lo sky130_fd_pr__nfet_01v8 w=1000 l=0.15 nf=200 ad=145 as=14
 
 * sink side off
 Xdninvp down_off en_dn mid mid sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-Xdninvn down_off en_dn lo lo sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
-Xdnclb down_nbias down_off lo lo sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-Xdnclg gp en_dn mid mid sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+Xdninvn down_off en_dn lo lo sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 $ inverter, switch only
+Xdnclb down_nbias down_off lo lo sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 $ holds the bias off, switch only
+Xdnclg gp en_dn mid mid sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 $ pulls gp to the rail, switch only
 
 * power-down tie
 * the ladder holds the rail through this switch while the followers are off
