@@ -136,7 +136,7 @@ steady, load_step and loop each ran a whole wake-up of 2.3 to 2.5 us before thei
 Looser time-step control made the modulator jitter
 --------------------------------------------------
 
-ngspice lowers trtol from 7 to 1 when the circuit holds XSPICE devices. Raising it back with `set xtrtol=7` took 2.6 times fewer time points, but from the regulated state at tt, 5.0 V and 50 mA the on-time of PA wandered from 2.6 to 4.5 ns from cycle to cycle, against 3.60 to 3.69 ns with trtol at 1, and the ripple read 142 mV against 27 mV. xtrtol of 3 still gave 61 mV. Device bypass moved the on-time by 0.25 ns, and KLU saved 6 %. The testbenches keep ngspice's default for XSPICE circuits.
+ngspice lowers trtol from 7 to 1 when the circuit holds XSPICE devices. Raising it back with `set xtrtol=7` took 2.6 times fewer time points, but in scratch runs of 1.2 us from the regulated state at tt, 5.0 V and 50 mA (2026-12-21, with the replica-biased holders) the on-time of PA wandered from 2.6 to 4.5 ns from cycle to cycle, against 3.60 to 3.69 ns with trtol at 1, and the ripple read 142 mV against 27 mV. xtrtol of 3 still gave 61 mV. Device bypass moved the on-time by 0.25 ns, and KLU saved 6 %. The testbenches keep ngspice's default for XSPICE circuits.
 
 Load-step settling read as the hold time
 ----------------------------------------
