@@ -13,24 +13,65 @@ ren en_source en 1k
 vload vout load 0
 rload load 0 {1.8/iload}
 
-* 0.5 us holds whole periods of every tone
-vinj1 sense inj1 0 sin(0 8m 4meg)
-vinj2 inj1 inj2 0 sin(0 8m 6meg)
-vinj3 inj2 inj3 0 sin(0 8m 8meg)
-vinj4 inj3 inj4 0 sin(0 8m 10meg)
-vinj5 inj4 vout 0 sin(0 8m 12meg)
+* five tones of 8 mv from the time held by tstart, which the control block sets once the loops have settled
+* tstart starts a second out
+vtstart tstart 0 1
+binj sense vout v = (time > v(tstart)) * 8m * (sin(6.2832e6 * 4 * (time - v(tstart))) + sin(6.2832e6 * 6 * (time - v(tstart)))
++ + sin(6.2832e6 * 8 * (time - v(tstart))) + sin(6.2832e6 * 10 * (time - v(tstart))) + sin(6.2832e6 * 12 * (time - v(tstart))))
 
 .option reltol=3e-3
 
 .control
 set num_threads=1
-tran 0.05n 0.9u 0 0.5n
+
+* the tones wait until the cycle averages of the output and the rails agree between the first and last five of
+* the ten cycles before them, checked every 10 cycles from 0.401 us and at most until 1.001 us, as in load_step
+let stop_at = 0.401u
+stop when time > $&stop_at
+tran 0.05n 3u 0 0.5n
+while stop_at < 1.001u
+  let e3 = stop_at
+  let e2 = e3 - 50n
+  let e1 = e2
+  let e0 = e3 - 100n
+  let i0 = mean(time lt e0) * length(time)
+  let i1 = mean(time lt e1) * length(time)
+  let i2 = mean(time lt e2) * length(time)
+  let i3 = mean(time lt e3) * length(time)
+  let area = integ(v(vout))
+  let drift = (area[i3] - area[i2]) / (time[i3] - time[i2]) - (area[i1] - area[i0]) / (time[i1] - time[i0])
+  let moved = abs(drift) gt 3.5m
+  foreach node xdut.vm1 xdut.vm2
+    let area = integ(v($node))
+    let drift = (area[i3] - area[i2]) / (time[i3] - time[i2]) - (area[i1] - area[i0]) / (time[i1] - time[i0])
+    let moved = moved + (abs(drift) gt 9m)
+  end
+  if moved eq 0
+    break
+  end
+  delete all
+  let stop_at = stop_at + 100n
+  stop when time > $&stop_at
+  resume
+end
+
+* the window opens 0.1 us after the tones start, once their own transient has died away, and holds 0.5 us,
+* which is a whole number of periods of every tone and of the clock
+let tone_at = stop_at + 4n
+alter vtstart dc = $&tone_at
+let window_at = tone_at + 0.1u
+let end_at = window_at + 0.5u
+delete all
+stop when time > $&end_at
+resume
 write loop.raw
-echo "loop_window_start = 0.4e-6" > markers.txt
+echo "loop_tone_start = $&tone_at" > markers.txt
+echo "loop_window_start = $&window_at" >> markers.txt
 echo "tone1 = 4e6" >> markers.txt
 echo "tone2 = 6e6" >> markers.txt
 echo "tone3 = 8e6" >> markers.txt
 echo "tone4 = 10e6" >> markers.txt
 echo "tone5 = 12e6" >> markers.txt
+unlet area drift moved e0 e1 e2 e3 i0 i1 i2 i3 stop_at tone_at window_at end_at
 .endc
 .end

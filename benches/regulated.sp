@@ -17,10 +17,15 @@
 
 * controller
 * error amplifier output where the ramp crosses it at the end of the on-time; the ramp starts from 0.17 of vm1
-* with a slope that follows 1/RC of the kit's corner, 0.124 v/ns at typical
-* the soft-start node is left to the operating point, which includes its leakage
+* with a slope that follows 1/RC of the kit's corner, 0.124 v/ns at typical. The comparator and the turn-off path
+* outlast the turn-on path by about 0.2 ns, and below about 20 mA the inductor lifts LX through the rising dead
+* time, which adds about 0.2 ns more.
 .param slope={0.124e9*325/sw_sky130_fd_pr__res_high_po_rs*2e-15/sw_cap_mim_ca}
-.ic v(xdut.xctl.vea)={0.17*vdd/3+slope*(duty*10n+0.15n)} v(xdut.xctl.vramp)=1.2
+.param crossing={duty*10n-0.2n-(iload < 0.02 ? 0.2n : 0)}
+.ic v(xdut.xctl.vea)={0.17*vdd/3+slope*crossing} v(xdut.xctl.vramp)=1.2
+
+* soft-start finished, its clamp closed
+.ic v(xdut.xctl.xss.done)={vdd/3} v(xdut.xctl.xss.done_b)=0
 
 * sequencer outputs
 .ic v(xdut.xseq.bias_n)=0 v(xdut.xseq.ea_n)=0 v(xdut.xseq.drv_n)=0 v(xdut.xseq.ss_n)=0 v(xdut.xseq.pgood_n)=0

@@ -20,8 +20,26 @@ rload load 0 {1.8/iload}
 set num_threads=1
 * the converter's operating point has more than one solution, so it is reached by a transient from zero
 optran 0 0 0 10n 20u 0
-* past 3 us after enable, so that a settling time beyond the limit reads as one
-tran 0.05n 3.2u 0 0.5n
+* the run ends once the output has stayed inside the 2 % band for 0.4 us, checked every 10 cycles from 1.6 us,
+* and at 3.4 us at the latest, so that a settling time beyond the limit reads as one
+let stop_at = 1.6u
+stop when time > $&stop_at
+tran 0.05n 3.4u 0 0.5n
+while stop_at < 3.4u
+  let since = stop_at - 0.4u
+  let high = vecmax(v(vout) * (time ge since))
+  let low = vecmin(v(vout) + 10 * (time lt since))
+  if high < 1.836
+    if low > 1.764
+      break
+    end
+  end
+  delete all
+  let stop_at = stop_at + 100n
+  stop when time > $&stop_at
+  resume
+end
+unlet since high low stop_at
 write wakeup.raw
 .endc
 .end

@@ -165,3 +165,13 @@ Load-step window ending inside the step
 ---------------------------------------
 
 load_step first failed its settling check at tt in the whole run of 2026-12-21 (the output moved 4.6 mV), although its deck had found the same ten cycles settled and stepped the load 4 ns after them. The measurement took the ten cycles before the load's 75 % point, and the last of them held the first 6 ns of the step. The windows before the step now end at the last clock edge before the load starts to move (its 5 % point), which matches the deck, and the deck's own check is a little tighter than the measurement's (3.5 against 4 mV on the output, 9 against 10 mV on a rail).
+
+Soft-start current and its kick
+-------------------------------
+
+The RC soft-start charged towards the regulation level with a time constant of 0.3 us, so the output capacitor took 96 to 123 mA at its release, and the wake-up's first cycles were forced rising edges with a large valley current. Its node also carried the error amplifier's 1.1 pF of input-pair capacitance behind 150 kOhm, and a fast move of the output kicked it by 2 to 4 mV, which it recovered with its own 0.3 us. The soft-start now charges towards REF, twice its final level, through 450 kOhm into 4 pF, and a comparator closes a switch to the halved reference once the node reaches it, so the ramp is close to linear and ends without a step. The halved reference carries 20 pF, and in a steady run at tt (5.0 V, 50 mA, 2026-12-21) the soft-start node moved by at most 0.1 mV between the first and last cycles of any window from 0.3 us on. A first version instead gave the amplifier a third input device matched to its pair, so that the lower of the ramp and the reference would set the output, but the handover between two matched devices at this current density is about 0.2 V wide, and the output was still 3 % low 0.8 us after the ramp had crossed the reference (controller_wakeup_tran at tt, 50 mA). Holding the amplifier's output at the ramp floor rather than at ground before the release, to save the integrator's wind-up of about 0.25 us, let the comparator's minimum pulse through and raised the output to 0.8 V before the release, so the output is still held at ground.
+
+Raw reader on a cut variable list
+---------------------------------
+
+A raw file cut short inside its variable list made the reader start again from the top of the file without end, and a measurement test held 17 GB before it was stopped. The reader now fails on a variable list that is cut short, and a test covers it.

@@ -13,7 +13,8 @@ from .netlist import flatten, read_deck
 from .raw import read_raw, signal
 from .stress import settled_mask, transition_times, worst_pair
 from .waves import (MeasureError, average, crossings, efficiency_percent, overshoot_percent,
-                    peak_to_peak, phase_margin, settling_time, tone)
+                    peak_to_peak, phase_margin, settling_time)
+from .waves import tones as fit_tones
 
 TARGET = 1.8
 AVERAGE_CYCLES = 20
@@ -23,7 +24,11 @@ STEADY_GUARD = 1e-9
 SETTLE_CYCLES = 5
 VOUT_DRIFT = 4e-3
 RAIL_DRIFT = 10e-3
+
+# a wake-up counts as settled once the output has stayed inside the band this long
+WAKEUP_HOLD = 0.4e-6
 SEQUENCER_OUTPUTS = ("xdut.bias_en", "xdut.ea_en", "xdut.drv_en", "xdut.ss_en")
+BRIDGE = "xdut.xps.xbridge."
 
 
 class Run:
@@ -73,12 +78,19 @@ class Run:
             steady = worst_pair(self.waves, self.devices, quiet)
         return peak, steady
 
-    def lx_events(self, start, stop):
-        half = 0.5 * float(np.median(self.wave("vin")))
-        names = [("lx", half)]
+    def edge_events(self, start, stop):
+        """Crossings of LX, the three bridge gates and the sequencer outputs, each at the middle of its swing.
+
+        A forced edge starts with the gates, up to 0.6 ns before LX moves, so LX alone does not mark it.
+        """
+        vin = float(np.median(self.wave("vin")))
+        vm1 = float(np.median(self.wave("xdut.vm1")))
+        vm2 = float(np.median(self.wave("xdut.vm2")))
+        names = [("lx", 0.5 * vin), (BRIDGE + "gt", 0.5 * (vm2 + vin)), (BRIDGE + "gm", 0.5 * (vm1 + vm2)),
+                 (BRIDGE + "gb", 0.5 * vm1)]
         for name in SEQUENCER_OUTPUTS:
             if name in self.waves:
-                names.append((name, 0.5 * float(np.median(self.wave("xdut.vm1")))))
+                names.append((name, 0.5 * vm1))
         return transition_times(self.waves, names, start, stop)
 
 
@@ -111,7 +123,7 @@ def rail_error(run, start, stop):
     return max(errors, key=abs)
 
 
-def check_settled(run, edges, names=("vout", "xdut.vm1", "xdut.vm2"), strict=True):
+def check_settled(run, edges, names=("vout", "xdut.vm1", "xdut.vm2"), strict=True, prefix=""):
     """Fail unless the cycle averages of VOUT and the rails agree between the first and last cycles of a window.
 
     With strict off the drifts are only printed, for a testbench whose figures come after an event that
@@ -125,7 +137,7 @@ def check_settled(run, edges, names=("vout", "xdut.vm1", "xdut.vm2"), strict=Tru
         wave = run.wave(name)
         drift = average(run.time, wave, *last) - average(run.time, wave, *first)
         limit = VOUT_DRIFT if name == "vout" else RAIL_DRIFT
-        emit(f"drift_{name.split('.')[-1]}_mv", 1e3 * drift)
+        emit(f"{prefix}drift_{name.split('.')[-1]}_mv", 1e3 * drift)
         if strict and abs(drift) > limit:
             raise MeasureError(f"{name} moved {1e3 * drift:.1f} mV across the window, so its loops had not settled")
 
@@ -136,7 +148,7 @@ def print_window_start(run, edges):
 
 
 def gb_rise_lx(run, start, stop):
-    gb = run.wave("xdut.xps.xbridge.gb")
+    gb = run.wave(BRIDGE + "gb")
     half = 0.5 * float(np.median(run.wave("xdut.vm1")))
     values = []
     for moment in crossings(run.time, gb, half, +1):
@@ -162,7 +174,7 @@ def steady(run):
     lx = run.wave("lx")
     emit("lx_min_v", float(lx[(run.time >= start) & (run.time <= stop)].min()))
     emit("lx_at_gb_rise_v", gb_rise_lx(run, start, stop))
-    peak, quiet = run.stress(start, stop, run.lx_events(start, stop))
+    peak, quiet = run.stress(start, stop, run.edge_events(start, stop))
     print_stress("", peak, quiet)
 
 
@@ -214,8 +226,10 @@ def wakeup(run):
     enable = _enable_edge(run, +1)
     vout = run.wave("vout")
     seconds, settled = settling_time(run.time, vout, TARGET, 0.02, enable, period)
-    if not settled:
-        note("the output had not settled by the end of the run; settle_us is a lower bound")
+    held = run.time[-1] - (enable + seconds)
+    if not settled or held < WAKEUP_HOLD - period:
+        raise MeasureError(f"the output was inside the 2 % band for only {held * 1e6:.2f} us at the end of the run, "
+                           f"so its settling time of at least {seconds * 1e6:.2f} us is not shown")
     emit("settle_us", seconds * 1e6)
     emit("overshoot_pct", overshoot_percent(run.time, vout, TARGET, enable, period))
     half = 0.5 * float(np.median(run.wave("xdut.vm1")))
@@ -261,18 +275,24 @@ def powerdown(run):
 
 def loop(run):
     tones = _tones(run)
+    tone_start = _marker(run, "loop_tone_start")
     start = _marker(run, "loop_window_start")
     stop = run.time[-1]
-    # the tones move the output by design, so only the rails are checked here and each fit takes out a drift
     edges = run.clock_edges()
-    check_settled(run, edges[edges >= start], names=("xdut.vm1", "xdut.vm2"))
-    before = run.wave("vout")
-    after = run.wave("sense")
+    before_edges = edges[edges <= tone_start][-2 * SETTLE_CYCLES - 1:]
+    check_settled(run, before_edges)
+    print_window_start(run, before_edges)
+    # the tones move the output by design, so only the rails are checked in the window, and each fit takes out a drift
+    check_settled(run, edges[edges >= start], names=("xdut.vm1", "xdut.vm2"), prefix="window_")
+    # the window is cut to the whole periods that the deck placed in it
+    stop = start + round((stop - start) * min(tones)) / min(tones)
+    if stop > run.time[-1] + 1e-12:
+        raise MeasureError(f"the run ends {1e9 * (stop - run.time[-1]):.2f} ns before the last whole period of the tones")
+    returned = fit_tones(run.time, run.wave("vout"), tones, start, stop)
+    injected = fit_tones(run.time, run.wave("sense"), tones, start, stop)
     gains = []
-    for frequency in tones:
-        returned = tone(run.time, before, frequency, start, stop)
-        injected = tone(run.time, after, frequency, start, stop)
-        gains.append(-returned / injected)
+    for frequency, back, sent in zip(tones, returned, injected):
+        gains.append(-back / sent)
         emit(f"loop_gain_db_{frequency / 1e6:g}mhz", 20 * np.log10(abs(gains[-1])))
         emit(f"loop_phase_deg_{frequency / 1e6:g}mhz", float(np.degrees(np.angle(gains[-1]))))
     crossover, margin = phase_margin(tones, gains)

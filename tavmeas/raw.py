@@ -35,6 +35,8 @@ def read_raw(path):
                 raise RawError(f"{path}: variable count missing")
             for _ in range(count):
                 end = data.find(b"\n", position)
+                if end < 0:
+                    raise RawError(f"{path}: the variable list is cut short")
                 fields = data[position:end].decode("latin-1").split()
                 position = end + 1
                 if len(fields) < 2:

@@ -107,6 +107,27 @@ def tone(time, values, frequency, start, stop):
     return complex(coefficients[2], -coefficients[3])
 
 
+def tones(time, values, frequencies, start, stop):
+    """Complex amplitudes of several tones fitted together with an offset and a straight line.
+
+    The window must hold a whole number of periods of every tone. A tone is orthogonal to the other tones
+    over such a window but not to the line, so fitting them one at a time would let each leak into the others.
+    """
+    length = stop - start
+    for frequency in frequencies:
+        periods = length * frequency
+        if periods < 1 - 1e-6 or abs(periods - round(periods)) > 1e-3:
+            raise MeasureError(f"the window of {length * 1e9:.3f} ns holds no whole number of periods at {frequency:.4g} Hz")
+    grid = np.linspace(start, stop, int(length * max(frequencies) * 40) + 1)
+    sampled = np.interp(grid, time, values)
+    columns = [np.ones_like(grid), grid - start]
+    for frequency in frequencies:
+        angle = 2 * np.pi * frequency * grid
+        columns += [np.cos(angle), np.sin(angle)]
+    coefficients, *_ = np.linalg.lstsq(np.column_stack(columns), sampled, rcond=None)
+    return [complex(coefficients[2 + 2 * index], -coefficients[3 + 2 * index]) for index in range(len(frequencies))]
+
+
 def phase_margin(frequencies, loop_gains):
     """Crossover frequency and phase margin from loop gain T = -out/in at a few tones."""
     order = np.argsort(frequencies)

@@ -25,6 +25,8 @@ def steady_folder(tmp_path, supply_current, vout_drift=0.0, vm1=1.667, vm2=3.333
         "time": time, "v(clk)": clock, "v(vout)": vout, "i(vload)": np.full_like(time, 0.1),
         "v(vsup)": np.full_like(time, 5.0), "i(vsup)": np.full_like(time, -supply_current),
         "v(lx)": lx, "v(xdut.vm1)": np.full_like(time, vm1), "v(xdut.vm2)": np.full_like(time, vm2), "v(xdut.gb)": gb,
+        "v(xdut.xps.xbridge.gb)": gb, "v(xdut.xps.xbridge.gm)": np.where(lx > 0, vm2, vm1),
+        "v(xdut.xps.xbridge.gt)": np.where(lx > 0, vm2, 5.0),
         "v(vin)": np.full_like(time, 5.0),
     }
     os.makedirs(tmp_path, exist_ok=True)
@@ -84,6 +86,58 @@ def test_steady_fails_on_a_window_that_has_not_settled(tmp_path, capsys, monkeyp
     folder = steady_folder(tmp_path / "slow", 0.048, vout_drift=-0.01)
     assert bench.main(["bench", "steady", folder]) == 0
     assert figures(capsys.readouterr().out)["drift_vout_mv"] == pytest.approx(-3.75, abs=0.1)
+
+
+FORCED_CELLS = """.subckt tavstack vin gnd lx vout ref clk en pgood
+Xpc lx gm x2 x2 sky130_fd_pr__pfet_01v8 w=1 l=0.15
+.ends
+"""
+
+
+def forced_edge_folder(tmp_path, gates=True):
+    """PA turns on 0.6 ns before LX rises, and X2 sits 2.7 V above LX until it does."""
+    period = 10e-9
+    time = np.linspace(0, 400e-9, 40001)
+    phase = time % period
+    lx = np.where(phase < 3.6e-9, 5.0, 0.0)
+    forced = phase >= 9.4e-9
+    columns = {
+        "time": time, "v(clk)": np.where(phase < period / 2, 1.8, 0.0), "v(vout)": np.full_like(time, 1.8),
+        "i(vload)": np.full_like(time, 0.1), "v(vsup)": np.full_like(time, 5.0), "i(vsup)": np.full_like(time, -0.05),
+        "v(vin)": np.full_like(time, 5.0), "v(xdut.vm1)": np.full_like(time, 5 / 3),
+        "v(xdut.vm2)": np.full_like(time, 10 / 3), "v(lx)": lx,
+        "v(xdut.x2)": np.where(lx > 0, lx, np.where(forced, 2.7, 5 / 3)),
+        "v(xdut.gm)": np.where(lx > 0, 10 / 3, 5 / 3),
+    }
+    if gates:
+        columns["v(xdut.xps.xbridge.gt)"] = np.where(forced | (phase < 3.6e-9), 10 / 3, 5.0)
+        columns["v(xdut.xps.xbridge.gm)"] = columns["v(xdut.gm)"]
+        columns["v(xdut.xps.xbridge.gb)"] = np.where((phase >= 4e-9) & (phase < 9.2e-9), 5 / 3, 0.0)
+    os.makedirs(tmp_path, exist_ok=True)
+    with open(os.path.join(tmp_path, "cells.spice"), "w") as handle:
+        handle.write(FORCED_CELLS)
+    with open(os.path.join(tmp_path, "run.sp"), "w") as handle:
+        handle.write(DECK)
+    write_binary(os.path.join(tmp_path, "steady.raw"), list(columns), np.column_stack(list(columns.values())))
+    return str(tmp_path)
+
+
+def test_steady_window_leaves_out_a_forced_edge_that_starts_with_the_gates(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(bench, "gb_rise_lx", lambda run, start, stop: 0.0)
+    folder = forced_edge_folder(tmp_path)
+    assert bench.main(["bench", "steady", folder]) == 0
+    values = figures(capsys.readouterr().out)
+    # PC's drain-source through the forced edge, more than 1 ns after LX last moved
+    assert values["stress_peak_v"] == pytest.approx(2.7, abs=1e-3)
+    # a domain in the on and off states
+    assert values["stress_steady_v"] == pytest.approx(5 / 3, abs=1e-3)
+
+
+def test_steady_fails_without_the_bridge_gates(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(bench, "gb_rise_lx", lambda run, start, stop: 0.0)
+    folder = forced_edge_folder(tmp_path, gates=False)
+    assert bench.main(["bench", "steady", folder]) == 1
+    assert "xbridge.gt" in capsys.readouterr().err
 
 
 def test_missing_run_folder_fails(tmp_path, capsys):
@@ -172,6 +226,74 @@ def test_sleep_fails_when_the_run_ends_above_the_ramp_floor(tmp_path, capsys):
     folder = sleep_folder(tmp_path / "short", 0.45e-6)
     assert bench.main(["bench", "sleep", folder]) == 1
     assert "above the ramp floor" in capsys.readouterr().err
+
+
+def wakeup_folder(path, stop):
+    """EN rises at 0.1 us, the enables follow, and the output rises as 1.8 V (1 - exp(-t / 0.3 us)) from 0.7 us."""
+    time = np.linspace(0, stop, int(stop / 25e-12) + 1)
+    enable = np.where(time < 0.1e-6, 0.0, 1.8)
+    after = np.clip(time - 0.7e-6, 0, None)
+    columns = {
+        "v(en)": enable, "v(vout)": np.where(time > 0.7e-6, 1.8 * (1 - np.exp(-after / 0.3e-6)), 0.0),
+        "i(vload)": np.full_like(time, 0.05),
+        "v(xdut.bias_en)": np.where(time > 0.12e-6, 1.667, 0.0),
+        "v(xdut.drv_en)": np.where(time > 0.7e-6, 1.667, 0.0),
+        "v(xdut.ss_en)": np.where(time > 0.75e-6, 1.667, 0.0),
+    }
+    return converter_folder(path, "wakeup", time, columns)
+
+
+def test_wakeup_known_answers(tmp_path, capsys):
+    folder = wakeup_folder(tmp_path / "wakeup", 2.4e-6)
+    assert bench.main(["bench", "wakeup", folder]) == 0
+    values = figures(capsys.readouterr().out)
+    # 0.6 us to the start of the rise, then 0.3 us times ln(50)
+    assert values["settle_us"] == pytest.approx(0.6 + 0.3 * np.log(50), abs=0.02)
+    assert values["overshoot_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert values["ss_en_ns"] == pytest.approx(650, abs=1)
+
+
+def test_wakeup_fails_when_the_run_ends_soon_after_the_band_is_reached(tmp_path, capsys):
+    folder = wakeup_folder(tmp_path / "short", 2.1e-6)
+    assert bench.main(["bench", "wakeup", folder]) == 1
+    assert "inside the 2 % band for only" in capsys.readouterr().err
+
+
+def loop_folder(path, markers=True):
+    """Tones from 0.5 us, with loop gain T = (8 MHz / f) exp(-j (90 + 30 f / 8 MHz) degrees), so 60 degrees at 8 MHz."""
+    time = np.linspace(0, 1.1e-6, 44001)
+    start = 0.5e-6
+    on = time > start
+    sense = np.full_like(time, 1.8)
+    vout = np.full_like(time, 1.8)
+    for frequency in (4e6, 6e6, 8e6, 10e6, 12e6):
+        gain = (8e6 / frequency) * np.exp(-1j * np.radians(90 + 30 * frequency / 8e6))
+        phasor = -1j * 8e-3 * np.exp(1j * 2 * np.pi * frequency * (time - start))
+        sense += on * np.real(phasor)
+        vout += on * np.real(-gain * phasor)
+    folder = converter_folder(path, "loop", time, {"v(vout)": vout, "v(sense)": sense, "i(vload)": np.full_like(time, 0.05)})
+    if markers:
+        with open(os.path.join(folder, "markers.txt"), "w") as handle:
+            handle.write("loop_tone_start = 5e-07\nloop_window_start = 6e-07\n")
+            handle.write("".join(f"tone{index} = {frequency:g}\n" for index, frequency in enumerate((4e6, 6e6, 8e6, 10e6, 12e6), 1)))
+    return folder
+
+
+def test_loop_known_answers(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(bench, "gb_rise_lx", lambda run, start, stop: 0.0)
+    folder = loop_folder(tmp_path / "loop")
+    assert bench.main(["bench", "loop", folder]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["crossover_mhz"] == pytest.approx(8.0, rel=0.01)
+    assert values["phase_margin_deg"] == pytest.approx(60.0, abs=0.5)
+    assert values["loop_gain_db_4mhz"] == pytest.approx(20 * np.log10(2), abs=0.05)
+
+
+def test_loop_fails_without_its_markers(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(bench, "gb_rise_lx", lambda run, start, stop: 0.0)
+    folder = loop_folder(tmp_path / "bare", markers=False)
+    assert bench.main(["bench", "loop", folder]) == 1
+    assert "markers.txt" in capsys.readouterr().err
 
 
 def test_run_minutes_from_deck_to_waveforms(tmp_path):

@@ -61,3 +61,11 @@ def test_garbled_header_fails(tmp_path):
         handle.write("Title: case\nNo. Points: 2\nBinary:\n")
     with pytest.raises(RawError):
         read_raw(path)
+
+
+def test_variable_list_cut_short_fails(tmp_path):
+    path = os.path.join(tmp_path, "case.raw")
+    with open(path, "w") as handle:
+        handle.write("Title: case\nNo. Variables: 3\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(lx)\tvoltage")
+    with pytest.raises(RawError):
+        read_raw(path)

@@ -100,3 +100,18 @@ def test_phase_margin_needs_a_crossing():
     frequencies = [1e6, 2e6]
     with pytest.raises(waves.MeasureError):
         waves.phase_margin(frequencies, [10 + 0j, 5 + 0j])
+
+
+def test_tones_fitted_together_through_a_drift():
+    time = np.linspace(0, 1e-6, 20001)
+    values = 0.3 + 0.02 * time / 1e-6 + 0.01 * np.cos(2 * np.pi * 4e6 * time) + 0.003 * np.sin(2 * np.pi * 10e6 * time)
+    first, second = waves.tones(time, values, [4e6, 10e6], 0.25e-6, 0.75e-6)
+    assert first == pytest.approx(complex(0.01, 0), abs=1e-6)
+    # a sine is the phasor -j
+    assert second == pytest.approx(complex(0, -0.003), abs=1e-6)
+
+
+def test_tones_need_whole_periods():
+    time = np.linspace(0, 1e-6, 20001)
+    with pytest.raises(waves.MeasureError):
+        waves.tones(time, np.zeros_like(time), [4e6, 6e6], 0.25e-6, 0.6e-6)
