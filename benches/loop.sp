@@ -16,8 +16,8 @@ rload load 0 {1.8/iload}
 * five tones of 8 mv from the time held by tstart, which the control block sets once the loops have settled
 * tstart starts a second out
 vtstart tstart 0 1
-binj sense vout v = (time > v(tstart)) * 8m * (sin(6.2832e6 * 4 * (time - v(tstart))) + sin(6.2832e6 * 6 * (time - v(tstart)))
-+ + sin(6.2832e6 * 8 * (time - v(tstart))) + sin(6.2832e6 * 10 * (time - v(tstart))) + sin(6.2832e6 * 12 * (time - v(tstart))))
+binj sense vout v = (time > v(tstart)) * 8m * (sin(6.2832e6 * (time - v(tstart))) + sin(6.2832e6 * 2 * (time - v(tstart)))
++ + sin(6.2832e6 * 3 * (time - v(tstart))) + sin(6.2832e6 * 4 * (time - v(tstart))) + sin(6.2832e6 * 6 * (time - v(tstart))))
 
 .option reltol=3e-3
 
@@ -55,23 +55,23 @@ while stop_at < 1.001u
   resume
 end
 
-* the window opens 0.1 us after the tones start, once their own transient has died away, and holds 0.5 us,
+* the window opens 0.1 us after the tones start, once their own transient has died away, and holds 1 us,
 * which is a whole number of periods of every tone and of the clock
 let tone_at = stop_at + 4n
 alter vtstart dc = $&tone_at
 let window_at = tone_at + 0.1u
-let end_at = window_at + 0.5u
+let end_at = window_at + 1u
 delete all
 stop when time > $&end_at
 resume
 write loop.raw
 echo "loop_tone_start = $&tone_at" > markers.txt
 echo "loop_window_start = $&window_at" >> markers.txt
-echo "tone1 = 4e6" >> markers.txt
-echo "tone2 = 6e6" >> markers.txt
-echo "tone3 = 8e6" >> markers.txt
-echo "tone4 = 10e6" >> markers.txt
-echo "tone5 = 12e6" >> markers.txt
+echo "tone1 = 1e6" >> markers.txt
+echo "tone2 = 2e6" >> markers.txt
+echo "tone3 = 3e6" >> markers.txt
+echo "tone4 = 4e6" >> markers.txt
+echo "tone5 = 6e6" >> markers.txt
 unlet area drift moved e0 e1 e2 e3 i0 i1 i2 i3 stop_at tone_at window_at end_at
 .endc
 .end

@@ -175,3 +175,8 @@ Raw reader on a cut variable list
 ---------------------------------
 
 A raw file cut short inside its variable list made the reader start again from the top of the file without end, and a measurement test held 17 GB before it was stopped. The reader now fails on a variable list that is cut short, and a test covers it.
+
+Loop gain of the switching converter
+------------------------------------
+
+The injection run read -4 to -11 dB from 4 to 12 MHz at tt, so no crossover was found, against 8.0 MHz and 61.7 degrees from the amplifier's AC testbench with an ideal modulator. The same five tones on the controller with its behavioural bridge (benches/blocks/controller_loop_tran.sp with the tones added, tt, 50 mA, 2026-12-21) read 7.3 MHz and 60.2 degrees, so the injection itself holds. On the converter, with the tones started once the output had settled (loop at tt, 5.0 V, 50 mA, 2026-12-21), the response from the sense pin to the amplifier output matched the network (-8.6 dB at 8 MHz), but the power stage from the amplifier output to VOUT gave 6.8 dB at 4 MHz and 0.3 dB at 8 MHz, against 16.7 and 7.4 dB for the ideal modulator and the LC, and 34 degrees less lag at 8 MHz. That is what a damping resistance in series with the LC would do. The likely cause, not yet shown by a separate run, is that at 50 mA the valley current is negative, so the inductor commutates LX through both dead times, and the part of the duty that the dead times add falls as the current rises. The loop therefore crosses near 2 MHz at tt with a wide margin. The tones now start once the output has settled, run from 1 to 6 MHz over a window of 1 us, and are fitted together, because a tone fitted alone with the window's straight line leaks into the others through that line (0.3 to 0.6 dB and 2 to 3 degrees on a known loop).

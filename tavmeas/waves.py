@@ -118,7 +118,8 @@ def tones(time, values, frequencies, start, stop):
         periods = length * frequency
         if periods < 1 - 1e-6 or abs(periods - round(periods)) > 1e-3:
             raise MeasureError(f"the window of {length * 1e9:.3f} ns holds no whole number of periods at {frequency:.4g} Hz")
-    grid = np.linspace(start, stop, int(length * max(frequencies) * 40) + 1)
+    # 50 ps steps, so that the switching ripple and its harmonics cannot alias onto a tone
+    grid = np.linspace(start, stop, max(int(length * max(frequencies) * 40), int(length / 50e-12)) + 1)
     sampled = np.interp(grid, time, values)
     columns = [np.ones_like(grid), grid - start]
     for frequency in frequencies:
