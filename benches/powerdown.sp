@@ -1,4 +1,4 @@
-powerdown: supply current and device voltages with EN low
+powerdown: supply current and device voltages with EN low, from the DC operating point
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/tavstack.sp
 .param vdd=5.25 vio=1.8 vref=0.9 refon=1
@@ -13,13 +13,28 @@ vsense sense vout 0
 vload vout load 0
 rload load 0 36
 
-.option reltol=3e-3
+* newton iteration fails from all nodes at zero, so it starts from the power-down state written from vdd:
+* each domain a third of vin, the ladder taps with their rails, both holder enables low in their domains,
+* and the bridge with gt at vin, gm and gb at vm1 and the n stack on.
+* a nodeset is released after the first iterations, so the rails settle where the circuit holds them
+.nodeset v(xdut.vm1)={vdd/3} v(xdut.vm2)={2*vdd/3}
+.nodeset v(xdut.ref1n)={vdd/3} v(xdut.ref1p)={vdd/3} v(xdut.ref2n)={2*vdd/3} v(xdut.ref2p)={2*vdd/3}
+.nodeset v(xdut.hold_mid)={vdd/3} v(xdut.hold_top)={2*vdd/3}
+.nodeset v(xdut.xhold_mid.a)={2*vdd/3} v(xdut.xhold_mid.b)={vdd/3} v(xdut.xhold_top.a)={vdd} v(xdut.xhold_top.b)={2*vdd/3}
+.nodeset v(xdut.xps.xbridge.gt)={vdd} v(xdut.xps.xbridge.x1)={2*vdd/3} v(xdut.xps.xbridge.x2)={vdd/3} v(xdut.xps.xbridge.gm)={vdd/3}
+.nodeset v(xdut.xps.xbridge.gb)={vdd/3} v(lx)=0 v(xdut.xps.xbridge.y1)=0 v(xdut.xps.xbridge.y2)=0
+.nodeset v(xdut.xps.pa_on)={2*vdd/3} v(xdut.xps.gm_down)={2*vdd/3} v(xdut.xps.na_off)=0
+
+* with every p device of the stack off, newton iteration can take more than the default 100 steps
+.option reltol=3e-3 itl1=500
 
 .control
 set num_threads=1
-* the converter's operating point has more than one solution, so it is reached by a transient from zero
-optran 0 0 0 10n 20u 0
-tran 1n 3u 0 10n
+* the rails settle with about 260 us through the ladder, so the figures come from the DC solution at the
+* transient's first point; the measurement fails if ngspice reached it by its transient fallback instead.
+* the clock then runs from that state, and what it draws counts as well.
+* the cosimulation runs once per deck, so there is no separate op analysis
+tran 1n 2u 0 10n
 write powerdown.raw
 .endc
 .end

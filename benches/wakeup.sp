@@ -14,12 +14,20 @@ vsense sense vout 0
 vload vout load 0
 rload load 0 {1.8/iload}
 
-.option reltol=3e-3
+* the run starts from the power-down operating point, found from the same starting state as the powerdown testbench
+.nodeset v(xdut.vm1)={vdd/3} v(xdut.vm2)={2*vdd/3}
+.nodeset v(xdut.ref1n)={vdd/3} v(xdut.ref1p)={vdd/3} v(xdut.ref2n)={2*vdd/3} v(xdut.ref2p)={2*vdd/3}
+.nodeset v(xdut.hold_mid)={vdd/3} v(xdut.hold_top)={2*vdd/3}
+.nodeset v(xdut.xhold_mid.a)={2*vdd/3} v(xdut.xhold_mid.b)={vdd/3} v(xdut.xhold_top.a)={vdd} v(xdut.xhold_top.b)={2*vdd/3}
+.nodeset v(xdut.xps.xbridge.gt)={vdd} v(xdut.xps.xbridge.x1)={2*vdd/3} v(xdut.xps.xbridge.x2)={vdd/3} v(xdut.xps.xbridge.gm)={vdd/3}
+.nodeset v(xdut.xps.xbridge.gb)={vdd/3} v(lx)=0 v(xdut.xps.xbridge.y1)=0 v(xdut.xps.xbridge.y2)=0
+.nodeset v(xdut.xps.pa_on)={2*vdd/3} v(xdut.xps.gm_down)={2*vdd/3} v(xdut.xps.na_off)=0
+
+* with every p device of the stack off, newton iteration can take more than the default 100 steps
+.option reltol=3e-3 itl1=500
 
 .control
 set num_threads=1
-* the converter's operating point has more than one solution, so it is reached by a transient from zero
-optran 0 0 0 10n 20u 0
 * past 3 us after enable, so that a settling time beyond the limit reads as one
 tran 0.05n 3.2u 0 0.5n
 write wakeup.raw

@@ -1,13 +1,16 @@
 .subckt bridge vin vm2 vm1 gnd lx pa_on gm_down na_off
 
 * p stack
-* 6 mm: 0.74 ohm at 1.58 v drive
-Xpa x1 gt vin vin sky130_fd_pr__pfet_01v8 w=250 l=0.15 nf=50 m=24 ad=36.25 as=37.7 pd=264.5 ps=275.1 nrd=0.00116 nrs=0.00116
-* 6 mm: matches pa
-Xpb x2 vm2 x1 x1 sky130_fd_pr__pfet_01v8 w=250 l=0.15 nf=50 m=24 ad=36.25 as=37.7 pd=264.5 ps=275.1 nrd=0.00116 nrs=0.00116
-* 8 mm: 0.55 ohm at 1.58 v drive
-* the lvt device at 0.35 um lowered the rising-edge drain-source peak by only 0.1 v for 50 % more gate charge, so the standard device stays
-Xpc lx gm x2 x2 sky130_fd_pr__pfet_01v8 w=250 l=0.15 nf=50 m=32 ad=36.25 as=37.7 pd=264.5 ps=275.1 nrd=0.00116 nrs=0.00116
+* high threshold: at 0.15 um the standard device leaks 28 ua/mm with its gate at its source (ff, 85 c), the hvt device 5 na/mm
+* 7.25 mm: 0.73 ohm at 1.58 v drive, as the 6 mm standard device
+Xpa x1 gt vin vin sky130_fd_pr__pfet_01v8_hvt w=250 l=0.15 nf=50 m=29 ad=36.25 as=37.7 pd=264.5 ps=275.1 nrd=0.00116 nrs=0.00116
+* high threshold as pa: the blocking devices hold every off p device between two rails, so each must leak little
+* 7.25 mm: matches pa
+Xpb x2 vm2 x1 x1 sky130_fd_pr__pfet_01v8_hvt w=250 l=0.15 nf=50 m=29 ad=36.25 as=37.7 pd=264.5 ps=275.1 nrd=0.00116 nrs=0.00116
+* 9.5 mm: 0.56 ohm at 1.58 v drive
+* the lvt device at 0.35 um lowered the rising-edge drain-source peak by only 0.1 v for 50 % more gate charge, and leaks
+* high threshold as pa; at the edge current it needs about 0.14 v more gate-source than the 8 mm standard device
+Xpc lx gm x2 x2 sky130_fd_pr__pfet_01v8_hvt w=250 l=0.15 nf=50 m=38 ad=36.25 as=37.7 pd=264.5 ps=275.1 nrd=0.00116 nrs=0.00116
 
 * n stack
 * 4 mm: 0.26 ohm at 1.58 v drive
@@ -35,7 +38,9 @@ Xgtn gt pa_on vm2 vm2 sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 
 
 * gm output stage
 * 480/240 um: clamps gm at the rails, because pc and nc couple about half of each lx step into gm
-Xgmp gm gm_down vm2 vm2 sky130_fd_pr__pfet_01v8 w=480 l=0.15 nf=96 ad=69.6 as=71.05 pd=507.8 ps=518.4 nrd=0.0006042 nrs=0.0006042
+* the pull-up is high threshold and 580 um for the same drive: off across the middle domain in power-down,
+* the standard device leaked 7 ua (ff, 85 c) and squeezed that domain against the ladder
+Xgmp gm gm_down vm2 vm2 sky130_fd_pr__pfet_01v8_hvt w=580 l=0.15 nf=116 ad=84.1 as=85.55 pd=613.6 ps=624.2 nrd=0.0005 nrs=0.0005
 Xgmn gm gm_down vm1 vm1 sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.25 pd=253.9 ps=264.5 nrd=0.001208 nrs=0.001208
 
 * gb output stage

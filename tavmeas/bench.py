@@ -1,7 +1,8 @@
 """Figures of the tavstack testbenches, printed as 'name = number' for the sign-off tool.
 
 Run after a deck, from the project root: python3 -m tavmeas.bench BENCH [RUN_FOLDER].
-The run folder defaults to $SIGNOFF_DIR and must hold BENCH.raw, run.sp and cells.spice.
+The run folder defaults to $SIGNOFF_DIR and must hold BENCH.raw, run.sp and cells.spice, and for powerdown and
+wakeup also the deck's run.log.
 """
 
 import os
@@ -24,6 +25,10 @@ SETTLE_CYCLES = 5
 VOUT_DRIFT = 4e-3
 RAIL_DRIFT = 10e-3
 SEQUENCER_OUTPUTS = ("xdut.bias_en", "xdut.ea_en", "xdut.drv_en", "xdut.ss_en")
+
+# power-down: whole clock cycles averaged after the operating point
+POWERDOWN_CYCLES = 100
+TRANSIENT_FALLBACK = "transient op started"
 
 
 class Run:
@@ -210,6 +215,8 @@ def idle(run):
 
 
 def wakeup(run):
+    # the run starts from the power-down operating point
+    check_operating_point(run.folder)
     period = run.period()
     enable = _enable_edge(run, +1)
     vout = run.wave("vout")
@@ -248,15 +255,37 @@ def sleep(run):
     print_stress("", peak, None)
 
 
+def check_operating_point(folder):
+    """Fail when ngspice reached the operating point by its transient fallback, which is not a DC solution."""
+    log = os.path.join(folder, "run.log")
+    if not os.path.exists(log):
+        raise MeasureError(f"{log} is missing")
+    with open(log, errors="replace") as handle:
+        if TRANSIENT_FALLBACK in handle.read().lower():
+            raise MeasureError("ngspice reached the operating point by its transient fallback, not by Newton iteration")
+
+
 def powerdown(run):
-    start = run.time[-1] - 1e-6
-    emit("supply_current_ua", 1e6 * average(run.time, -run.wave("i(vsup)"), start, run.time[-1]))
-    emit("vm1_v", average(run.time, run.wave("xdut.vm1"), start, run.time[-1]))
-    emit("vm2_v", average(run.time, run.wave("xdut.vm2"), start, run.time[-1]))
-    quiet_start = run.time[-1] - 2e-6
-    peak, quiet = run.stress(quiet_start, run.time[-1], [])
-    emit("stress_steady_v", quiet.volts)
-    note(f"stress_steady_v set by {quiet.device} ({quiet.pair})")
+    # the transient's first sample is the DC operating point
+    check_operating_point(run.folder)
+    first = run.time == run.time[0]
+    steady = -float(run.wave("i(vsup)")[0])
+
+    # the clock runs in power-down, so its current counts if it draws any
+    edges = run.window_edges(POWERDOWN_CYCLES)
+    clocked = average(run.time, -run.wave("i(vsup)"), edges[0], edges[-1])
+    emit("operating_point_current_ua", 1e6 * steady)
+    emit("clocked_current_ua", 1e6 * clocked)
+    emit("supply_current_ua", 1e6 * max(steady, clocked))
+    emit("vm1_v", float(run.wave("xdut.vm1")[0]))
+    emit("vm2_v", float(run.wave("xdut.vm2")[0]))
+
+    held = worst_pair(run.waves, run.devices, first)
+    _, clocked_stress = run.stress(run.time[0], run.time[-1], [])
+    worst, where = max((held, "the operating point"), (clocked_stress, "the clocked transient"),
+                       key=lambda pair: pair[0].volts)
+    emit("stress_steady_v", worst.volts)
+    note(f"stress_steady_v set by {worst.device} ({worst.pair}) in {where}")
 
 
 def loop(run):

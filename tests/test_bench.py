@@ -191,3 +191,114 @@ def test_sleep_prints_but_accepts_a_drift_before_enable_falls(tmp_path, capsys):
     folder = sleep_folder(tmp_path / "drifting", 0.6e-6, rising_before=0.02)
     assert bench.main(["bench", "sleep", folder]) == 0
     assert figures(capsys.readouterr().out)["drift_vout_mv"] == pytest.approx(5.0, abs=0.2)
+
+
+def powerdown_folder(path, steady_ua=25.0, clock_ua=0.0, fallback=False, clock=True, gb_point=1.75, gb_clocked=1.75):
+    time = np.linspace(0, 2e-6, 20001)
+    period = 10e-9
+    # each clock cycle draws a 1 ns pulse on top of the steady current, away from the operating point at t = 0
+    pulse = np.where(((time - 5e-9) % period) < 1e-9, 10 * clock_ua, 0.0)
+    # xgbd holds vm1 (1.75 v) from gate to source, and gb from drain to source
+    gb = np.full_like(time, gb_clocked)
+    gb[0] = gb_point
+    columns = {
+        "time": time,
+        "v(clk)": np.where((time % period) < period / 2, 1.8, 0.0) if clock else np.zeros_like(time),
+        "i(vsup)": -1e-6 * (steady_ua + pulse),
+        "v(xdut.vm1)": np.full_like(time, 1.75), "v(xdut.vm2)": np.full_like(time, 3.5),
+        "v(lx)": np.zeros_like(time), "v(xdut.gb)": gb,
+        "v(vin)": np.full_like(time, 5.25), "v(vout)": np.zeros_like(time),
+    }
+    os.makedirs(path, exist_ok=True)
+    with open(os.path.join(path, "cells.spice"), "w") as handle:
+        handle.write(CELLS)
+    with open(os.path.join(path, "run.sp"), "w") as handle:
+        handle.write(DECK)
+    with open(os.path.join(path, "run.log"), "w") as handle:
+        handle.write("Note: Transient op started\n" if fallback else "Doing analysis at TEMP = 85.000000\n")
+    write_binary(os.path.join(path, "powerdown.raw"), list(columns), np.column_stack(list(columns.values())))
+    return str(path)
+
+
+def test_powerdown_known_answers(tmp_path, capsys):
+    folder = powerdown_folder(tmp_path / "quiet", steady_ua=25.0)
+    assert bench.main(["bench", "powerdown", folder]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["supply_current_ua"] == pytest.approx(25.0, rel=1e-3)
+    assert values["vm1_v"] == pytest.approx(1.75)
+    assert values["stress_steady_v"] == pytest.approx(1.75, rel=1e-3)
+
+
+def test_powerdown_takes_the_larger_of_steady_and_clocked_current(tmp_path, capsys):
+    # 2 uA of clock current is a 20 uA pulse for a tenth of each cycle
+    folder = powerdown_folder(tmp_path / "clocked", steady_ua=25.0, clock_ua=2.0)
+    assert bench.main(["bench", "powerdown", folder]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["clocked_current_ua"] == pytest.approx(27.0, rel=0.01)
+    assert values["supply_current_ua"] == pytest.approx(27.0, rel=0.01)
+    assert values["operating_point_current_ua"] == pytest.approx(25.0, rel=1e-3)
+    # a transient that reads lower than the operating point leaves the operating point's figure
+    folder = powerdown_folder(tmp_path / "lower", steady_ua=25.0, clock_ua=-5.0)
+    assert bench.main(["bench", "powerdown", folder]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["clocked_current_ua"] == pytest.approx(20.0, rel=0.01)
+    assert values["supply_current_ua"] == pytest.approx(25.0, rel=1e-3)
+
+
+def test_powerdown_stress_is_the_worse_of_operating_point_and_clocked_run(tmp_path, capsys):
+    folder = powerdown_folder(tmp_path / "held", gb_point=1.90)
+    assert bench.main(["bench", "powerdown", folder]) == 0
+    output = capsys.readouterr().out
+    assert figures(output)["stress_steady_v"] == pytest.approx(1.90, rel=1e-3)
+    assert "in the operating point" in output
+    folder = powerdown_folder(tmp_path / "clocked", gb_clocked=1.95)
+    assert bench.main(["bench", "powerdown", folder]) == 0
+    output = capsys.readouterr().out
+    assert figures(output)["stress_steady_v"] == pytest.approx(1.95, rel=1e-3)
+    assert "in the clocked transient" in output
+
+
+def test_powerdown_fails_on_the_transient_fallback_or_a_missing_log(tmp_path, capsys):
+    folder = powerdown_folder(tmp_path / "fallback", fallback=True)
+    assert bench.main(["bench", "powerdown", folder]) == 1
+    assert "transient fallback" in capsys.readouterr().err
+    folder = powerdown_folder(tmp_path / "log")
+    os.remove(os.path.join(folder, "run.log"))
+    assert bench.main(["bench", "powerdown", folder]) == 1
+    assert "run.log is missing" in capsys.readouterr().err
+
+
+def test_powerdown_fails_when_the_clock_stops(tmp_path, capsys):
+    folder = powerdown_folder(tmp_path / "stopped", clock=False)
+    assert bench.main(["bench", "powerdown", folder]) == 1
+    assert "clock does not run" in capsys.readouterr().err
+
+
+def wakeup_folder(path, fallback=False):
+    time = np.linspace(0, 3.2e-6, 32001)
+    enable = 10e-9
+    after = np.clip(time - enable, 0, None)
+    columns = {
+        "v(en)": np.where(time > enable, 1.8, 0.0),
+        # 0.3 us from enable, inside 2 % of 1.8 V after 0.3 us times ln(50)
+        "v(vout)": 1.8 * (1 - np.exp(-after / 0.3e-6)),
+        "v(xdut.bias_en)": np.where(time > enable + 20e-9, 1.667, 0.0),
+        "v(xdut.drv_en)": np.where(time > enable + 600e-9, 1.667, 0.0),
+        "v(xdut.ss_en)": np.where(time > enable + 650e-9, 1.667, 0.0),
+    }
+    folder = converter_folder(path, "wakeup", time, columns)
+    with open(os.path.join(folder, "run.log"), "w") as handle:
+        handle.write("Note: Transient op started\n" if fallback else "Doing analysis at TEMP = 27.000000\n")
+    return folder
+
+
+def test_wakeup_known_answers(tmp_path, capsys):
+    assert bench.main(["bench", "wakeup", wakeup_folder(tmp_path / "wake")]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["settle_us"] == pytest.approx(0.3 * np.log(50), abs=0.015)
+    assert values["drv_en_ns"] == pytest.approx(600, abs=1)
+
+
+def test_wakeup_fails_when_it_does_not_start_from_the_operating_point(tmp_path, capsys):
+    assert bench.main(["bench", "wakeup", wakeup_folder(tmp_path / "fallback", fallback=True)]) == 1
+    assert "transient fallback" in capsys.readouterr().err
