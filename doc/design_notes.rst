@@ -18,6 +18,8 @@ Deep n-well junction model unusable in transient
 
 The kit's parasitic p-well to deep n-well diode (sky130_fd_pr__model__parasitic__diode_pw2dn) returned 4e11 A at 3 V of reverse bias in ngspice, which turned the power-down operating point into nonsense (VM1 at 4.4 V). The deep n-well junctions are left out of the schematics. Their capacitance returns with extraction of the drawn bridge.
 
+The fault is reproduced by benches/blocks/deep_nwell_junction.sp, one diode of the NA well's size (4800 um2) written as the kit's diode symbol writes it, with the deep n-well at 5.25 V and the well fed from 1.75 V through 60 kOhm, as the rails are in power-down (ff, 85 C, 2026-12-21). Its transient stops at the first point with "Timestep too small", and in trials of the same diode an operating point reported a singular matrix at the well node and then did not finish its transient fallback. Only a well that is itself a source node solved. The model's series resistance is 900e-12 Ohm over the area in um2, 0.19 pOhm here, and its conductance swamps the rest of the well's row in the matrix. With that resistance set to zero by altermod, the same deck solves and the junction leaks 72.5 pA at 3.5 V of reverse bias, about 15 fA/um2, nearly independent of the bias. The 4e11 A of the first trial was not reproduced. The fault is therefore taken as one of the kit's model in ngspice, and the wells stay capacitors. The estimated deep n-well p-wells of the schematics (3.98 pF at 0.25 fF/um2, about 16,000 um2) leak about 0.24 nA at fast and 85 C, which adds nothing visible to the power-down current below.
+
 Wide lvt devices have no model bin
 ----------------------------------
 
@@ -93,6 +95,8 @@ Operating point of the whole converter
 
 The converter's operating point failed Newton iteration, gmin stepping and source stepping. The DC circuit has more than one solution: with VM1 near 0.1 V the middle-domain shifter that enables the VM1 holder reads low, so the holder stays off and VM1 stays low. A transient from zero with DC sources, ngspice's transient operating point, lands in the intended state. Every converter testbench therefore sets `optran` and starts from power-down, where the sequencer holds every enable low, and raises EN.
 
+The end of that transient is not the DC state, because the rails settle through the ladder with about 260 us. With the high-threshold P stack below, a 10 us transient operating point at fast read 1.7 uA of supply current against 28.2 uA at the DC solution. The powerdown and wakeup testbenches now reach the DC solution by Newton iteration, started by nodesets written from vdd (the rails and ladder taps at thirds of VIN, both holder enables low, GT at VIN, GM and GB at VM1, the N stack on) and allowed 500 iterations. From the rails alone Newton iteration failed, and the default 100 iterations were too few once the stack no longer leaked. Their measurement fails a run whose log shows the transient fallback. No second solution of the power-down state was found: a start with VM1 at 0.1 V and VM2 at half of VIN did not converge at all. In power-down both holders are disabled whatever their shifters read, each rail is tied to its tap, and the shifters' DC branches set their state from bias_en, so the case of the earlier paragraph does not arise. ngspice runs the cosimulated sequencer once per deck, so the operating point is the first point of the transient rather than a separate op analysis.
+
 Full duty with REF at 0
 -----------------------
 
@@ -165,3 +169,18 @@ Load-step window ending inside the step
 ---------------------------------------
 
 load_step first failed its settling check at tt in the whole run of 2026-12-21 (the output moved 4.6 mV), although its deck had found the same ten cycles settled and stepped the load 4 ns after them. The measurement took the ten cycles before the load's 75 % point, and the last of them held the first 6 ns of the step. The windows before the step now end at the last clock edge before the load starts to move (its 5 % point), which matches the deck, and the deck's own check is a little tighter than the measurement's (3.5 against 4 mV on the output, 9 against 10 mV on a rail).
+
+Power-down leakage of the P stack
+---------------------------------
+
+In power-down the blocking devices hold each off P device of the stack across one domain with its gate at its source. The operating point at fast (5.25 V, 85 C) drew 160 uA, and PA, PB and PC each passed 125 to 136 uA. At 0.15 um the pfet_01v8 leaks 28 uA/mm in that state (1.75 V, ff, 85 C), against 0.12 uA/mm at 0.18 um and 5 nA/mm for pfet_01v8_hvt at 0.15 um. These device figures come from benches/blocks/p_stack_device.sp at ff and 85 C, tt and 27 C, and ss and -40 C (2026-12-21). Every one of the three must leak little, because each leaks from one rail to the next and the rails are held only by the ladder. A gate held above its source is not available: NP1 and NP2 short PB's and PC's gates to their sources, and PA's gate cannot rise above VIN without a supply above it.
+
+PA, PB and PC are now pfet_01v8_hvt at 7.25, 7.25 and 9.5 mm, 1.2 times wider for the same on-resistance at 1.58 V of drive (5.31 against 4.43 Ohm mm at tt, 27 C). The stack reads 2.02 against 2.03 Ohm at tt and 2.28 against 2.27 Ohm at ss, -40 C. Gate charge from off to on at 1.58 V is 0.37 against 0.40 pC per 250 um, so PA takes 10.8 pC against 9.6 pC and PC 14.1 pC against 12.8 pC, about 0.4 mW more drive at 100 MHz. The cost that matters is PC's gate-source voltage at the edge current, which the forced rising edge adds to PC's drain-source voltage: 1.08 against 0.93 V at 100 mA and 1.14 against 1.00 V at 150 mA (DC, 1 V across, tt). In the steady testbench at tt, 5.0 V and 100 mA (2026-12-21, with the GM pull-up of the next entry) PC's drain-source peak on the forced rising edge rose from 2.76 to 3.24 V, while the output stayed at 1.79 V and efficiency fell from 75.1 to 74.5 %. In the wakeup testbench at tt, 5.0 V and 50 mA the output settled within 2 % in 2.24 us, and PC's drain-source peak was 3.80 V in the first soft-start cycles. The standard device at 0.18 um would have cost 0.10 to 0.13 V at the edge and 32 % more gate charge.
+
+Domains in power-down set by the remaining leakage
+--------------------------------------------------
+
+With the stack no longer leaking, the powerdown testbench at fast drew 28.2 uA but held the domains at 1.61, 1.60 and 2.03 V, so stress_powerdown read 2.04 V. The ladder holds each rail through about 70 kOhm, and the GM pull-up, a 480 um pfet_01v8, leaked 7.1 uA across the middle domain and squeezed it. The pull-up is now pfet_01v8_hvt at 580 um, and the domains hold 1.48, 1.89 and 1.88 V at fast (powerdown, 5.25 V, 85 C, 2026-12-21).
+
+Other loads of a few microamperes still set the rails. At fast the controller draws 5.0 uA from VM1 in power-down (the controller entry above recorded 58 nA), the top driver's last PMOS leaks 3.2 uA and PN1 and PN2 1.5 uA each. The clock input buffer is not gated yet and draws 5.8 uA from VM1 on average while CLK runs. The testbench's 2 us of clock from the operating point cannot show where that takes the rails. With a 5.8 uA DC load on VM1 in its place, the operating point at fast moves to VM1 at 1.28 V, with the middle domain at 2.01 V and 26.8 uA from VIN. The gated clock input of the plan is therefore needed before stress_powerdown holds with the clock running.
+
