@@ -95,7 +95,7 @@ Operating point of the whole converter
 
 The converter's operating point failed Newton iteration, gmin stepping and source stepping. The DC circuit has more than one solution: with VM1 near 0.1 V the middle-domain shifter that enables the VM1 holder reads low, so the holder stays off and VM1 stays low. A transient from zero with DC sources, ngspice's transient operating point, lands in the intended state. Every converter testbench therefore sets `optran` and starts from power-down, where the sequencer holds every enable low, and raises EN.
 
-The end of that transient is not the DC state, because the rails settle through the ladder with about 260 us. With the high-threshold P stack below, a 10 us transient operating point at fast read 1.7 uA of supply current against 28.2 uA at the DC solution. The powerdown and wakeup testbenches now reach the DC solution by Newton iteration, started by nodesets written from vdd (the rails and ladder taps at thirds of VIN, both holder enables low, GT at VIN, GM and GB at VM1, the N stack on) and allowed 500 iterations. From the rails alone Newton iteration failed, and the default 100 iterations were too few once the stack no longer leaked. Their measurement fails a run whose log shows the transient fallback. No second solution of the power-down state was found: a start with VM1 at 0.1 V and VM2 at half of VIN did not converge at all. In power-down both holders are disabled whatever their shifters read, each rail is tied to its tap, and the shifters' DC branches set their state from bias_en, so the case of the earlier paragraph does not arise. ngspice runs the cosimulated sequencer once per deck, so the operating point is the first point of the transient rather than a separate op analysis.
+The end of that transient is not the DC state, because the rails settle through the ladder with about 260 us. With the high-threshold P stack below, the powerdown testbench at fast read 1.7 uA of supply current after ngspice's default 10 us transient operating point, against 28.2 uA at the DC solution (2026-12-21). The powerdown and wakeup testbenches now reach the DC solution by Newton iteration, started by nodesets written from vdd (the rails and ladder taps at thirds of VIN, both holder enables low, GT at VIN, GM and GB at VM1, the N stack on) and allowed 500 iterations. From the rails alone Newton iteration failed, and the default 100 iterations were too few once the stack no longer leaked. Their measurement fails a run whose log shows the transient fallback. No second solution of the power-down state was found: a start with VM1 at 0.1 V and VM2 at half of VIN did not converge at all. In power-down both holders are disabled whatever their shifters read, each rail is tied to its tap, and the shifters' DC branches set their state from bias_en, so the case of the earlier paragraph does not arise. ngspice runs the cosimulated sequencer once per deck, so the operating point is the first point of the transient rather than a separate op analysis.
 
 Full duty with REF at 0
 -----------------------
@@ -180,7 +180,7 @@ PA, PB and PC are now pfet_01v8_hvt at 7.25, 7.25 and 9.5 mm, 1.2 times wider fo
 Domains in power-down set by the remaining leakage
 --------------------------------------------------
 
-With the stack no longer leaking, the powerdown testbench at fast drew 28.2 uA but held the domains at 1.61, 1.60 and 2.03 V, so stress_powerdown read 2.04 V. The ladder holds each rail through about 70 kOhm, and the GM pull-up, a 480 um pfet_01v8, leaked 7.1 uA across the middle domain and squeezed it. The pull-up is now pfet_01v8_hvt at 580 um, and the domains hold 1.48, 1.89 and 1.88 V at fast (powerdown, 5.25 V, 85 C, 2026-12-21).
+With the stack no longer leaking, the powerdown testbench at fast drew 28.2 uA at its operating point (30.0 uA with the clock running) but held the domains at 1.61, 1.60 and 2.03 V, so stress_powerdown read 2.04 V. The ladder holds each rail through about 60 kOhm at fast, and the GM pull-up, a 480 um pfet_01v8, leaked 7.1 uA across the middle domain and squeezed it. The pull-up is now pfet_01v8_hvt at 580 um, and the domains hold 1.48, 1.89 and 1.88 V at fast (powerdown, 5.25 V, 85 C, 2026-12-21). At 5.25 V the supply current with the clock running is 26.8 uA at fast, 18.5 uA at tt and 15.8 uA at slow (85 C), against 162, 34 and 17 uA before, and stress_powerdown reads 1.91 V at fast, 1.88 V at tt and 1.87 V at slow (same runs and date).
 
-Other loads of a few microamperes still set the rails. At fast the controller draws 5.0 uA from VM1 in power-down (the controller entry above recorded 58 nA), the top driver's last PMOS leaks 3.2 uA and PN1 and PN2 1.5 uA each. The clock input buffer is not gated yet and draws 5.8 uA from VM1 on average while CLK runs. The testbench's 2 us of clock from the operating point cannot show where that takes the rails. With a 5.8 uA DC load on VM1 in its place, the operating point at fast moves to VM1 at 1.28 V, with the middle domain at 2.01 V and 26.8 uA from VIN. The gated clock input of the plan is therefore needed before stress_powerdown holds with the clock running.
+Other loads of a few microamperes still set the rails. An operating point of the powerdown testbench at fast with device and block currents printed (2026-12-21) shows that the controller draws 5.0 uA from VM1 in power-down (the controller entry above recorded 58 nA), the top driver's last PMOS leaks 3.2 uA and PN1 and PN2 1.5 uA each. The clock input buffer is not gated yet and draws 5.8 uA from VM1 on average while CLK runs. The testbench's 2 us of clock from the operating point cannot show where that takes the rails. With a 5.8 uA current source from VM1 to ground in its place, the operating point of the powerdown testbench at fast moves to VM1 at 1.28 V, with the middle domain at 2.01 V and 26.8 uA from VIN (2026-12-21). The gated clock input of the plan is therefore needed before stress_powerdown holds with the clock running.
 
