@@ -175,7 +175,7 @@ Power-down leakage of the P stack
 
 In power-down the blocking devices hold each off P device of the stack across one domain with its gate at its source. The operating point at fast (5.25 V, 85 C) drew 160 uA, and PA, PB and PC each passed 125 to 136 uA. At 0.15 um the pfet_01v8 leaks 28 uA/mm in that state (1.75 V, ff, 85 C), against 0.12 uA/mm at 0.18 um and 5 nA/mm for pfet_01v8_hvt at 0.15 um. These device figures come from benches/blocks/p_stack_device.sp at ff and 85 C, tt and 27 C, and ss and -40 C (2026-12-21). Every one of the three must leak little, because each leaks from one rail to the next and the rails are held only by the ladder. A gate held above its source is not available: NP1 and NP2 short PB's and PC's gates to their sources, and PA's gate cannot rise above VIN without a supply above it.
 
-PA, PB and PC are now pfet_01v8_hvt at 7.25, 7.25 and 9.5 mm, 1.2 times wider for the same on-resistance at 1.58 V of drive (5.31 against 4.43 Ohm mm at tt, 27 C). The stack reads 2.02 against 2.03 Ohm at tt and 2.28 against 2.27 Ohm at ss, -40 C. Gate charge from off to on at 1.58 V is 0.37 against 0.40 pC per 250 um, so PA takes 10.8 pC against 9.6 pC and PC 14.1 pC against 12.8 pC, about 0.4 mW more drive at 100 MHz. The cost that matters is PC's gate-source voltage at the edge current, which the forced rising edge adds to PC's drain-source voltage: 1.08 against 0.93 V at 100 mA and 1.14 against 1.00 V at 150 mA (DC, 1 V across, tt). In the steady testbench at tt, 5.0 V and 100 mA (2026-12-21, with the GM pull-up of the next entry) PC's drain-source peak on the forced rising edge rose from 2.76 to 3.24 V, while the output stayed at 1.79 V and efficiency fell from 75.1 to 74.5 %. In the wakeup testbench at tt, 5.0 V and 50 mA the output settled within 2 % in 2.24 us, and PC's drain-source peak was 3.80 V in the first soft-start cycles. The standard device at 0.18 um would have cost 0.10 to 0.13 V at the edge and 32 % more gate charge.
+PA, PB and PC are now pfet_01v8_hvt at 7.25, 7.25 and 9.5 mm, 1.2 times wider for the same on-resistance at 1.58 V of drive (5.31 against 4.43 Ohm mm at tt, 27 C). The stack reads 2.02 against 2.03 Ohm at tt and 2.28 against 2.27 Ohm at ss, -40 C. Gate charge from off to on at 1.58 V is 0.37 against 0.40 pC per 250 um, so PA takes 10.8 pC against 9.6 pC and PC 14.1 pC against 12.8 pC, about 0.4 mW more drive at 100 MHz. The cost that matters is PC's gate-source voltage at the edge current, which the forced rising edge adds to PC's drain-source voltage: 1.08 against 0.93 V at 100 mA and 1.14 against 1.00 V at 150 mA (DC, 1 V across, tt). In the steady testbench at tt, 5.0 V and 100 mA (2026-12-21, with the GM pull-up of the next entry) PC's drain-source peak on the forced rising edge rose from 2.76 to 3.24 V, while the output stayed at 1.79 V and efficiency fell from 75.1 to 74.5 %. In the wakeup testbench at tt, 5.0 V and 50 mA the output settled within 2 % in 2.24 us as before, and PC's drain-source peak in the first soft-start cycles rose from 3.30 to 3.80 V. The standard device at 0.18 um would have cost 0.10 to 0.13 V at the edge and 32 % more gate charge.
 
 Domains in power-down set by the remaining leakage
 --------------------------------------------------
