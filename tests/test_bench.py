@@ -228,7 +228,7 @@ def test_sleep_fails_when_the_run_ends_above_the_ramp_floor(tmp_path, capsys):
     assert "above the ramp floor" in capsys.readouterr().err
 
 
-def wakeup_folder(path, stop):
+def wakeup_folder(path, stop, fallback=False):
     """EN rises at 0.1 us, the enables follow, and the output rises as 1.8 V (1 - exp(-t / 0.3 us)) from 0.7 us."""
     time = np.linspace(0, stop, int(stop / 25e-12) + 1)
     enable = np.where(time < 0.1e-6, 0.0, 1.8)
@@ -240,7 +240,10 @@ def wakeup_folder(path, stop):
         "v(xdut.drv_en)": np.where(time > 0.7e-6, 1.667, 0.0),
         "v(xdut.ss_en)": np.where(time > 0.75e-6, 1.667, 0.0),
     }
-    return converter_folder(path, "wakeup", time, columns)
+    folder = converter_folder(path, "wakeup", time, columns)
+    with open(os.path.join(folder, "run.log"), "w") as handle:
+        handle.write("Note: Transient op started\n" if fallback else "Doing analysis at TEMP = 27.000000\n")
+    return folder
 
 
 def test_wakeup_known_answers(tmp_path, capsys):
@@ -396,31 +399,6 @@ def test_powerdown_fails_when_the_clock_stops(tmp_path, capsys):
     assert "clock does not run" in capsys.readouterr().err
 
 
-def wakeup_folder(path, fallback=False):
-    time = np.linspace(0, 3.2e-6, 32001)
-    enable = 10e-9
-    after = np.clip(time - enable, 0, None)
-    columns = {
-        "v(en)": np.where(time > enable, 1.8, 0.0),
-        # 0.3 us from enable, inside 2 % of 1.8 V after 0.3 us times ln(50)
-        "v(vout)": 1.8 * (1 - np.exp(-after / 0.3e-6)),
-        "v(xdut.bias_en)": np.where(time > enable + 20e-9, 1.667, 0.0),
-        "v(xdut.drv_en)": np.where(time > enable + 600e-9, 1.667, 0.0),
-        "v(xdut.ss_en)": np.where(time > enable + 650e-9, 1.667, 0.0),
-    }
-    folder = converter_folder(path, "wakeup", time, columns)
-    with open(os.path.join(folder, "run.log"), "w") as handle:
-        handle.write("Note: Transient op started\n" if fallback else "Doing analysis at TEMP = 27.000000\n")
-    return folder
-
-
-def test_wakeup_known_answers(tmp_path, capsys):
-    assert bench.main(["bench", "wakeup", wakeup_folder(tmp_path / "wake")]) == 0
-    values = figures(capsys.readouterr().out)
-    assert values["settle_us"] == pytest.approx(0.3 * np.log(50), abs=0.015)
-    assert values["drv_en_ns"] == pytest.approx(600, abs=1)
-
-
 def test_wakeup_fails_when_it_does_not_start_from_the_operating_point(tmp_path, capsys):
-    assert bench.main(["bench", "wakeup", wakeup_folder(tmp_path / "fallback", fallback=True)]) == 1
+    assert bench.main(["bench", "wakeup", wakeup_folder(tmp_path / "fallback", 2.4e-6, fallback=True)]) == 1
     assert "transient fallback" in capsys.readouterr().err
