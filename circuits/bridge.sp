@@ -43,6 +43,19 @@ Xgmn gm gm_down vm1 vm1 sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36
 Xgbp gb na_off vm1 vm1 sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=80 ad=58 as=59.45 pd=423.2 ps=433.8 nrd=0.000725 nrs=0.000725
 Xgbn gb na_off gnd gnd sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2 nrd=0.00145 nrs=0.00145
 
+* gb guard
+* holds gb low until lx is below about 1.4 v, whenever the release comes early
+* the divider sits at a third of lx and two inverters square it, because a guard gated by the divider itself
+* gives way gradually against xgbp long before its threshold
+Xgsa lx gsense sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 98 ff
+Xgsb gsense gnd sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7 $ 151 ff, a third of lx with the inverter's gate
+Xgrst gsense gb gnd gnd sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 $ clears the divider while na conducts
+Xgin glow gsense gnd gnd sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.01813 nrs=0.01813 $ low vt, trips near 0.45 v of gsense
+Xgip glow gsense vm1 vm1 sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.01813 nrs=0.01813 $ as wide as n, so the trip stays low
+Xgon ghold glow gnd gnd sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725 $ releases the guard, fan-out 6
+Xgop ghold glow vm1 vm1 sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 $ half of n
+Xguard gb ghold gnd gnd sky130_fd_pr__nfet_01v8 w=250 l=0.15 nf=50 ad=36.25 as=37.7 pd=264.5 ps=275.1 nrd=0.00116 nrs=0.00116 $ holds gb under na's threshold against xgbp
+
 * lx to gm tracking
 * 3 pf: makes gm follow lx rather than x2 through the edge
 Xtrack lx gm sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7

@@ -12,21 +12,27 @@ Xhsn hs pn gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.
 Xhsp hx pn vm1 vm1 sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 $ switch, twice n
 Xhss hs gnd hx hx sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 $ starves the rise of hs by about 0.3 ns
 
-* low-side hold-off
-* d1 rises through the resistor rather than a long channel, whose charge would kick d1 below ground
-Xfan hf pn gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 $ unstarved copy of hs
-Xfap hf pn vm1 vm1 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 $ twice n
-Xd1n d1 hf gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 $ fast fall, so bot_on falls ahead of top_on
-Xd1p dx hf vm1 vm1 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 $ switch only
-Xd1r dx d1 gnd sky130_fd_pr__res_high_po w=0.35 l=100 $ 95 kohm into xd2 sets the falling dead time near 0.3 ns
-Xd2n pl d1 gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 $ squares the rc edge
-Xd2p pl d1 vm1 vm1 sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 $ as xd2n
+* low-side release
+* e falls through a pull-down starved by hold once pwm falls, so hold sets the delay from gt's rise
+Xep e pn vm1 vm1 sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 $ fast rise, so bot_on falls ahead of top_on
+Xen e pn ex gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 $ switch only
+Xes ex hold gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 $ long, so hold moves the delay by hundreds of ps
+Xbn bot_on e gnd gnd sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 $ driver_bot and the correction
+Xbp bot_on e vm1 vm1 sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.7 ps=3.7 nrd=0.1726 nrs=0.1726 $ twice n
 
-* bot_on low while pl is high or the detector sees lx high
-Xbn1 bot_on pl gnd gnd sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 $ nor into driver_bot and the detector reset
-Xbn2 bot_on sense gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 $ weak, raises the sense trip
-Xbp1 bx pl vm1 vm1 sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 $ series pair at four times n
-Xbp2 bot_on sense bx bx sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 $ low vt puts the sense trip near 0.95 v (lx near 3 v) to make up for driver_bot delay
+* release correction
+* the delay ends early on purpose and the guard at gb holds gb until lx is low, so bot_on and a high sense
+* overlap by the early margin, which pulls hold down, while the bleed raises hold by a fixed amount each cycle
+Xchold hold gnd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 ff
+Xwa hold bot_on wx gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 $ long, sets the gain against the bleed
+Xwb wx sense gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 $ lx above about 1.5 v
+Xbleed hold gnd vm1 vm1 sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 $ shortens the delay every cycle
+
+* on-time feed-forward
+* ramp climbs through the on-time and is cleared by bot_on, so a longer on-time raises hold in the same cycle
+Xrp ramp pn vm1 vm1 sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 $ long, near-constant current
+Xrn ramp bot_on gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 $ clears the ramp
+Xcfeed ramp hold sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7 $ 150 ff
 
 * middle phase
 * mid_up rises about 0.4 ns after top_on and falls with it

@@ -165,3 +165,27 @@ Load-step window ending inside the step
 ---------------------------------------
 
 load_step first failed its settling check at tt in the whole run of 2026-12-21 (the output moved 4.6 mV), although its deck had found the same ten cycles settled and stepped the load 4 ns after them. The measurement took the ten cycles before the load's 75 % point, and the last of them held the first 6 ns of the step. The windows before the step now end at the last clock edge before the load starts to move (its 5 % point), which matches the deck, and the deck's own check is a little tighter than the measurement's (3.5 against 4 mV on the output, 9 against 10 mV on a rail).
+
+GB released late on the falling edge
+------------------------------------
+
+GB rose after the LX-low detector had seen LX near 3 V and driver_bot had taken 0.4 ns, so LX was already below ground. In gate_drive_power_stage (tt, 5.25 V, 100 mA, 2026-12-21) LX read -0.29 V at GB's rise and NB's gate-drain 2.40 V. GB is now released from the early side. A delay from the fall of pwm, starved by the control node hold, sets bot_on, and a guard in the GB output stage holds GB low until LX is below about 1.3 V. The overlap of bot_on with a high LX sense pulls hold towards a longer delay, a bleed shortens it a little every cycle, and a ramp through the on-time couples into hold, so a longer on-time shortens the delay in the same cycle. Three attempts were needed on the guard, and three faults were met in the correction.
+
+1. A 200 um NMOS on GB, gated by 240 fF from LX against its own gate, released GB with LX at 1.0 to 1.8 V, but the divider put 2.3 V on the guard's gate.
+2. With 180 fF added below, the divider sat at a third of LX, and the guard gave way gradually against the 400 um pull-up as its gate fell through 1.2 to 0.6 V. GB rose with LX at 2.1 to 2.9 V, the N stack took the rest of LX and NP2's gate-source reached 2.7 to 3.1 V (gate_drive_edges, tt, step from 148 to 250 mA).
+3. Two inverters square the divider (low-threshold input, tripping with LX near 1.4 V) and drive a 250 um guard. LX at GB's rise now reads 0.65 V at 148 mA and 0.03 V at 250 mA (tt), 0.49 and -0.23 V (slow), 0.64 and 0.26 V (fast). From LX at 1 V to GB's rise takes 95 to 141 ps at tt and up to 194 ps at slow, more than the planned 85 ps, but PN1, NB and NC carry the inductor current from VM1 while LX is near 0.5 V, so LX stays at -0.23 V or above and NA's body diode does not conduct.
+
+The starved device at minimum length moved the delay by only 110 ps while hold fell from 1.57 to 0.80 V, so it is 1 um long. The node between the two correction devices floated to 3.46 V when the sense rose with bot_on low, so the sense device now sits at the ground end. The detector's reset, 1 um long, discharged the sense node during the early overlap, which then fell to -0.62 V with LX; it is 8 um long.
+
+GM below VM1 on the falling edge
+--------------------------------
+
+With GB timed, the falling edge is limited by GM. The middle driver pulls GM down as GT rises, and the gate charge of PC and NC, which swings with X2 and Y2, drags GM further with LX. In gate_drive_edges (5.25 V, 2026-12-21) NP2's gate-source reached 2.56 V at tt, 2.59 V at slow and 2.63 V at fast after the step to 250 mA, and 2.14 to 2.44 V at 101 and 196 mA. Two attempts did not fix it.
+
+1. A tracking capacitor of 1.5 pF instead of 3 pF lowered NP2's gate-source from 2.57 to 2.51 V (tt, 250 mA).
+2. A 480 um and a 720 um pull-down brought it to 2.25 and 2.17 V at tt and 250 mA, but GM then ran ahead of LX on slow edges (NC's gate-drain 2.33 V at the 38 mA edge of the ramp), and on the rising edge at 101 mA peak GM stayed at VM1 while LX rose by itself, so PN2 could not lift Y2 and NC's drain-source reached 3.36 to 3.41 V at every corner. The pull-down is back at 240 um. GM has to be moved by LX rather than by the top phase, which remains open.
+
+Rising edge at light load on the open-loop testbench
+----------------------------------------------------
+
+At 101 mA peak and -97 mA valley (gate_drive_edges, 5.25 V, 2026-12-21) LX rose by itself after GB fell, and GT fell while LX was at 0.9 V (tt) to 1.2 V (slow), so LX peaked at 5.30 to 5.32 V and PA's body diode carried no plateau on this testbench. GT's fall cannot be held by a guard like GB's, because a forced rising edge does not move LX until PA conducts, so such a guard would never release. The excess here is on the N side: Y2 follows LX only through PN2, and NC's drain-source reached 2.45 V at slow and 2.13 V at tt, while no pair passed 2.05 V on the rising edge at fast.
