@@ -14,7 +14,7 @@ Xhss hs gnd hx hx sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 
 
 * low-side release
 * e falls through a pull-down starved by hold once pwm falls, so hold sets the delay from gt's rise
-Xep e pn vm1 vm1 sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 $ fast rise, so bot_on falls ahead of top_on
+Xep e pn vm1 vm1 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 $ slowed to keep the rising dead time of the former four-stage path
 Xen e pn ex gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 $ switch only
 Xes ex hold gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 $ long, so hold moves the delay by hundreds of ps
 Xbn bot_on e gnd gnd sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 $ driver_bot and the correction
