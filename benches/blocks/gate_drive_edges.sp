@@ -411,24 +411,23 @@ set pairs = ( $pairs xgd_xshift_top_xinp_ds xgd_xshift_top_xinp_gs xgd_xshift_to
 set pairs = ( $pairs xgd_xshift_top_xcna_dg xgd_xshift_top_xcna_ds xgd_xshift_top_xcna_gs xgd_xshift_top_xcpa_dg xgd_xshift_top_xcpa_ds xgd_xshift_top_xcpa_gs xgd_xshift_top_xcnb_dg xgd_xshift_top_xcnb_ds )
 set pairs = ( $pairs xgd_xshift_top_xcnb_gs xgd_xshift_top_xcpb_dg xgd_xshift_top_xcpb_ds xgd_xshift_top_xcpb_gs xgd_xshift_top_xlpa_dg xgd_xshift_top_xlpa_ds xgd_xshift_top_xlpa_gs xgd_xshift_top_xlpb_dg )
 set pairs = ( $pairs xgd_xshift_top_xlpb_ds xgd_xshift_top_xlpb_gs xgd_xshift_top_xlna_dg xgd_xshift_top_xlna_ds xgd_xshift_top_xlna_gs xgd_xshift_top_xlnb_dg xgd_xshift_top_xlnb_ds xgd_xshift_top_xlnb_gs )
-set pairs = ( $pairs xgd_xshift_top_xoutn_dg xgd_xshift_top_xoutn_ds xgd_xshift_top_xoutn_gs xgd_xshift_top_xoutp_dg xgd_xshift_top_xoutp_ds xgd_xshift_top_xoutp_gs xps_xtop_xp1_dg xps_xtop_xp1_ds )
-set pairs = ( $pairs xps_xtop_xp1_gs xps_xtop_xn1_dg xps_xtop_xn1_ds xps_xtop_xn1_gs xps_xtop_xp2_dg xps_xtop_xp2_ds xps_xtop_xp2_gs xps_xtop_xn2_dg )
-set pairs = ( $pairs xps_xtop_xn2_ds xps_xtop_xn2_gs xps_xtop_xp3_dg xps_xtop_xp3_ds xps_xtop_xp3_gs xps_xtop_xn3_dg xps_xtop_xn3_ds xps_xtop_xn3_gs )
-set pairs = ( $pairs xps_xtop_xp4_dg xps_xtop_xp4_ds xps_xtop_xp4_gs xps_xtop_xn4_dg xps_xtop_xn4_ds xps_xtop_xn4_gs xps_xmid_xp1_dg xps_xmid_xp1_ds )
-set pairs = ( $pairs xps_xmid_xp1_gs xps_xmid_xn1_dg xps_xmid_xn1_ds xps_xmid_xn1_gs xps_xmid_xp2_dg xps_xmid_xp2_ds xps_xmid_xp2_gs xps_xmid_xn2_dg )
-set pairs = ( $pairs xps_xmid_xn2_ds xps_xmid_xn2_gs xps_xmid_xp3_dg xps_xmid_xp3_ds xps_xmid_xp3_gs xps_xmid_xn3_dg xps_xmid_xn3_ds xps_xmid_xn3_gs )
-set pairs = ( $pairs xps_xbot_xp1_dg xps_xbot_xp1_ds xps_xbot_xp1_gs xps_xbot_xn1_dg xps_xbot_xn1_ds xps_xbot_xn1_gs xps_xbot_xp2_dg xps_xbot_xp2_ds )
-set pairs = ( $pairs xps_xbot_xp2_gs xps_xbot_xn2_dg xps_xbot_xn2_ds xps_xbot_xn2_gs xps_xbot_xp3_dg xps_xbot_xp3_ds xps_xbot_xp3_gs xps_xbot_xn3_dg )
-set pairs = ( $pairs xps_xbot_xn3_ds xps_xbot_xn3_gs xps_xbridge_xpa_dg xps_xbridge_xpa_ds xps_xbridge_xpa_gs xps_xbridge_xpb_dg xps_xbridge_xpb_ds xps_xbridge_xpb_gs )
-set pairs = ( $pairs xps_xbridge_xpc_dg xps_xbridge_xpc_ds xps_xbridge_xpc_gs xps_xbridge_xnc_dg xps_xbridge_xnc_ds xps_xbridge_xnc_gs xps_xbridge_xnb_dg xps_xbridge_xnb_ds )
-set pairs = ( $pairs xps_xbridge_xnb_gs xps_xbridge_xna_dg xps_xbridge_xna_ds xps_xbridge_xna_gs xps_xbridge_xnp1_dg xps_xbridge_xnp1_ds xps_xbridge_xnp1_gs xps_xbridge_xnp2_dg )
-set pairs = ( $pairs xps_xbridge_xnp2_ds xps_xbridge_xnp2_gs xps_xbridge_xpn1_dg xps_xbridge_xpn1_ds xps_xbridge_xpn1_gs xps_xbridge_xpn2_dg xps_xbridge_xpn2_ds xps_xbridge_xpn2_gs )
-set pairs = ( $pairs xps_xbridge_xgtp_dg xps_xbridge_xgtp_ds xps_xbridge_xgtp_gs xps_xbridge_xgtn_dg xps_xbridge_xgtn_ds xps_xbridge_xgtn_gs xps_xbridge_xgmp_dg xps_xbridge_xgmp_ds )
-set pairs = ( $pairs xps_xbridge_xgmp_gs xps_xbridge_xgmn_dg xps_xbridge_xgmn_ds xps_xbridge_xgmn_gs xps_xbridge_xgbp_dg xps_xbridge_xgbp_ds xps_xbridge_xgbp_gs xps_xbridge_xgbn_dg )
-set pairs = ( $pairs xps_xbridge_xgbn_ds xps_xbridge_xgbn_gs xps_xbridge_xgrst_dg xps_xbridge_xgrst_ds xps_xbridge_xgrst_gs xps_xbridge_xgin_dg xps_xbridge_xgin_ds xps_xbridge_xgin_gs )
-set pairs = ( $pairs xps_xbridge_xgip_dg xps_xbridge_xgip_ds xps_xbridge_xgip_gs xps_xbridge_xgon_dg xps_xbridge_xgon_ds xps_xbridge_xgon_gs xps_xbridge_xgop_dg xps_xbridge_xgop_ds )
-set pairs = ( $pairs xps_xbridge_xgop_gs xps_xbridge_xguard_dg xps_xbridge_xguard_ds xps_xbridge_xguard_gs )
-
+set pairs = ( $pairs xgd_xshift_top_xoutn_dg xgd_xshift_top_xoutn_ds xgd_xshift_top_xoutn_gs xgd_xshift_top_xoutp_dg xgd_xshift_top_xoutp_ds xgd_xshift_top_xoutp_gs )
+set pairs = ( xps_xtop_xp1_dg xps_xtop_xp1_ds xps_xtop_xp1_gs xps_xtop_xn1_dg xps_xtop_xn1_ds xps_xtop_xn1_gs xps_xtop_xp2_dg xps_xtop_xp2_ds )
+set pairs = ( $pairs xps_xtop_xp2_gs xps_xtop_xn2_dg xps_xtop_xn2_ds xps_xtop_xn2_gs xps_xtop_xp3_dg xps_xtop_xp3_ds xps_xtop_xp3_gs xps_xtop_xn3_dg )
+set pairs = ( $pairs xps_xtop_xn3_ds xps_xtop_xn3_gs xps_xtop_xp4_dg xps_xtop_xp4_ds xps_xtop_xp4_gs xps_xtop_xn4_dg xps_xtop_xn4_ds xps_xtop_xn4_gs )
+set pairs = ( $pairs xps_xmid_xp1_dg xps_xmid_xp1_ds xps_xmid_xp1_gs xps_xmid_xn1_dg xps_xmid_xn1_ds xps_xmid_xn1_gs xps_xmid_xp2_dg xps_xmid_xp2_ds )
+set pairs = ( $pairs xps_xmid_xp2_gs xps_xmid_xn2_dg xps_xmid_xn2_ds xps_xmid_xn2_gs xps_xmid_xp3_dg xps_xmid_xp3_ds xps_xmid_xp3_gs xps_xmid_xn3_dg )
+set pairs = ( $pairs xps_xmid_xn3_ds xps_xmid_xn3_gs xps_xbot_xp1_dg xps_xbot_xp1_ds xps_xbot_xp1_gs xps_xbot_xn1_dg xps_xbot_xn1_ds xps_xbot_xn1_gs )
+set pairs = ( $pairs xps_xbot_xp2_dg xps_xbot_xp2_ds xps_xbot_xp2_gs xps_xbot_xn2_dg xps_xbot_xn2_ds xps_xbot_xn2_gs xps_xbot_xp3_dg xps_xbot_xp3_ds )
+set pairs = ( $pairs xps_xbot_xp3_gs xps_xbot_xn3_dg xps_xbot_xn3_ds xps_xbot_xn3_gs xps_xbridge_xpa_dg xps_xbridge_xpa_ds xps_xbridge_xpa_gs xps_xbridge_xpb_dg )
+set pairs = ( $pairs xps_xbridge_xpb_ds xps_xbridge_xpb_gs xps_xbridge_xpc_dg xps_xbridge_xpc_ds xps_xbridge_xpc_gs xps_xbridge_xnc_dg xps_xbridge_xnc_ds xps_xbridge_xnc_gs )
+set pairs = ( $pairs xps_xbridge_xnb_dg xps_xbridge_xnb_ds xps_xbridge_xnb_gs xps_xbridge_xna_dg xps_xbridge_xna_ds xps_xbridge_xna_gs xps_xbridge_xnp1_dg xps_xbridge_xnp1_ds )
+set pairs = ( $pairs xps_xbridge_xnp1_gs xps_xbridge_xnp2_dg xps_xbridge_xnp2_ds xps_xbridge_xnp2_gs xps_xbridge_xpn1_dg xps_xbridge_xpn1_ds xps_xbridge_xpn1_gs xps_xbridge_xpn2_dg )
+set pairs = ( $pairs xps_xbridge_xpn2_ds xps_xbridge_xpn2_gs xps_xbridge_xgtp_dg xps_xbridge_xgtp_ds xps_xbridge_xgtp_gs xps_xbridge_xgtn_dg xps_xbridge_xgtn_ds xps_xbridge_xgtn_gs )
+set pairs = ( $pairs xps_xbridge_xgmp_dg xps_xbridge_xgmp_ds xps_xbridge_xgmp_gs xps_xbridge_xgmn_dg xps_xbridge_xgmn_ds xps_xbridge_xgmn_gs xps_xbridge_xgbp_dg xps_xbridge_xgbp_ds )
+set pairs = ( $pairs xps_xbridge_xgbp_gs xps_xbridge_xgbn_dg xps_xbridge_xgbn_ds xps_xbridge_xgbn_gs xps_xbridge_xgrst_dg xps_xbridge_xgrst_ds xps_xbridge_xgrst_gs xps_xbridge_xgin_dg )
+set pairs = ( $pairs xps_xbridge_xgin_ds xps_xbridge_xgin_gs xps_xbridge_xgip_dg xps_xbridge_xgip_ds xps_xbridge_xgip_gs xps_xbridge_xgon_dg xps_xbridge_xgon_ds xps_xbridge_xgon_gs )
+set pairs = ( $pairs xps_xbridge_xgop_dg xps_xbridge_xgop_ds xps_xbridge_xgop_gs xps_xbridge_xguard_dg xps_xbridge_xguard_ds xps_xbridge_xguard_gs )
 let fall = fall gt 0
 let rise = rise gt 0
 foreach edge fall rise

@@ -45,16 +45,15 @@ iload vout 0 {iload}
 * the lx condition starts the inductor at the load current
 .ic v(vout)=1.8 v(lx)={1.8+iload*0.042}
 
-.save v(bot_on) v(drv_en) i(vvin) i(vvm1) i(vvm2) v(lx) v(mid_up) v(pwm) v(top_on) v(vin) v(vm1)
-+ v(vm2) v(vout) v(xgd.hs) v(xgd.sense) v(xgd.shift) v(xgd.xshift_mid.a) v(xgd.xshift_mid.b)
-+ v(xgd.xshift_mid.xa) v(xgd.xshift_mid.xb) v(xgd.xshift_mid.za) v(xgd.xshift_mid.zb)
-+ v(xgd.xshift_top.a) v(xgd.xshift_top.b) v(xgd.xshift_top.xa) v(xgd.xshift_top.xb)
-+ v(xgd.xshift_top.za) v(xgd.xshift_top.zb) v(xgd.xtiming.e) v(xgd.xtiming.ex) v(xgd.xtiming.hold)
-+ v(xgd.xtiming.wx) v(xgd.xtiming.hx) v(xgd.xtiming.m1) v(xgd.xtiming.mx) v(xgd.xtiming.nx)
-+ v(xgd.xtiming.ramp) v(xgd.xtiming.pn) v(xps.xbridge.gsense) v(xps.xbridge.glow) v(xps.xbridge.ghold) v(xps.gm_down) v(xps.na_off) v(xps.pa_on) v(xps.xbot.s1)
-+ v(xps.xbot.s2) v(xps.xbridge.gb) v(xps.xbridge.gm) v(xps.xbridge.gt) v(xps.xbridge.x1)
-+ v(xps.xbridge.x2) v(xps.xbridge.y1) v(xps.xbridge.y2) v(xps.xmid.s1) v(xps.xmid.s2) v(xps.xtop.s1)
-+ v(xps.xtop.s2) v(xps.xtop.s3)
+.save i(vvin) i(vvm1) i(vvm2) v(bot_on) v(drv_en) v(lx) v(mid_up) v(pwm) v(top_on) v(vin) v(vm1) v(vm2) v(vout)
++ v(xgd.hs) v(xgd.sense) v(xgd.shift) v(xgd.xshift_mid.a) v(xgd.xshift_mid.b) v(xgd.xshift_mid.xa)
++ v(xgd.xshift_mid.xb) v(xgd.xshift_mid.za) v(xgd.xshift_mid.zb) v(xgd.xshift_top.a) v(xgd.xshift_top.b)
++ v(xgd.xshift_top.xa) v(xgd.xshift_top.xb) v(xgd.xshift_top.za) v(xgd.xshift_top.zb) v(xgd.xtiming.e)
++ v(xgd.xtiming.ex) v(xgd.xtiming.hold) v(xgd.xtiming.wx) v(xgd.xtiming.hx) v(xgd.xtiming.m1) v(xgd.xtiming.nx)
++ v(xgd.xtiming.ramp) v(xgd.xtiming.pn) v(xps.xbridge.gsense) v(xps.xbridge.glow) v(xps.xbridge.ghold)
++ v(xps.gm_down) v(xps.na_off) v(xps.pa_on) v(xps.xbot.s1) v(xps.xbot.s2) v(xps.xbridge.gb) v(xps.xbridge.gm)
++ v(xps.xbridge.gt) v(xps.xbridge.x1) v(xps.xbridge.x2) v(xps.xbridge.y1) v(xps.xbridge.y2) v(xps.xmid.s1)
++ v(xps.xmid.s2) v(xps.xtop.s1) v(xps.xtop.s2) v(xps.xtop.s3) v(xgd.xtiming.mx)
 
 .control
 set num_threads=1

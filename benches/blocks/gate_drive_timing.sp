@@ -40,13 +40,12 @@ ctop top_on vm2 5f
 cmid mid_up vm1 5f
 cbot bot_on 0 5f
 
-.save v(bot_on) v(drv_en) i(vvin) i(vvm1) i(vvm2) v(lx) v(mid_up) v(pwm) v(top_on) v(vin) v(vm1)
-+ v(vm2) v(xgd.hs) v(xgd.sense) v(xgd.shift) v(xgd.xshift_mid.a) v(xgd.xshift_mid.b)
-+ v(xgd.xshift_mid.xa) v(xgd.xshift_mid.xb) v(xgd.xshift_mid.za) v(xgd.xshift_mid.zb)
-+ v(xgd.xshift_top.a) v(xgd.xshift_top.b) v(xgd.xshift_top.xa) v(xgd.xshift_top.xb)
-+ v(xgd.xshift_top.za) v(xgd.xshift_top.zb) v(xgd.xtiming.e) v(xgd.xtiming.ex) v(xgd.xtiming.hold)
-+ v(xgd.xtiming.wx) v(xgd.xtiming.hx) v(xgd.xtiming.m1) v(xgd.xtiming.mx) v(xgd.xtiming.nx)
-+ v(xgd.xtiming.ramp) v(xgd.xtiming.pn)
+.save i(vvin) i(vvm1) i(vvm2) v(bot_on) v(drv_en) v(lx) v(mid_up) v(pwm) v(top_on) v(vin) v(vm1) v(vm2)
++ v(xgd.hs) v(xgd.sense) v(xgd.shift) v(xgd.xshift_mid.a) v(xgd.xshift_mid.b) v(xgd.xshift_mid.xa)
++ v(xgd.xshift_mid.xb) v(xgd.xshift_mid.za) v(xgd.xshift_mid.zb) v(xgd.xshift_top.a) v(xgd.xshift_top.b)
++ v(xgd.xshift_top.xa) v(xgd.xshift_top.xb) v(xgd.xshift_top.za) v(xgd.xshift_top.zb) v(xgd.xtiming.e)
++ v(xgd.xtiming.ex) v(xgd.xtiming.hold) v(xgd.xtiming.wx) v(xgd.xtiming.hx) v(xgd.xtiming.m1) v(xgd.xtiming.nx)
++ v(xgd.xtiming.ramp) v(xgd.xtiming.pn) v(xgd.xtiming.mx)
 
 .control
 set num_threads=1
