@@ -173,7 +173,24 @@ GB rose after the LX-low detector had seen LX near 3 V and driver_bot had taken 
 
 1. A 200 um NMOS on GB, gated by 240 fF from LX against its own gate, released GB with LX at 1.0 to 1.8 V, but the divider put 2.3 V on the guard's gate.
 2. With 180 fF added below, the divider sat at a third of LX, and the guard gave way gradually against the 400 um pull-up as its gate fell through 1.2 to 0.6 V. GB rose with LX at 2.1 to 2.9 V, the N stack took the rest of LX and NP2's gate-source reached 2.7 to 3.1 V (gate_drive_edges, tt, step from 148 to 250 mA).
-3. Two inverters square the divider (low-threshold input, tripping with LX near 1.4 V) and drive a 250 um guard. LX at GB's rise now reads 0.65 V at 148 mA and 0.03 V at 250 mA (tt), 0.49 and -0.23 V (slow), 0.64 and 0.26 V (fast). From LX at 1 V to GB's rise takes 95 to 141 ps at tt and up to 194 ps at slow, more than the planned 85 ps, but PN1, NB and NC carry the inductor current from VM1 while LX is near 0.5 V, so LX stays at -0.23 V or above and NA's body diode does not conduct.
+3. Two inverters square the divider (low-threshold input, tripping with LX near 1.4 V) and drive a 250 um guard. From LX at 1 V to GB's rise takes 94 to 140 ps at tt and up to 191 ps at slow, more than the planned 85 ps, but PN1, NB and NC carry the inductor current from VM1 while LX is near 0.5 V, so LX stays at -0.22 V or above and NA's body diode does not conduct.
+
+The results below are from gate_drive_edges at 5.25 V (2026-12-21), with slow at ss and -40 C and fast at ff and 85 C. The settled delay is given by bot_on's rise ahead of GT's rise in the last cycle of the step and constant runs, and NB's gate-source is the largest over every falling edge of the run. The first six rows give LX at GB's rise.
+
+==============================  =======================  =======================  =======================
+case                            tt                       slow                     fast
+==============================  =======================  =======================  =======================
+148 mA peak, settled            0.64 V                   0.47 V                   0.64 V
+step to 250 mA, first cycle     0.12 V                   -0.17 V                  0.33 V
+250 mA, settled                 0.03 V                   -0.21 V                  0.26 V
+ramp, 38 to 190 mA              1.15 to 0.36 V           0.96 to -0.02 V          1.39 to 0.47 V
+101 mA peak                     0.89 V                   0.81 V                   0.84 V
+196 mA peak                     0.42 V                   0.07 V                   0.48 V
+bot_on ahead of GT              240 to 320 ps            300 to 350 ps            220 to 290 ps
+NB's gate-source                1.81 V                   1.90 V                   1.81 V
+==============================  =======================  =======================  =======================
+
+In the converter (signoff sim steady, tt, vdd=5.25, iload=0.1, 2026-12-21) LX read 0.26 V at GB's rise, against -0.34 V before.
 
 The starved device at minimum length moved the delay by only 110 ps while hold fell from 1.57 to 0.80 V, so it is 1 um long. The node between the two correction devices floated to 3.46 V when the sense rose with bot_on low, so the sense device now sits at the ground end. The detector's reset, 1 um long, discharged the sense node during the early overlap, which then fell to -0.62 V with LX; it is 8 um long.
 
@@ -183,9 +200,31 @@ GM below VM1 on the falling edge
 With GB timed, the falling edge is limited by GM. The middle driver pulls GM down as GT rises, and the gate charge of PC and NC, which swings with X2 and Y2, drags GM further with LX. In gate_drive_edges (5.25 V, 2026-12-21) NP2's gate-source reached 2.56 V at tt, 2.59 V at slow and 2.63 V at fast after the step to 250 mA, and 2.14 to 2.44 V at 101 and 196 mA. Two attempts did not fix it.
 
 1. A tracking capacitor of 1.5 pF instead of 3 pF lowered NP2's gate-source from 2.57 to 2.51 V (tt, 250 mA).
-2. A 480 um and a 720 um pull-down brought it to 2.25 and 2.17 V at tt and 250 mA, but GM then ran ahead of LX on slow edges (NC's gate-drain 2.33 V at the 38 mA edge of the ramp), and on the rising edge at 101 mA peak GM stayed at VM1 while LX rose by itself, so PN2 could not lift Y2 and NC's drain-source reached 3.36 to 3.41 V at every corner. The pull-down is back at 240 um. GM has to be moved by LX rather than by the top phase, which remains open.
+2. A 480 um and a 720 um pull-down brought it to 2.25 and 2.17 V at tt and 250 mA, but GM then ran ahead of LX on slow edges (NC's gate-drain 2.33 V at the 38 mA edge of the ramp), and on the rising edge at 101 mA peak GM stayed at VM1 while LX rose by itself, so PN2 could not lift Y2 and NC's drain-source reached 3.36 to 3.41 V at every corner. The pull-down is back at 240 um.
+3. 4 pF of MIM from GM to VM1 lowered NP2's gate-source to 2.40 V after the step, 2.29 V on the ramp and 2.21 V at 101 mA (tt), but raised NC's drain-source on the rising edge at 101 mA from 2.13 to 2.27 V. With the 480 um pull-down as well, the falling edges came to 2.17, 2.20 and 2.05 V and that rising edge to 2.89 V. Neither was kept, since the capacitor costs about 2.5 mW of middle-domain charge at 100 MHz and still misses the limit.
+4. The middle driver was split so that the pull-down let go with top_on and the pull-up followed 0.4 ns later, leaving GM to follow LX through the tracking capacitor at the start of a rising edge (with 4 pF and 480 um). The pull-down path, now lightly loaded, put GM ahead of LX on slow falling edges (PC's gate-source 2.52 V at 101 mA). With its last stage weakened the falling edges came to 2.31, 2.17 and 2.05 V, but GM floated to 0.96 V above VM2 on the rising edge at 101 mA (PN2's gate-source 2.71 V) before the pull-up engaged. It was reverted.
+
+A fast falling edge needs GM clamped at VM1 within about 100 ps of GT's rise, a slow one needs GM to wait until LX is below about 3.9 V, and a rising edge needs GM free to follow LX and clamped at VM2. Fixed delays from the phases cannot give all three, so GM has to be moved and clamped on LX's timing, which remains open.
 
 Rising edge at light load on the open-loop testbench
 ----------------------------------------------------
 
 At 101 mA peak and -97 mA valley (gate_drive_edges, 5.25 V, 2026-12-21) LX rose by itself after GB fell, and GT fell while LX was at 0.9 V (tt) to 1.2 V (slow), so LX peaked at 5.30 to 5.32 V and PA's body diode carried no plateau on this testbench. GT's fall cannot be held by a guard like GB's, because a forced rising edge does not move LX until PA conducts, so such a guard would never release. The excess here is on the N side: Y2 follows LX only through PN2, and NC's drain-source reached 2.45 V at slow and 2.13 V at tt, while no pair passed 2.05 V on the rising edge at fast.
+
+PC's drain-source on the forced rising edge
+-------------------------------------------
+
+The rising edge keeps its fixed dead time and GM's fixed delay, so a forced edge still puts a gate-source voltage on top of a domain. The table gives the largest terminal pair over the rising edges of gate_drive_edges at 5.25 V (2026-12-21), with the valley current set by the profile of constant peak (on-time 3.45 ns for the two negative valleys, 2 ns otherwise). Every figure at a valley of 0 mA or more is PC's drain-source.
+
+==========  ===================  ===================  ===================
+valley      tt                   slow                 fast
+==========  ===================  ===================  ===================
+-100 mA     2.08 V (PN2 gs)      2.23 V (NC ds)       2.02 V (PN2 gs)
+-50 mA      2.33 V (PN2 gs)      2.44 V (PC ds)       2.25 V (PN2 gs)
+0 mA        2.98 V               3.54 V               2.52 V
++50 mA      3.39 V               3.73 V               2.98 V
++100 mA     3.46 V               3.80 V               3.07 V
++150 mA     3.53 V               3.84 V               3.13 V
+==========  ===================  ===================  ===================
+
+1. A rising dead time about 0.15 ns shorter (the starving device of hs at 1.5/0.15 um) lowered PC's drain-source only from 3.39 to 3.36 V at +50 mA and left it at 3.46 V at +100 mA (tt), so the body-diode interval is not what sets it. The P stack still conducts in the wrong order, and the remedies of the revised plan (GM moved by LX, PA current-limited, the kicks on GM and PB's gate) are not built.
