@@ -197,7 +197,7 @@ The starved device at minimum length moved the delay by only 110 ps while hold f
 GM below VM1 on the falling edge
 --------------------------------
 
-With GB timed, the falling edge is limited by GM. The middle driver pulls GM down as GT rises, and the gate charge of PC and NC, which swings with X2 and Y2, drags GM further with LX. In gate_drive_edges (5.25 V, 2026-12-21) NP2's gate-source reached 2.58 V at tt, 2.59 V at slow and 2.63 V at fast after the step to 250 mA, and 2.14 to 2.44 V at 101 and 196 mA. On the slow edges of the ramp GM also ran ahead of LX (PC's gate-source 2.33 V at tt and 2.38 V at fast at 38 mA). Five attempts did not fix it.
+With GB timed, the falling edge is limited by GM. The middle driver pulls GM down as GT rises, and the gate charge of PC and NC, which swings with X2 and Y2, drags GM further with LX. In gate_drive_edges (5.25 V, 2026-12-21) NP2's gate-source reached 2.58 V at tt, 2.59 V at slow and 2.63 V at fast after the step to 250 mA, and 2.14 to 2.44 V at 101 and 196 mA. On the slow edges of the ramp GM also ran ahead of LX (PC's gate-source 2.33 V at tt and 2.38 V at fast at 38 mA). Six attempts did not fix it.
 
 1. A tracking capacitor of 1.5 pF instead of 3 pF lowered NP2's gate-source from 2.57 to 2.51 V (tt, 250 mA).
 2. A 480 um and a 720 um pull-down brought it to 2.25 and 2.17 V at tt and 250 mA, but GM then ran ahead of LX on slow edges (NC's gate-drain 2.33 V at the 38 mA edge of the ramp), and on the rising edge at 101 mA peak GM stayed at VM1 while LX rose by itself, so PN2 could not lift Y2 and NC's drain-source reached 3.36 to 3.41 V at every corner. The pull-down is back at 240 um.
@@ -205,6 +205,8 @@ With GB timed, the falling edge is limited by GM. The middle driver pulls GM dow
 4. The middle driver was split so that the pull-down let go with top_on and the pull-up followed 0.4 ns later, leaving GM to follow LX through the tracking capacitor at the start of a rising edge (with 4 pF and 480 um). The pull-down path, now lightly loaded, put GM ahead of LX on slow falling edges (PC's gate-source 2.52 V at 101 mA). With its last stage weakened the falling edges came to 2.31, 2.17 and 2.05 V, but GM floated to 0.96 V above VM2 on the rising edge at 101 mA (PN2's gate-source 2.71 V) before the pull-up engaged. It was reverted.
 
 5. An 800 um NMOS from VM1 to GM, its gate held by an ideal source 0.45 V above VM1 so that it conducts mainly once GM is below VM1, brought NP2's gate-source after the step to 2.30 V (tt). Near its threshold the wide device still pulled GM down with the driver on slow edges, and the 38 mA edge of the ramp reached 2.60 V (PC's gate-source). With the gate 0.25 V above VM1 the step read 2.41 V and the ramp 2.59 V. It was not kept.
+
+6. A 960 um pull-down in series with a 960 um NMOS whose gate an ideal source held 0.6 V above VM1 pulled GM down only weakly while GM was above VM1 and hard below it. GM no longer ran ahead of LX on slow edges (2.29 V on the ramp, 2.28 V at 101 mA, NP2's gate-source), but it still fell to 1.1 V after the step (2.39 V), and on the rising edges GM, now held only weakly at VM1, followed LX up to 4.85 V before the pull-up engaged (PN2's gate-source 3.10 V at 101 mA). It was not kept. A driver of this kind needs the same clamp at VM2, switched on when LX starts to rise, which the phases do not provide.
 
 A fast falling edge needs GM clamped at VM1 within about 100 ps of GT's rise, a slow one needs GM to wait until LX is below about 3.9 V, and a rising edge needs GM free to follow LX and clamped at VM2. Fixed delays from the phases cannot give all three, so GM has to be moved and clamped on LX's timing, which remains open.
 
