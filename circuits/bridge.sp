@@ -34,9 +34,14 @@ Xgtp gt pa_on vin vin sky130_fd_pr__pfet_01v8 w=500 l=0.15 nf=100 ad=72.5 as=73.
 Xgtn gt pa_on vm2 vm2 sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 nrd=0.004833 nrs=0.004833
 
 * gm output stage
-* 480/240 um: clamps gm at the rails, because pc and nc couple about half of each lx step into gm
-Xgmp gm gm_down vm2 vm2 sky130_fd_pr__pfet_01v8 w=480 l=0.15 nf=96 ad=69.6 as=71.05 pd=507.8 ps=518.4 nrd=0.0006042 nrs=0.0006042
-Xgmn gm gm_down vm1 vm1 sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.25 pd=253.9 ps=264.5 nrd=0.001208 nrs=0.001208
+* each switch drives gm through a clamp whose gate sits inside the middle domain (1.0 v above vm1 for n,
+* 1.0 v below vm2 for p), so the stage pulls gm only weakly while gm is inside the domain and hard once it
+* passes the rail. gm then follows lx on slow edges, while the gate charge of pc and nc, which carries most of
+* a fast lx step into gm, is absorbed at the rail
+Xgmp gmy gm_down vm2 vm2 sky130_fd_pr__pfet_01v8 w=960 l=0.15 nf=192 ad=139.2 as=140.65 pd=1015.7 ps=1026.3 nrd=0.0003021 nrs=0.0003021 $ switch
+Xgmcp gm gmcp gmy gmy sky130_fd_pr__pfet_01v8 w=720 l=0.15 nf=144 m=2 ad=104.4 as=105.85 pd=761.8 ps=772.4 nrd=0.0004028 nrs=0.0004028 $ clamp at vm2, 1.44 mm, since the kit's bins end near 1 mm
+Xgmn gmx gm_down vm1 vm1 sky130_fd_pr__nfet_01v8 w=960 l=0.15 nf=192 ad=139.2 as=140.65 pd=1015.7 ps=1026.3 nrd=0.0003021 nrs=0.0003021 $ switch
+Xgmcn gm gmcn gmx gmx sky130_fd_pr__nfet_01v8 w=960 l=0.15 nf=192 ad=139.2 as=140.65 pd=1015.7 ps=1026.3 nrd=0.0003021 nrs=0.0003021 $ clamp at vm1, wider trades the fast falling edge against gm rising with lx at 5 ma
 
 * gb output stage
 * 400/200 um: fan-out 8 into na
@@ -56,6 +61,14 @@ Xgon ghold glow gnd gnd sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 
 Xgop ghold glow vm1 vm1 sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 $ half of n
 Xguard gb ghold gnd gnd sky130_fd_pr__nfet_01v8 w=250 l=0.15 nf=50 ad=36.25 as=37.7 pd=264.5 ps=275.1 nrd=0.00116 nrs=0.00116 $ holds gb under na's threshold against xgbp
 
+* gm clamp bias
+* a divider of about 1 mohm draws 1.75 ua from vm2 to vm1, and 10 pf holds each gate against the clamps' gate coupling
+Xgbias1 vm2 gmcn vm2 sky130_fd_pr__res_high_po w=0.35 l=463 $ 430 kohm
+Xgbias2 gmcn gmcp vm2 sky130_fd_pr__res_high_po w=0.35 l=154 $ 143 kohm
+Xgbias3 gmcp vm1 vm2 sky130_fd_pr__res_high_po w=0.35 l=463 $ 430 kohm
+Xgdcn gmcn vm1 sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7 $ 10 pf
+Xgdcp gmcp vm1 sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7 $ 10 pf
+
 * lx to gm tracking
 * 3 pf: makes gm follow lx rather than x2 through the edge
 Xtrack lx gm sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
@@ -65,12 +78,13 @@ Xtrack lx gm sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
 Cwna gnd vin 1.2p
 Cwnp1 vm2 vin 30f
 Cwgtn vm2 vin 20f
-Cwgmn vm1 vin 72.5f
+Cwgmn vm1 vin 290f
 
 * switching p-wells, same estimate
 Cwnc y2 vin 1.2p
 Cwnb y1 vin 1.2p
 Cwnp2 gm vin 0.01p
+Cwgmx gmx vin 290f
 
 * estimated wire loads
 Clx lx gnd 1p

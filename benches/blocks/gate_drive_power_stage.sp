@@ -53,7 +53,8 @@ iload vout 0 {iload}
 + v(xgd.xtiming.ramp) v(xgd.xtiming.pn) v(xps.xbridge.gsense) v(xps.xbridge.glow) v(xps.xbridge.ghold)
 + v(xps.gm_down) v(xps.na_off) v(xps.pa_on) v(xps.xbot.s1) v(xps.xbot.s2) v(xps.xbridge.gb) v(xps.xbridge.gm)
 + v(xps.xbridge.gt) v(xps.xbridge.x1) v(xps.xbridge.x2) v(xps.xbridge.y1) v(xps.xbridge.y2) v(xps.xmid.s1)
-+ v(xps.xmid.s2) v(xps.xtop.s1) v(xps.xtop.s2) v(xps.xtop.s3) v(xgd.xtiming.mx)
++ v(xps.xmid.s2) v(xps.xtop.s1) v(xps.xtop.s2) v(xps.xtop.s3) v(xgd.xtiming.mx) v(xps.xbridge.gmcn)
++ v(xps.xbridge.gmcp) v(xps.xbridge.gmx) v(xps.xbridge.gmy)
 
 .control
 set num_threads=1
@@ -405,12 +406,18 @@ let xps_xbridge_xgtp_gs = abs(v(xps.pa_on)-v(vin))
 let xps_xbridge_xgtn_dg = abs(v(xps.xbridge.gt)-v(xps.pa_on))
 let xps_xbridge_xgtn_ds = abs(v(xps.xbridge.gt)-v(vm2))
 let xps_xbridge_xgtn_gs = abs(v(xps.pa_on)-v(vm2))
-let xps_xbridge_xgmp_dg = abs(v(xps.xbridge.gm)-v(xps.gm_down))
-let xps_xbridge_xgmp_ds = abs(v(xps.xbridge.gm)-v(vm2))
+let xps_xbridge_xgmp_dg = abs(v(xps.xbridge.gmy)-v(xps.gm_down))
+let xps_xbridge_xgmp_ds = abs(v(xps.xbridge.gmy)-v(vm2))
 let xps_xbridge_xgmp_gs = abs(v(xps.gm_down)-v(vm2))
-let xps_xbridge_xgmn_dg = abs(v(xps.xbridge.gm)-v(xps.gm_down))
-let xps_xbridge_xgmn_ds = abs(v(xps.xbridge.gm)-v(vm1))
+let xps_xbridge_xgmcp_dg = abs(v(xps.xbridge.gm)-v(xps.xbridge.gmcp))
+let xps_xbridge_xgmcp_ds = abs(v(xps.xbridge.gm)-v(xps.xbridge.gmy))
+let xps_xbridge_xgmcp_gs = abs(v(xps.xbridge.gmcp)-v(xps.xbridge.gmy))
+let xps_xbridge_xgmn_dg = abs(v(xps.xbridge.gmx)-v(xps.gm_down))
+let xps_xbridge_xgmn_ds = abs(v(xps.xbridge.gmx)-v(vm1))
 let xps_xbridge_xgmn_gs = abs(v(xps.gm_down)-v(vm1))
+let xps_xbridge_xgmcn_dg = abs(v(xps.xbridge.gm)-v(xps.xbridge.gmcn))
+let xps_xbridge_xgmcn_ds = abs(v(xps.xbridge.gm)-v(xps.xbridge.gmx))
+let xps_xbridge_xgmcn_gs = abs(v(xps.xbridge.gmcn)-v(xps.xbridge.gmx))
 let xps_xbridge_xgbp_dg = abs(v(xps.xbridge.gb)-v(xps.na_off))
 let xps_xbridge_xgbp_ds = abs(v(xps.xbridge.gb)-v(vm1))
 let xps_xbridge_xgbp_gs = abs(v(xps.na_off)-v(vm1))
@@ -467,10 +474,11 @@ set xps_pairs = ( $xps_pairs xps_xbridge_xpb_ds xps_xbridge_xpb_gs xps_xbridge_x
 set xps_pairs = ( $xps_pairs xps_xbridge_xnb_dg xps_xbridge_xnb_ds xps_xbridge_xnb_gs xps_xbridge_xna_dg xps_xbridge_xna_ds xps_xbridge_xna_gs xps_xbridge_xnp1_dg xps_xbridge_xnp1_ds )
 set xps_pairs = ( $xps_pairs xps_xbridge_xnp1_gs xps_xbridge_xnp2_dg xps_xbridge_xnp2_ds xps_xbridge_xnp2_gs xps_xbridge_xpn1_dg xps_xbridge_xpn1_ds xps_xbridge_xpn1_gs xps_xbridge_xpn2_dg )
 set xps_pairs = ( $xps_pairs xps_xbridge_xpn2_ds xps_xbridge_xpn2_gs xps_xbridge_xgtp_dg xps_xbridge_xgtp_ds xps_xbridge_xgtp_gs xps_xbridge_xgtn_dg xps_xbridge_xgtn_ds xps_xbridge_xgtn_gs )
-set xps_pairs = ( $xps_pairs xps_xbridge_xgmp_dg xps_xbridge_xgmp_ds xps_xbridge_xgmp_gs xps_xbridge_xgmn_dg xps_xbridge_xgmn_ds xps_xbridge_xgmn_gs xps_xbridge_xgbp_dg xps_xbridge_xgbp_ds )
-set xps_pairs = ( $xps_pairs xps_xbridge_xgbp_gs xps_xbridge_xgbn_dg xps_xbridge_xgbn_ds xps_xbridge_xgbn_gs xps_xbridge_xgrst_dg xps_xbridge_xgrst_ds xps_xbridge_xgrst_gs xps_xbridge_xgin_dg )
-set xps_pairs = ( $xps_pairs xps_xbridge_xgin_ds xps_xbridge_xgin_gs xps_xbridge_xgip_dg xps_xbridge_xgip_ds xps_xbridge_xgip_gs xps_xbridge_xgon_dg xps_xbridge_xgon_ds xps_xbridge_xgon_gs )
-set xps_pairs = ( $xps_pairs xps_xbridge_xgop_dg xps_xbridge_xgop_ds xps_xbridge_xgop_gs xps_xbridge_xguard_dg xps_xbridge_xguard_ds xps_xbridge_xguard_gs )
+set xps_pairs = ( $xps_pairs xps_xbridge_xgmp_dg xps_xbridge_xgmp_ds xps_xbridge_xgmp_gs xps_xbridge_xgmcp_dg xps_xbridge_xgmcp_ds xps_xbridge_xgmcp_gs xps_xbridge_xgmn_dg xps_xbridge_xgmn_ds )
+set xps_pairs = ( $xps_pairs xps_xbridge_xgmn_gs xps_xbridge_xgmcn_dg xps_xbridge_xgmcn_ds xps_xbridge_xgmcn_gs xps_xbridge_xgbp_dg xps_xbridge_xgbp_ds xps_xbridge_xgbp_gs xps_xbridge_xgbn_dg )
+set xps_pairs = ( $xps_pairs xps_xbridge_xgbn_ds xps_xbridge_xgbn_gs xps_xbridge_xgrst_dg xps_xbridge_xgrst_ds xps_xbridge_xgrst_gs xps_xbridge_xgin_dg xps_xbridge_xgin_ds xps_xbridge_xgin_gs )
+set xps_pairs = ( $xps_pairs xps_xbridge_xgip_dg xps_xbridge_xgip_ds xps_xbridge_xgip_gs xps_xbridge_xgon_dg xps_xbridge_xgon_ds xps_xbridge_xgon_gs xps_xbridge_xgop_dg xps_xbridge_xgop_ds )
+set xps_pairs = ( $xps_pairs xps_xbridge_xgop_gs xps_xbridge_xguard_dg xps_xbridge_xguard_ds xps_xbridge_xguard_gs )
 let peak = 0
 let held = 0
 set peak_pair = none
