@@ -173,31 +173,31 @@ GB rose after the LX-low detector had seen LX near 3 V and driver_bot had taken 
 
 1. A 200 um NMOS on GB, gated by 240 fF from LX against its own gate, released GB with LX at 1.0 to 1.8 V, but the divider put 2.3 V on the guard's gate.
 2. With 180 fF added below, the divider sat at a third of LX, and the guard gave way gradually against the 400 um pull-up as its gate fell through 1.2 to 0.6 V. GB rose with LX at 2.1 to 2.9 V, the N stack took the rest of LX and NP2's gate-source reached 2.7 to 3.1 V (gate_drive_edges, tt, step from 148 to 250 mA).
-3. Two inverters square the divider (low-threshold input, tripping with LX near 1.4 V) and drive a 250 um guard. From LX at 1 V to GB's rise takes 94 to 140 ps at tt and up to 191 ps at slow, more than the planned 85 ps, but PN1, NB and NC carry the inductor current from VM1 while LX is near 0.5 V, so LX stays at -0.22 V or above and NA's body diode does not conduct.
+3. Two inverters square the divider (low-threshold input, tripping with LX near 1.4 V) and drive a 250 um guard. From LX at 1 V to GB's rise takes 93 to 142 ps at tt and up to 192 ps at slow, more than the planned 85 ps, but PN1, NB and NC carry the inductor current from VM1 while LX is near 0.5 V, so LX stays at -0.27 V or above and NA's body diode does not conduct.
 
-The results below are from gate_drive_edges at 5.25 V (2026-12-21), with slow at ss and -40 C and fast at ff and 85 C. The settled delay is given by bot_on's rise ahead of GT's rise in the last cycle of the step and constant runs, and NB's gate-source is the largest over every falling edge of the run. The first six rows give LX at GB's rise.
+The results below are from gate_drive_edges at 5.25 V (2026-12-21), with the GM stage of the next entry, with slow at ss and -40 C and fast at ff and 85 C. The settled delay is given by bot_on's rise ahead of GT's rise in the last cycle of the step and constant runs, and NB's gate-source is the largest over every falling edge of the run. The first six rows give LX at GB's rise.
 
 ==============================  =======================  =======================  =======================
 case                            tt                       slow                     fast
 ==============================  =======================  =======================  =======================
-148 mA peak, settled            0.64 V                   0.47 V                   0.64 V
-step to 250 mA, first cycle     0.12 V                   -0.17 V                  0.33 V
-250 mA, settled                 0.03 V                   -0.21 V                  0.26 V
-ramp, 38 to 190 mA              1.15 to 0.36 V           0.96 to -0.02 V          1.39 to 0.47 V
-101 mA peak                     0.89 V                   0.81 V                   0.84 V
-196 mA peak                     0.42 V                   0.07 V                   0.48 V
-bot_on ahead of GT              240 to 320 ps            300 to 350 ps            220 to 290 ps
-NB's gate-source                1.81 V                   1.90 V                   1.81 V
+148 mA peak, settled            0.68 V                   0.48 V                   0.70 V
+step to 250 mA, first cycle     0.06 V                   -0.19 V                  0.29 V
+250 mA, settled                 -0.02 V                  -0.23 V                  0.23 V
+ramp, 38 to 190 mA              1.23 to 0.32 V           0.98 to -0.08 V          1.28 to 0.48 V
+101 mA peak                     0.87 V                   0.78 V                   0.89 V
+196 mA peak                     0.37 V                   0.04 V                   0.51 V
+bot_on ahead of GT              220 to 290 ps            200 to 340 ps            210 to 310 ps
+NB's gate-source                1.82 V                   1.96 V                   1.81 V
 ==============================  =======================  =======================  =======================
 
-In the converter (signoff sim steady, tt, vdd=5.25, iload=0.1, 2026-12-21) LX read 0.26 V at GB's rise, against -0.34 V before.
+In the converter (signoff sim steady, tt, vdd=5.25, iload=0.1, 2026-12-21) LX read 0.21 V at GB's rise, against -0.34 V before.
 
 The starved device at minimum length moved the delay by only 110 ps while hold fell from 1.57 to 0.80 V, so it is 1 um long. The node between the two correction devices floated to 3.46 V when the sense rose with bot_on low, so the sense device now sits at the ground end. The detector's reset, 1 um long, discharged the sense node during the early overlap, which then fell to -0.62 V with LX; it is 8 um long.
 
 GM below VM1 on the falling edge
 --------------------------------
 
-With GB timed, the falling edge is limited by GM. The middle driver pulls GM down as GT rises, and the gate charge of PC and NC, which swings with X2 and Y2, drags GM further with LX. In gate_drive_edges (5.25 V, 2026-12-21) NP2's gate-source reached 2.58 V at tt, 2.59 V at slow and 2.63 V at fast after the step to 250 mA, and 2.14 to 2.44 V at 101 and 196 mA. On the slow edges of the ramp GM also ran ahead of LX (PC's gate-source 2.33 V at tt and 2.38 V at fast at 38 mA). Six attempts did not fix it.
+With GB timed, the falling edge is limited by GM. The middle driver pulls GM down as GT rises, and the gate charge of PC and NC, which swings with X2 and Y2, drags GM further with LX. In gate_drive_edges (5.25 V, 2026-12-21) NP2's gate-source reached 2.58 V at tt, 2.59 V at slow and 2.63 V at fast after the step to 250 mA, and 2.14 to 2.44 V at 101 and 196 mA. On the slow edges of the ramp GM also ran ahead of LX (PC's gate-source 2.33 V at tt and 2.38 V at fast at 38 mA). Seven attempts were made, and the last is kept.
 
 1. A tracking capacitor of 1.5 pF instead of 3 pF lowered NP2's gate-source from 2.57 to 2.51 V (tt, 250 mA).
 2. A 480 um and a 720 um pull-down brought it to 2.25 and 2.17 V at tt and 250 mA, but GM then ran ahead of LX on slow edges (NC's gate-drain 2.33 V at the 38 mA edge of the ramp), and on the rising edge at 101 mA peak GM stayed at VM1 while LX rose by itself, so PN2 could not lift Y2 and NC's drain-source reached 3.36 to 3.41 V at every corner. The pull-down is back at 240 um.
@@ -207,6 +207,8 @@ With GB timed, the falling edge is limited by GM. The middle driver pulls GM dow
 5. An 800 um NMOS from VM1 to GM, its gate held by an ideal source 0.45 V above VM1 so that it conducts mainly once GM is below VM1, brought NP2's gate-source after the step to 2.30 V (tt). Near its threshold the wide device still pulled GM down with the driver on slow edges, and the 38 mA edge of the ramp reached 2.60 V (PC's gate-source). With the gate 0.25 V above VM1 the step read 2.41 V and the ramp 2.59 V. It was not kept.
 
 6. A 960 um pull-down in series with a 960 um NMOS whose gate an ideal source held 0.6 V above VM1 pulled GM down only weakly while GM was above VM1 and hard below it. GM no longer ran ahead of LX on slow edges (2.29 V on the ramp, 2.28 V at 101 mA, NP2's gate-source), but it still fell to 1.1 V after the step (2.39 V), and on the rising edges GM, now held only weakly at VM1, followed LX up to 4.85 V before the pull-up engaged (PN2's gate-source 3.10 V at 101 mA). It was not kept. A driver of this kind needs the same clamp at VM2, switched on when LX starts to rise, which the phases do not provide.
+
+7. The stage that was kept puts each switch in series with a clamp whose gate sits 1.0 V inside the middle domain, held by a divider of about 1 MOhm and 10 pF per gate: 960 um switches, a 960 um NMOS clamp, a 1.44 mm PMOS clamp, and a middle driver with twice the output width. It pulls GM weakly inside the domain and hard beyond a rail. NP2's gate-source after the step came to 2.22 V at tt, 2.40 V at slow and 2.24 V at fast, and every other falling edge (ramp, 101 and 196 mA) stayed at or below 2.19 V at the three corners. The rising edges moved by -0.15 to +0.15 V (none of the commutated ones above 2.2 V except 2.53 V at slow with a -50 mA valley, from 2.44 V), the forced ones by -0.01 to +0.08 V (3.62 to 3.91 V at slow against 3.54 to 3.84 V), and the converter's steady run at tt (5.25 V, 100 mA) read 2.79 V against 2.74 V, PC's drain-source on the forced edge in both. A 1.44 mm NMOS clamp reached 2.18 V after the step at tt but 2.36 V at slow, and raised NC's drain-source on the rising edge at 101 mA from 2.07 to 2.40 V, so it was not kept. The falling edge after the step to 250 mA still misses the limit at every corner.
 
 A fast falling edge needs GM clamped at VM1 within about 100 ps of GT's rise, a slow one needs GM to wait until LX is below about 3.9 V, and a rising edge needs GM free to follow LX and clamped at VM2. Fixed delays from the phases cannot give all three, so GM has to be moved and clamped on LX's timing, which remains open.
 
@@ -218,17 +220,17 @@ At 101 mA peak and -97 mA valley (gate_drive_edges, 5.25 V, 2026-12-21) LX rose 
 PC's drain-source on the forced rising edge
 -------------------------------------------
 
-The rising edge keeps its fixed dead time and GM's fixed delay, so a forced edge still puts a gate-source voltage on top of a domain. The table gives the largest terminal pair over the rising edges of gate_drive_edges at 5.25 V (2026-12-21), with the valley current set by the profile of constant peak (on-time 3.45 ns for the two negative valleys, 2 ns otherwise). Every figure at a valley of 0 mA or more is PC's drain-source.
+The rising edge keeps its fixed dead time and GM's fixed delay, so a forced edge still puts a gate-source voltage on top of a domain. The table gives the largest terminal pair over the rising edges of gate_drive_edges at 5.25 V (2026-12-21, with the GM stage kept above), with the valley current set by the profile of constant peak (on-time 3.45 ns for the two negative valleys, 2 ns otherwise). Every figure at a valley of 0 mA or more is PC's drain-source.
 
 ==========  ===================  ===================  ===================
 valley      tt                   slow                 fast
 ==========  ===================  ===================  ===================
--100 mA     2.08 V (PN2 gs)      2.23 V (NC ds)       2.02 V (PN2 gs)
--50 mA      2.33 V (PN2 gs)      2.44 V (PC ds)       2.25 V (PN2 gs)
-0 mA        2.98 V               3.54 V               2.52 V
-+50 mA      3.39 V               3.73 V               2.98 V
-+100 mA     3.46 V               3.80 V               3.07 V
-+150 mA     3.53 V               3.84 V               3.13 V
+-100 mA     2.06 V (NC ds)       2.12 V (NC ds)       2.17 V (PC gd)
+-50 mA      2.20 V (PC ds)       2.53 V (PC ds)       2.10 V (PN2 gs)
+0 mA        3.03 V               3.62 V               2.51 V
++50 mA      3.42 V               3.81 V               2.97 V
++100 mA     3.49 V               3.87 V               3.06 V
++150 mA     3.55 V               3.91 V               3.12 V
 ==========  ===================  ===================  ===================
 
-1. A rising dead time about 0.15 ns shorter (the starving device of hs at 1.5/0.15 um) lowered PC's drain-source only from 3.39 to 3.36 V at +50 mA and left it at 3.46 V at +100 mA (tt), so the body-diode interval is not what sets it. The P stack still conducts in the wrong order, and the remedies of the revised plan (GM moved by LX, PA current-limited, the kicks on GM and PB's gate) are not built.
+1. Before the GM stage was changed, a rising dead time about 0.15 ns shorter (the starving device of hs at 1.5/0.15 um) lowered PC's drain-source only from 3.39 to 3.36 V at +50 mA and left it at 3.46 V at +100 mA (tt), so the body-diode interval is not what sets it. The P stack still conducts in the wrong order, and the remedies of the revised plan (GM moved by LX, PA current-limited, the kicks on GM and PB's gate) are not built.
