@@ -208,7 +208,7 @@ With GB timed, the falling edge is limited by GM. The middle driver pulls GM dow
 
 6. A 960 um pull-down in series with a 960 um NMOS whose gate an ideal source held 0.6 V above VM1 pulled GM down only weakly while GM was above VM1 and hard below it. GM no longer ran ahead of LX on slow edges (2.29 V on the ramp, 2.28 V at 101 mA, NP2's gate-source), but it still fell to 1.1 V after the step (2.39 V), and on the rising edges GM, now held only weakly at VM1, followed LX up to 4.85 V before the pull-up engaged (PN2's gate-source 3.10 V at 101 mA). It was not kept. A driver of this kind needs the same clamp at VM2, switched on when LX starts to rise, which the phases do not provide.
 
-7. The stage that was kept puts each switch in series with a clamp whose gate sits 1.0 V inside the middle domain, held by a divider of about 1 MOhm and 10 pF per gate: 960 um switches, a 960 um NMOS clamp, a 1.44 mm PMOS clamp, and a middle driver with twice the output width. It pulls GM weakly inside the domain and hard beyond a rail. NP2's gate-source after the step came to 2.22 V at tt, 2.40 V at slow and 2.24 V at fast, and every other falling edge (ramp, 101 and 196 mA) stayed at or below 2.19 V at the three corners. The rising edges moved by -0.15 to +0.15 V (none of the commutated ones above 2.2 V except 2.53 V at slow with a -50 mA valley, from 2.44 V), the forced ones by -0.01 to +0.08 V (3.62 to 3.91 V at slow against 3.54 to 3.84 V), and the converter's steady run at tt (5.25 V, 100 mA) read 2.79 V against 2.74 V, PC's drain-source on the forced edge in both. A 1.44 mm NMOS clamp reached 2.18 V after the step at tt but 2.36 V at slow, and raised NC's drain-source on the rising edge at 101 mA from 2.07 to 2.40 V, so it was not kept. The falling edge after the step to 250 mA still misses the limit at every corner.
+7. The stage that was kept puts each switch in series with a clamp whose gate sits 1.0 V inside the middle domain, held by a divider of about 1 MOhm and 10 pF per gate: 960 um switches, a 960 um NMOS clamp, a 1.44 mm PMOS clamp, and a middle driver with twice the output width. It pulls GM weakly inside the domain and hard beyond a rail. NP2's gate-source after the step came to 2.22 V at tt, 2.40 V at slow and 2.24 V at fast, and every other falling edge (ramp, 101 and 196 mA) stayed at or below 2.19 V at the three corners. The rising edges moved by -0.15 to +0.15 V (none of the commutated ones above 2.2 V except 2.53 V at slow with a -50 mA valley, from 2.44 V), the forced ones by -0.01 to +0.08 V (3.62 to 3.91 V at slow against 3.54 to 3.84 V), and the converter's steady run at tt (5.25 V, 100 mA) read 2.79 V against 2.74 V, PC's drain-source on the forced edge in both. A 1.44 mm NMOS clamp reached 2.18 V after the step at tt but 2.36 V at slow, and raised NC's drain-source on the rising edge at 101 mA from 2.07 to 2.40 V, so it was not kept. Nor was an NMOS clamp bias from two diode-connected devices, meant to follow the threshold over the corners: it sat 1.39 V above VM1 at tt and 1.49 V at slow, and gave 2.18 V after the step at tt but 2.71 V at slow (NC's drain-source). The falling edge after the step to 250 mA still misses the limit at every corner.
 
 A fast falling edge needs GM clamped at VM1 within about 100 ps of GT's rise, a slow one needs GM to wait until LX is below about 3.9 V, and a rising edge needs GM free to follow LX and clamped at VM2. Fixed delays from the phases cannot give all three, so GM has to be moved and clamped on LX's timing, which remains open.
 
