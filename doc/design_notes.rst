@@ -203,19 +203,16 @@ With GB timed, the falling edge is limited by GM. The middle driver pulls GM dow
 2. A 480 um and a 720 um pull-down brought it to 2.25 and 2.17 V at tt and 250 mA, but GM then ran ahead of LX on slow edges (NC's gate-drain 2.33 V at the 38 mA edge of the ramp), and on the rising edge at 101 mA peak GM stayed at VM1 while LX rose by itself, so PN2 could not lift Y2 and NC's drain-source reached 3.36 to 3.41 V at every corner. The pull-down is back at 240 um.
 3. 4 pF of MIM from GM to VM1 lowered NP2's gate-source to 2.40 V after the step, 2.29 V on the ramp and 2.21 V at 101 mA (tt), but raised NC's drain-source on the rising edge at 101 mA from 2.13 to 2.27 V. With the 480 um pull-down as well, the falling edges came to 2.17, 2.20 and 2.05 V and that rising edge to 2.89 V. Neither was kept, since the capacitor costs about 2.5 mW of middle-domain charge at 100 MHz and still misses the limit.
 4. The middle driver was split so that the pull-down let go with top_on and the pull-up followed 0.4 ns later, leaving GM to follow LX through the tracking capacitor at the start of a rising edge (with 4 pF and 480 um). The pull-down path, now lightly loaded, put GM ahead of LX on slow falling edges (PC's gate-source 2.52 V at 101 mA). With its last stage weakened the falling edges came to 2.31, 2.17 and 2.05 V, but GM floated to 0.96 V above VM2 on the rising edge at 101 mA (PN2's gate-source 2.71 V) before the pull-up engaged. It was reverted.
-
 5. An 800 um NMOS from VM1 to GM, its gate held by an ideal source 0.45 V above VM1 so that it conducts mainly once GM is below VM1, brought NP2's gate-source after the step to 2.30 V (tt). Near its threshold the wide device still pulled GM down with the driver on slow edges, and the 38 mA edge of the ramp reached 2.60 V (PC's gate-source). With the gate 0.25 V above VM1 the step read 2.41 V and the ramp 2.59 V. It was not kept.
-
 6. A 960 um pull-down in series with a 960 um NMOS whose gate an ideal source held 0.6 V above VM1 pulled GM down only weakly while GM was above VM1 and hard below it. GM no longer ran ahead of LX on slow edges (2.29 V on the ramp, 2.28 V at 101 mA, NP2's gate-source), but it still fell to 1.1 V after the step (2.39 V), and on the rising edges GM, now held only weakly at VM1, followed LX up to 4.85 V before the pull-up engaged (PN2's gate-source 3.10 V at 101 mA). It was not kept. A driver of this kind needs the same clamp at VM2, switched on when LX starts to rise, which the phases do not provide.
-
 7. The stage that was kept puts each switch in series with a clamp whose gate sits 1.0 V inside the middle domain, held by a divider of about 1 MOhm and 10 pF per gate: 960 um switches, a 960 um NMOS clamp, a 1.44 mm PMOS clamp, and a middle driver with twice the output width. It pulls GM weakly inside the domain and hard beyond a rail. NP2's gate-source after the step came to 2.22 V at tt, 2.40 V at slow and 2.24 V at fast, and every other falling edge (ramp, 101 and 196 mA) stayed at or below 2.19 V at the three corners. The rising edges moved by -0.15 to +0.15 V (none of the commutated ones above 2.2 V except 2.53 V at slow with a -50 mA valley, from 2.44 V), the forced ones by -0.01 to +0.08 V (3.62 to 3.91 V at slow against 3.54 to 3.84 V), and the converter's steady run at tt (5.25 V, 100 mA) read 2.79 V against 2.74 V, PC's drain-source on the forced edge in both. A 1.44 mm NMOS clamp reached 2.18 V after the step at tt but 2.36 V at slow, and raised NC's drain-source on the rising edge at 101 mA from 2.07 to 2.40 V, so it was not kept. Nor was an NMOS clamp bias from two diode-connected devices, meant to follow the threshold over the corners: it sat 1.39 V above VM1 at tt and 1.49 V at slow, and gave 2.18 V after the step at tt but 2.71 V at slow (NC's drain-source). The falling edge after the step to 250 mA still misses the limit at every corner.
 
-A fast falling edge needs GM clamped at VM1 within about 100 ps of GT's rise, a slow one needs GM to wait until LX is below about 3.9 V, and a rising edge needs GM free to follow LX and clamped at VM2. Fixed delays from the phases cannot give all three, so GM has to be moved and clamped on LX's timing, which remains open.
+A fast falling edge needs GM clamped at VM1 within about 100 ps of GT's rise, a slow one needs GM to wait until LX is below about 3.9 V, and a rising edge needs GM free to follow LX and clamped at VM2. Fixed delays from the phases cannot give all three. The clamped stage comes close on the falling edge, and moving GM on LX's timing remains open.
 
 Rising edge at light load on the open-loop testbench
 ----------------------------------------------------
 
-At 101 mA peak and -97 mA valley (gate_drive_edges, 5.25 V, 2026-12-21) LX rose by itself after GB fell, and GT fell while LX was at 0.9 V (tt) to 1.2 V (slow), so LX peaked at 5.30 to 5.32 V and PA's body diode carried no plateau on this testbench. GT's fall cannot be held by a guard like GB's, because a forced rising edge does not move LX until PA conducts, so such a guard would never release. The excess here is on the N side: Y2 follows LX only through PN2, and NC's drain-source reached 2.45 V at slow and 2.13 V at tt, while no pair passed 2.05 V on the rising edge at fast.
+At 101 mA peak and -97 mA valley (gate_drive_edges, 5.25 V, 2026-12-21) LX rose by itself after GB fell, and GT fell while LX was at 0.9 V (tt) to 1.2 V (slow), so LX peaked at 5.30 to 5.32 V and PA's body diode carried no plateau on this testbench. GT's fall cannot be held by a guard like GB's, because a forced rising edge does not move LX until PA conducts, so such a guard would never release. The excess here is on the N side: Y2 follows LX only through PN2, and NC's drain-source reached 2.45 V at slow and 2.13 V at tt, while no pair passed 2.05 V on the rising edge at fast. With the GM stage kept above, GM rises with LX and the same edges read 2.06 V at tt, 2.10 V at slow and 2.14 V at fast.
 
 PC's drain-source on the forced rising edge
 -------------------------------------------
