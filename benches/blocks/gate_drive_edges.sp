@@ -418,7 +418,7 @@ set pairs = ( $pairs xgd_xshift_top_xcna_dg xgd_xshift_top_xcna_ds xgd_xshift_to
 set pairs = ( $pairs xgd_xshift_top_xcnb_gs xgd_xshift_top_xcpb_dg xgd_xshift_top_xcpb_ds xgd_xshift_top_xcpb_gs xgd_xshift_top_xlpa_dg xgd_xshift_top_xlpa_ds xgd_xshift_top_xlpa_gs xgd_xshift_top_xlpb_dg )
 set pairs = ( $pairs xgd_xshift_top_xlpb_ds xgd_xshift_top_xlpb_gs xgd_xshift_top_xlna_dg xgd_xshift_top_xlna_ds xgd_xshift_top_xlna_gs xgd_xshift_top_xlnb_dg xgd_xshift_top_xlnb_ds xgd_xshift_top_xlnb_gs )
 set pairs = ( $pairs xgd_xshift_top_xoutn_dg xgd_xshift_top_xoutn_ds xgd_xshift_top_xoutn_gs xgd_xshift_top_xoutp_dg xgd_xshift_top_xoutp_ds xgd_xshift_top_xoutp_gs )
-set pairs = ( xps_xtop_xp1_dg xps_xtop_xp1_ds xps_xtop_xp1_gs xps_xtop_xn1_dg xps_xtop_xn1_ds xps_xtop_xn1_gs xps_xtop_xp2_dg xps_xtop_xp2_ds )
+set pairs = ( $pairs xps_xtop_xp1_dg xps_xtop_xp1_ds xps_xtop_xp1_gs xps_xtop_xn1_dg xps_xtop_xn1_ds xps_xtop_xn1_gs xps_xtop_xp2_dg xps_xtop_xp2_ds )
 set pairs = ( $pairs xps_xtop_xp2_gs xps_xtop_xn2_dg xps_xtop_xn2_ds xps_xtop_xn2_gs xps_xtop_xp3_dg xps_xtop_xp3_ds xps_xtop_xp3_gs xps_xtop_xn3_dg )
 set pairs = ( $pairs xps_xtop_xn3_ds xps_xtop_xn3_gs xps_xtop_xp4_dg xps_xtop_xp4_ds xps_xtop_xp4_gs xps_xtop_xn4_dg xps_xtop_xn4_ds xps_xtop_xn4_gs )
 set pairs = ( $pairs xps_xmid_xp1_dg xps_xmid_xp1_ds xps_xmid_xp1_gs xps_xmid_xn1_dg xps_xmid_xn1_ds xps_xmid_xn1_gs xps_xmid_xp2_dg xps_xmid_xp2_ds )
