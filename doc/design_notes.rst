@@ -235,7 +235,7 @@ valley      tt                   slow                 fast
 Forced rising edge on the revised scheme
 ----------------------------------------
 
-The edge testbench (gate_drive_edges) had dropped the gate drive's own devices from its stress check, because the first line of the power stage's device list started the list afresh. The list is whole again. The gate drive's devices stay below the bridge's figures, and the rising-edge peaks below were read with the whole list (profile of constant peak, 12 cycles, 5.25 V, 2026-12-21, slow at ss and -40 C, fast at ff and 85 C). Every figure at a valley of 0 mA or more is PC's drain-source.
+The edge testbench (gate_drive_edges) had dropped the gate drive's own devices from its stress check, because the first line of the power stage's device list started the list afresh. The list is whole again. The gate drive's devices stay below the bridge's figures, and the rising-edge peaks below were read with the whole list (profile of constant peak, 12 cycles, 20 to 30 for the loops of attempts 3 and 4, 5.25 V, 2026-12-21, slow at ss and -40 C, fast at ff and 85 C). Every figure at a valley of 0 mA or more is PC's drain-source.
 
 ==========  ===================  ===================  ===================
 valley      tt                   slow                 fast
@@ -248,16 +248,31 @@ valley      tt                   slow                 fast
 +150 mA     3.55 V               3.93 V               3.13 V
 ==========  ===================  ===================  ===================
 
-The falling-edge peak of the same runs moved by up to 0.16 V (NP2's gate-source at +150 mA and tt, 2.27 against 2.43 V) between decks that differ only in the device list, because the time points differ (1941 against 1926). The rising-edge peaks moved by 0.04 V or less. Falling-edge figures from this testbench are therefore good to about 0.15 V at the largest currents.
+The falling-edge peak of the same runs moved by up to 0.16 V (NP2's gate-source at +150 mA and tt, 2.27 against 2.43 V) between decks that differ only in the device list, because the time points differ (1941 against 1926). The rising-edge peaks moved by 0.04 V or less. Falling-edge figures from this testbench can therefore move by about 0.15 V at the largest currents.
 
-At +150 mA and tt, GB falls 0.4 ns before PA conducts, LX sits on NA's body diode at -0.77 V, and X2 reaches 3.26 V with LX still at -0.11 V while GM has been pulled from 1.75 to 2.36 V, partly by the middle driver and partly through PC's gate capacitance as X2 rises. Seven attempts were made on the first two changes of the revised plan, and none is kept, so the bridge and its drivers are as before.
+At +100 mA and tt, GB falls about 0.4 ns before PA conducts, LX sits on NA's body diode at -0.72 V, and X2 reaches 3.26 V with LX still at -0.11 V, while GM has been pulled from 1.75 to 2.36 V partly by the middle driver and partly through PC's gate capacitance as X2 rises. Nine attempts were made on the four changes of the revised plan, and none is kept, so the bridge and its drivers are as before.
 
 1. GB's pull-down went through a diode-connected 960 um NMOS (pull-down 400 um), so that GB stops near NA's threshold and NA carries a positive valley current as a diode until the guard pulls GB to ground. LX stayed at -0.1 V until the P stack conducted, and the forced edges fell to 2.88 to 3.03 V at tt, 3.22 to 3.32 V at slow and 2.50 to 2.69 V at fast. GB then took 0.4 ns to pass 1 V, NA still carried the negative valleys, and the commutated edges became forced (tt: 2.77 V at -100 mA, 2.83 V at -50 mA). A 1.92 mm diode gave 2.62 V at -100 mA, an lvt diode of 0.96 mm 2.49 V, and an lvt diode of 1.92 mm with an 800 um pull-down 2.34 V at -100 mA, 2.64 V at -50 mA and 3.19 V at +150 mA (tt).
 2. A fixed later release (hs unstarved, so top_on came 0.15 ns earlier) gave 3.53 V at +150 mA. With the release of e slowed as well (xep 1 um long), +150 mA came to 2.98 V but -100 mA to 2.83 V (tt). A fixed dead time cannot serve both signs of the valley.
-3. A release loop: an lvt NMOS with its gate at ground and its source at Y1 pulls a hold node down whenever Y1 passes below about -0.4 V, a cascode at VM1 keeps its drain in range, a long PMOS bleeds the node back, and the hold node starves the second stage of driver_bot, delaying GB's fall. At 8 um the loop settled with LX still at -0.55 to -0.65 V (tt, +50 and +150 mA, 3.41 and 3.49 V), since the detector balances the bleed only once Y1 is that low. At 16 um it went into a limit cycle, and in the cycles where LX stayed at -0.12 V, PC still held about 3.0 V, because NA was still on when the P stack conducted and the overlap current raised PC's gate-source. Without a floor on the delay the hold node fell below ground and GB did not fall at all.
+3. A release loop: an lvt NMOS with its gate at ground and its source at Y1 pulls a hold node down whenever Y1 passes below about -0.4 V, a cascode at VM1 keeps its drain in range, a long PMOS bleeds the node back, and the hold node starves the second stage of driver_bot, delaying GB's fall. At 8 um the loop left LX at -0.55 to -0.65 V at +50 mA and between -0.13 and -0.74 V from cycle to cycle at +150 mA (3.41 and 3.49 V at tt), since the detector balances the bleed only once Y1 is that low. At 16 um it went into a limit cycle, and in the cycles where LX stayed at -0.12 V, PC still held about 3.0 V, because NA was still on when the P stack conducted and the overlap current raised PC's gate-source. Without a floor on the delay the hold node fell below ground and GB did not fall at all.
 4. The diode path of attempt 1 in parallel with the direct pull-down, the direct one in series with a 300 um NMOS gated by the hold node of attempt 3 (six devices), came to 3.05 to 3.38 V at tt, 3.62 to 3.78 V at slow and 2.55 to 2.94 V at fast for 0 to +150 mA, but raised -50 mA to 2.36 V at tt and 2.69 V at slow. The detector still needs Y1 near -0.5 V before it acts.
-5. mid_up 0.25 ns later (xm1r at 110 um) left the forced edges unchanged (3.55 V at +150 mA) and raised -100 mA to 3.33 V (PC's gate-drain), so GM's early pull-up is not what sets the peak.
+5. A later mid_up (xm1r 110 um long instead of 60 um) left the forced edges unchanged (3.55 V at +150 mA) and raised -100 mA to 3.33 V (PC's gate-drain), so GM's early pull-up is not what sets the peak.
 6. A plain 10 pF capacitor from gm_down to GM, as a measure of the kick alone, did nothing (3.49 V at +150 mA), because the 50 um pull-down of driver_mid could not move gm_down against it, and NP2's gate-source on the falling edge rose to 3.71 V.
-7. Switched kicks: an inverter from driver_mid's second stage (400/16 um) drove 10 pF into GM, and an inverter from pa_on (40/8 um) drove 5 pF into PB's gate, which a 24 um PMOS returns to VM2. PB's gate came down 0.5 V as GT fell but had returned by the time X1 reached VIN. The GM kick fell only after LX had risen, 0.3 ns after X2, because the middle driver, widened to carry the kick, lost 0.2 ns. The peaks were 2.90 V at 0 mA, 3.42 V at +150 mA and 3.13 V at -100 mA (tt).
+7. Switched kicks: an inverter from driver_mid's second stage (400/16 um) drove 10 pF into GM, and an inverter from pa_on (40/8 um) drove 5 pF into PB's gate, which a 24 um PMOS returns to VM2. PB's gate came down 0.5 V as GT fell but was back, and 0.4 V beyond VM2, by the time X1 reached VIN. The GM kick fell only after LX had risen, 0.3 ns after X2, because the middle driver, widened to carry the kick, lost 0.2 ns. The peaks were 2.90 V at 0 mA, 3.42 V at +150 mA and 3.13 V at -100 mA (tt).
+8. A kick node in the top domain, an inverter from pa_on (400 um pull-down to VM2, 40 um pull-up), drove 20 pF into GM, so the kick falls with GT as PA turns on. The middle driver's pull-up switch got its own last stage, mid_up came about 0.25 ns earlier (xm1r 5 um long) so that the clamp at VM1 was released before the kick, and the pull-up switch waited for LX through a divider of LX into the middle domain (two 162 fF capacitors, reset to VM1 by gm_down) in series with the switch's pull-down (six MOSFETs in all). GM came 0.6 V below VM1 just before X2 rose. With 80 um instead of 400 um the kick node moved only 0.5 V against GM's load, and a 4 pF kick on PB's gate through a 24 um return was pulled 0.4 V above VM2 by PB's own gate charge as X1 rose, so PB's gate stayed at VM2 in this attempt. The table gives the rising-edge peaks with the 400 um kick (same testbench and runs as above). The falling edges stayed at or below 2.21 V except 2.65 V at slow and -100 mA (NC's drain-source).
 
-The attempts show what the remaining design has to provide. The GM kick must land before X2 rises, about 0.1 ns after GT starts to fall, with the middle driver's pull-down released first, since the clamp at VM1 undoes any kick below VM1 while its switch is on. The pull-up to VM2 must wait until LX has risen. Holding GM about 0.6 V below VM1 while X2 rises takes about 20 pC per edge (GM's own 20 pF, and PC's gate charge as X2 rises by 1.3 V), so about 100 mA for 0.2 ns and 3.5 mW at 100 MHz. The middle driver therefore needs separate drives for its two switches and a kick timed from the top phase. A kick node in the top domain that falls with GT and is recharged slowly could serve both GM and PB's gate. A predictive release of GB only pays once GM and PB's gate follow LX, because without them a clean release still leaves PC near 3.0 V.
+   ==========  ===================  ===================  ===================
+   valley      tt                   slow                 fast
+   ==========  ===================  ===================  ===================
+   -100 mA     2.93 V (NC ds)       2.99 V (NC ds)       2.77 V (NC ds)
+   -50 mA      2.60 V (NC ds)       2.70 V (PB ds)       2.51 V (NC ds)
+   0 mA        2.81 V (PB ds)       3.12 V (PC ds)       2.54 V (PB ds)
+   +50 mA      2.80 V (PC ds)       3.26 V (PC ds)       2.54 V (PB ds)
+   +100 mA     2.90 V (PC ds)       3.32 V (PC ds)       2.54 V (PB ds)
+   +150 mA     2.96 V (PC ds)       3.37 V (PC ds)       2.59 V (PC ds)
+   ==========  ===================  ===================  ===================
+
+   The forced edges came down by 0.2 to 0.6 V at tt and slow and by 0.4 to 0.5 V at fast from +50 mA on, and at 0 mA the excess moved to PB as the revised plan expects. On the edges that the inductor commutates, LX had already risen when the kick came, GM stayed near 2.8 V with LX at 5.3 V, and the worst pair on those edges rose from 2.04 to 2.54 V to 2.51 to 2.99 V, so the attempt is not kept.
+9. A 960 um PMOS from VM2 to GM, driven with the pull-up switch, lifted GM after the commutated edge only from 102.45 ns on, because the LX-conditioned gate drive took 0.25 ns to move 1.9 mm of gate. -100 mA still read 2.88 V and +150 mA 2.98 V (tt).
+
+The attempts show what the remaining design has to provide. The GM kick must land before X2 rises, about 0.1 ns after GT starts to fall, with the middle driver's pull-down released first, since the clamp at VM1 undoes any kick below VM1 while its switch is on. The pull-up to VM2 must wait until LX has risen. Holding GM about 0.6 V below VM1 while X2 rises takes about 20 pC per edge (GM's own 20 pF, and PC's gate charge as X2 rises by 1.3 V), so about 100 mA for 0.2 ns and 3.5 mW at 100 MHz. The middle driver therefore needs separate drives for its two switches and a kick timed from the top phase, and the kick must not come once LX has started to rise by itself, which a top-domain kick cannot see. Y1 tells the two cases apart within 0.1 ns of GB's fall (-0.7 V on a forced edge, +0.3 V or more on a commutated one), but it sits in the bottom domain. PB's gate cannot be kicked through a capacitor alone, because PB's gate charge drags a soft node with X1, so it needs a driver that is stiff after the kick. A predictive release of GB only pays once GM and PB's gate follow LX, because without them a clean release still leaves PC near 3.0 V.
