@@ -4,13 +4,16 @@
 * and dip for about 0.2 ns at the start, which the soft-start latch rides through
 
 * output filter
+* the output starts at its regulation level, four times half of REF after the board's 1 kohm into the 200 kohm
+* divider; 9 mv above it the amplifier cuts the duty in the first cycles and the loop takes 0.5 us to recover
 * PA conducts for the duty that covers the output and about 0.9 ohm of stack and inductor resistance, and the inductor
 * current at t = 0 is its valley (iload less half the ripple) plus its fall until PA turns on 4.4 ns later
 * (clock edge at 1 ns, 1.5 ns of ramp reset, about 1.9 ns of comparator and gate drive)
-.param duty={(1.8+0.9*iload)/vdd}
-.param ripple={(vdd-1.8)*duty/(60n*100meg)}
-.param istart={iload-ripple/2+1.8/60n*4.4n}
-.ic v(vout)=1.8 v(lx)={1.8+42m*istart}
+.param vstart={2*vref*200k/201k}
+.param duty={(vstart+0.9*iload)/vdd}
+.param ripple={(vdd-vstart)*duty/(60n*100meg)}
+.param istart={iload-ripple/2+vstart/60n*4.4n}
+.ic v(vout)={vstart} v(lx)={vstart+42m*istart}
 
 * rails
 .ic v(xdut.vm1)={vdd/3} v(xdut.vm2)={2*vdd/3}
@@ -23,6 +26,9 @@
 .param slope={0.124e9*325/sw_sky130_fd_pr__res_high_po_rs*2e-15/sw_cap_mim_ca}
 .param crossing={duty*10n-0.2n-(iload < 0.02 ? 0.2n : 0)}
 .ic v(xdut.xctl.vea)={0.17*vdd/3+slope*crossing} v(xdut.xctl.vramp)=1.2
+
+* ramp floor at its switching level, 0.17 of vm1, about 50 mv under its level with the clock stopped
+.ic v(xdut.xctl.xramp.vbot)={0.17*vdd/3}
 
 * soft-start finished, its clamp closed
 .ic v(xdut.xctl.xss.done)={vdd/3} v(xdut.xctl.xss.done_b)=0

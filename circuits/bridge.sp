@@ -37,16 +37,42 @@ Xgtp gt pa_on vin vin sky130_fd_pr__pfet_01v8 w=500 l=0.15 nf=100 ad=72.5 as=73.
 Xgtn gt pa_on vm2 vm2 sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 nrd=0.004833 nrs=0.004833
 
 * gm output stage
-* 480/240 um: clamps gm at the rails, because pc and nc couple about half of each lx step into gm
-* the pull-up is high threshold and 580 um for the same drive: off across the middle domain in power-down,
-* the standard device leaked 7 ua (ff, 85 c) and squeezed that domain against the ladder
-Xgmp gm gm_down vm2 vm2 sky130_fd_pr__pfet_01v8_hvt w=580 l=0.15 nf=116 ad=84.1 as=85.55 pd=613.6 ps=624.2 nrd=0.0005 nrs=0.0005
-Xgmn gm gm_down vm1 vm1 sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.25 pd=253.9 ps=264.5 nrd=0.001208 nrs=0.001208
+* each switch drives gm through a clamp whose gate sits inside the middle domain (1.0 v above vm1 for n,
+* 1.0 v below vm2 for p), so the stage pulls gm only weakly while gm is inside the domain and hard once it
+* passes the rail. gm then follows lx on slow edges, while the gate charge of pc and nc, which carries most of
+* a fast lx step into gm, is absorbed at the rail
+* the pull-up switch is high threshold, two 580 um devices for the drive of 960 um of the standard one, because
+* it is off across the middle domain in power-down, where the standard device leaked 7 ua per 480 um (ff, 85 c)
+Xgmp gmy gm_down vm2 vm2 sky130_fd_pr__pfet_01v8_hvt w=580 l=0.15 nf=116 m=2 ad=84.1 as=85.55 pd=613.6 ps=624.2 nrd=0.0005 nrs=0.0005 $ switch
+Xgmcp gm gmcp gmy gmy sky130_fd_pr__pfet_01v8 w=720 l=0.15 nf=144 m=2 ad=104.4 as=105.85 pd=761.8 ps=772.4 nrd=0.0004028 nrs=0.0004028 $ clamp at vm2, 1.44 mm, since the kit's bins end near 1 mm
+Xgmn gmx gm_down vm1 vm1 sky130_fd_pr__nfet_01v8 w=960 l=0.15 nf=192 ad=139.2 as=140.65 pd=1015.7 ps=1026.3 nrd=0.0003021 nrs=0.0003021 $ switch
+Xgmcn gm gmcn gmx gmx sky130_fd_pr__nfet_01v8 w=960 l=0.15 nf=192 ad=139.2 as=140.65 pd=1015.7 ps=1026.3 nrd=0.0003021 nrs=0.0003021 $ clamp at vm1, wider trades the fast falling edge against gm rising with lx at 5 ma
 
 * gb output stage
 * 400/200 um: fan-out 8 into na
 Xgbp gb na_off vm1 vm1 sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=80 ad=58 as=59.45 pd=423.2 ps=433.8 nrd=0.000725 nrs=0.000725
 Xgbn gb na_off gnd gnd sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2 nrd=0.00145 nrs=0.00145
+
+* gb guard
+* holds gb low until lx is below about 1.4 v, whenever the release comes early
+* the divider sits at a third of lx and two inverters square it, because a guard gated by the divider itself
+* gives way gradually against xgbp long before its threshold
+Xgsa lx gsense sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 98 ff
+Xgsb gsense gnd sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7 $ 151 ff, a third of lx with the inverter's gate
+Xgrst gsense gb gnd gnd sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 $ clears the divider while na conducts
+Xgin glow gsense gnd gnd sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.01813 nrs=0.01813 $ low vt, trips near 0.45 v of gsense
+Xgip glow gsense vm1 vm1 sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.01813 nrs=0.01813 $ as wide as n, so the trip stays low
+Xgon ghold glow gnd gnd sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725 $ releases the guard, fan-out 6
+Xgop ghold glow vm1 vm1 sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 $ half of n
+Xguard gb ghold gnd gnd sky130_fd_pr__nfet_01v8 w=250 l=0.15 nf=50 ad=36.25 as=37.7 pd=264.5 ps=275.1 nrd=0.00116 nrs=0.00116 $ holds gb under na's threshold against xgbp
+
+* gm clamp bias
+* a divider of about 1 mohm draws 1.75 ua from vm2 to vm1, and 10 pf holds each gate against the clamps' gate coupling
+Xgbias1 vm2 gmcn vm2 sky130_fd_pr__res_high_po w=0.35 l=463 $ 430 kohm
+Xgbias2 gmcn gmcp vm2 sky130_fd_pr__res_high_po w=0.35 l=154 $ 143 kohm
+Xgbias3 gmcp vm1 vm2 sky130_fd_pr__res_high_po w=0.35 l=463 $ 430 kohm
+Xgdcn gmcn vm1 sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7 $ 10 pf
+Xgdcp gmcp vm1 sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7 $ 10 pf
 
 * lx to gm tracking
 * 3 pf: makes gm follow lx rather than x2 through the edge
@@ -57,12 +83,13 @@ Xtrack lx gm sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
 Cwna gnd vin 1.2p
 Cwnp1 vm2 vin 30f
 Cwgtn vm2 vin 20f
-Cwgmn vm1 vin 72.5f
+Cwgmn vm1 vin 290f
 
 * switching p-wells, same estimate
 Cwnc y2 vin 1.2p
 Cwnb y1 vin 1.2p
 Cwnp2 gm vin 0.01p
+Cwgmx gmx vin 290f
 
 * estimated wire loads
 Clx lx gnd 1p

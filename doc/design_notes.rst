@@ -199,3 +199,114 @@ With the stack no longer leaking, the powerdown testbench at fast drew 28.2 uA a
 
 Other loads of a few microamperes still set the rails. An operating point of the powerdown testbench at fast with device and block currents printed (2026-12-21) shows that the controller draws 5.0 uA from VM1 in power-down (the controller entry above recorded 58 nA), the top driver's last PMOS leaks 3.2 uA and PN1 and PN2 1.5 uA each. The clock input buffer is not gated yet and draws 5.8 uA from VM1 on average while CLK runs. The testbench's 2 us of clock from the operating point cannot show where that takes the rails. With a 5.8 uA current source from VM1 to ground in its place, the operating point of the powerdown testbench at fast moves to VM1 at 1.28 V, with the middle domain at 2.01 V and 26.8 uA from VIN (2026-12-21). The gated clock input of the plan is therefore needed before stress_powerdown holds with the clock running.
 
+
+GB released late on the falling edge
+------------------------------------
+
+GB rose after the LX-low detector had seen LX near 3 V and driver_bot had taken 0.4 ns, so LX was already below ground. In gate_drive_power_stage (tt, 5.25 V, 100 mA, 2026-12-21) LX read -0.29 V at GB's rise and NB's gate-drain 2.40 V. GB is now released from the early side. A delay from the fall of pwm, starved by the control node hold, sets bot_on, and a guard in the GB output stage holds GB low until LX is below about 1.3 V. The overlap of bot_on with a high LX sense pulls hold towards a longer delay, a bleed shortens it a little every cycle, and a ramp through the on-time couples into hold, so a longer on-time shortens the delay in the same cycle. Three attempts were needed on the guard, and three faults were met in the correction.
+
+1. A 200 um NMOS on GB, gated by 240 fF from LX against its own gate, released GB with LX at 1.0 to 1.8 V, but the divider put 2.3 V on the guard's gate.
+2. With 180 fF added below, the divider sat at a third of LX, and the guard gave way gradually against the 400 um pull-up as its gate fell through 1.2 to 0.6 V. GB rose with LX at 2.1 to 2.9 V, the N stack took the rest of LX and NP2's gate-source reached 2.7 to 3.1 V (gate_drive_edges, tt, step from 148 to 250 mA).
+3. Two inverters square the divider (low-threshold input, tripping with LX near 1.4 V) and drive a 250 um guard. From LX at 1 V to GB's rise takes 93 to 142 ps at tt and up to 192 ps at slow, more than the planned 85 ps, but PN1, NB and NC carry the inductor current from VM1 while LX is near 0.5 V, so LX stays at -0.27 V or above and NA's body diode does not conduct.
+
+The results below are from gate_drive_edges at 5.25 V (2026-12-21), with the GM stage of the next entry, with slow at ss and -40 C and fast at ff and 85 C. The settled delay is given by bot_on's rise ahead of GT's rise in the last cycle of the step and constant runs, and NB's gate-source is the largest over every falling edge of the run. The first six rows give LX at GB's rise.
+
+==============================  =======================  =======================  =======================
+case                            tt                       slow                     fast
+==============================  =======================  =======================  =======================
+148 mA peak, settled            0.68 V                   0.48 V                   0.70 V
+step to 250 mA, first cycle     0.06 V                   -0.19 V                  0.29 V
+250 mA, settled                 -0.02 V                  -0.23 V                  0.23 V
+ramp, 38 to 190 mA              1.23 to 0.32 V           0.98 to -0.08 V          1.28 to 0.48 V
+101 mA peak                     0.87 V                   0.78 V                   0.89 V
+196 mA peak                     0.37 V                   0.04 V                   0.51 V
+bot_on ahead of GT              220 to 290 ps            200 to 340 ps            210 to 310 ps
+NB's gate-source                1.82 V                   1.96 V                   1.81 V
+==============================  =======================  =======================  =======================
+
+In the converter (signoff sim steady, tt, vdd=5.25, iload=0.1, 2026-12-21) LX read 0.21 V at GB's rise, against -0.34 V before.
+
+The starved device at minimum length moved the delay by only 110 ps while hold fell from 1.57 to 0.80 V, so it is 1 um long. The node between the two correction devices floated to 3.46 V when the sense rose with bot_on low, so the sense device now sits at the ground end. The detector's reset, 1 um long, discharged the sense node during the early overlap, which then fell to -0.62 V with LX; it is 8 um long.
+
+GM below VM1 on the falling edge
+--------------------------------
+
+With GB timed, the falling edge is limited by GM. The middle driver pulls GM down as GT rises, and the gate charge of PC and NC, which swings with X2 and Y2, drags GM further with LX. In gate_drive_edges (5.25 V, 2026-12-21) NP2's gate-source reached 2.58 V at tt, 2.59 V at slow and 2.63 V at fast after the step to 250 mA, and 2.14 to 2.44 V at 101 and 196 mA. On the slow edges of the ramp GM also ran ahead of LX (PC's gate-source 2.33 V at tt and 2.38 V at fast at 38 mA). Seven attempts were made, and the last is kept.
+
+1. A tracking capacitor of 1.5 pF instead of 3 pF lowered NP2's gate-source from 2.57 to 2.51 V (tt, 250 mA).
+2. A 480 um and a 720 um pull-down brought it to 2.25 and 2.17 V at tt and 250 mA, but GM then ran ahead of LX on slow edges (NC's gate-drain 2.33 V at the 38 mA edge of the ramp), and on the rising edge at 101 mA peak GM stayed at VM1 while LX rose by itself, so PN2 could not lift Y2 and NC's drain-source reached 3.36 to 3.41 V at every corner. The pull-down is back at 240 um.
+3. 4 pF of MIM from GM to VM1 lowered NP2's gate-source to 2.40 V after the step, 2.29 V on the ramp and 2.21 V at 101 mA (tt), but raised NC's drain-source on the rising edge at 101 mA from 2.13 to 2.27 V. With the 480 um pull-down as well, the falling edges came to 2.17, 2.20 and 2.05 V and that rising edge to 2.89 V. Neither was kept, since the capacitor costs about 2.5 mW of middle-domain charge at 100 MHz and still misses the limit.
+4. The middle driver was split so that the pull-down let go with top_on and the pull-up followed 0.4 ns later, leaving GM to follow LX through the tracking capacitor at the start of a rising edge (with 4 pF and 480 um). The pull-down path, now lightly loaded, put GM ahead of LX on slow falling edges (PC's gate-source 2.52 V at 101 mA). With its last stage weakened the falling edges came to 2.31, 2.17 and 2.05 V, but GM floated to 0.96 V above VM2 on the rising edge at 101 mA (PN2's gate-source 2.71 V) before the pull-up engaged. It was reverted.
+5. An 800 um NMOS from VM1 to GM, its gate held by an ideal source 0.45 V above VM1 so that it conducts mainly once GM is below VM1, brought NP2's gate-source after the step to 2.30 V (tt). Near its threshold the wide device still pulled GM down with the driver on slow edges, and the 38 mA edge of the ramp reached 2.60 V (PC's gate-source). With the gate 0.25 V above VM1 the step read 2.41 V and the ramp 2.59 V. It was not kept.
+6. A 960 um pull-down in series with a 960 um NMOS whose gate an ideal source held 0.6 V above VM1 pulled GM down only weakly while GM was above VM1 and hard below it. GM no longer ran ahead of LX on slow edges (2.29 V on the ramp, 2.28 V at 101 mA, NP2's gate-source), but it still fell to 1.1 V after the step (2.39 V), and on the rising edges GM, now held only weakly at VM1, followed LX up to 4.85 V before the pull-up engaged (PN2's gate-source 3.10 V at 101 mA). It was not kept. A driver of this kind needs the same clamp at VM2, switched on when LX starts to rise, which the phases do not provide.
+7. The stage that was kept puts each switch in series with a clamp whose gate sits 1.0 V inside the middle domain, held by a divider of about 1 MOhm and 10 pF per gate: 960 um switches, a 960 um NMOS clamp, a 1.44 mm PMOS clamp, and a middle driver with twice the output width. It pulls GM weakly inside the domain and hard beyond a rail. NP2's gate-source after the step came to 2.22 V at tt, 2.40 V at slow and 2.24 V at fast, and every other falling edge (ramp, 101 and 196 mA) stayed at or below 2.19 V at the three corners. The rising edges moved by -0.15 to +0.15 V (none of the commutated ones above 2.2 V except 2.53 V at slow with a -50 mA valley, from 2.44 V), the forced ones by -0.01 to +0.08 V (3.62 to 3.91 V at slow against 3.54 to 3.84 V), and the converter's steady run at tt (5.25 V, 100 mA) read 2.79 V against 2.74 V, PC's drain-source on the forced edge in both. A 1.44 mm NMOS clamp reached 2.18 V after the step at tt but 2.36 V at slow, and raised NC's drain-source on the rising edge at 101 mA from 2.07 to 2.40 V, so it was not kept. Nor was an NMOS clamp bias from two diode-connected devices, meant to follow the threshold over the corners: it sat 1.39 V above VM1 at tt and 1.49 V at slow, and gave 2.18 V after the step at tt but 2.71 V at slow (NC's drain-source). The falling edge after the step to 250 mA still misses the limit at every corner.
+
+A fast falling edge needs GM clamped at VM1 within about 100 ps of GT's rise, a slow one needs GM to wait until LX is below about 3.9 V, and a rising edge needs GM free to follow LX and clamped at VM2. Fixed delays from the phases cannot give all three. The clamped stage comes close on the falling edge, and moving GM on LX's timing remains open.
+
+Rising edge at light load on the open-loop testbench
+----------------------------------------------------
+
+At 101 mA peak and -97 mA valley (gate_drive_edges, 5.25 V, 2026-12-21) LX rose by itself after GB fell, and GT fell while LX was at 0.9 V (tt) to 1.2 V (slow), so LX peaked at 5.30 to 5.32 V and PA's body diode carried no plateau on this testbench. GT's fall cannot be held by a guard like GB's, because a forced rising edge does not move LX until PA conducts, so such a guard would never release. The excess here is on the N side: Y2 follows LX only through PN2, and NC's drain-source reached 2.45 V at slow and 2.13 V at tt, while no pair passed 2.05 V on the rising edge at fast. With the GM stage kept above, GM rises with LX and the same edges read 2.06 V at tt, 2.10 V at slow and 2.14 V at fast.
+
+PC's drain-source on the forced rising edge
+-------------------------------------------
+
+The rising edge keeps its fixed dead time and GM's fixed delay, so a forced edge still puts a gate-source voltage on top of a domain. The table gives the largest terminal pair over the rising edges of gate_drive_edges at 5.25 V (2026-12-21, with the GM stage kept above), with the valley current set by the profile of constant peak (on-time 3.45 ns for the two negative valleys, 2 ns otherwise). Every figure at a valley of 0 mA or more is PC's drain-source.
+
+==========  ===================  ===================  ===================
+valley      tt                   slow                 fast
+==========  ===================  ===================  ===================
+-100 mA     2.06 V (NC ds)       2.12 V (NC ds)       2.17 V (PC gd)
+-50 mA      2.20 V (PC ds)       2.53 V (PC ds)       2.10 V (PN2 gs)
+0 mA        3.03 V               3.62 V               2.51 V
++50 mA      3.42 V               3.81 V               2.97 V
++100 mA     3.49 V               3.87 V               3.06 V
++150 mA     3.55 V               3.91 V               3.12 V
+==========  ===================  ===================  ===================
+
+1. Before the GM stage was changed, a rising dead time about 0.15 ns shorter (the starving device of hs at 1.5/0.15 um) lowered PC's drain-source only from 3.39 to 3.36 V at +50 mA and left it at 3.46 V at +100 mA (tt), so the body-diode interval is not what sets it. The P stack still conducts in the wrong order, and the remedies of the revised plan (GM moved by LX, PA current-limited, the kicks on GM and PB's gate) are not built.
+
+Forced rising edge on the revised scheme
+----------------------------------------
+
+The edge testbench (gate_drive_edges) had dropped the gate drive's own devices from its stress check, because the first line of the power stage's device list started the list afresh. The list is whole again. The gate drive's devices stay below the bridge's figures, and the rising-edge peaks below were read with the whole list (profile of constant peak, 12 cycles, 20 to 30 for the loops of attempts 3 and 4, 5.25 V, 2026-12-21, slow at ss and -40 C, fast at ff and 85 C). Every figure at a valley of 0 mA or more is PC's drain-source.
+
+==========  ===================  ===================  ===================
+valley      tt                   slow                 fast
+==========  ===================  ===================  ===================
+-100 mA     2.04 V (NC ds)       2.08 V (NC ds)       2.22 V (PC gd)
+-50 mA      2.16 V (PC ds)       2.54 V (PC ds)       2.09 V (PN2 gs)
+0 mA        3.01 V               3.61 V               2.52 V
++50 mA      3.42 V               3.81 V               2.98 V
++100 mA     3.49 V               3.86 V               3.06 V
++150 mA     3.55 V               3.93 V               3.13 V
+==========  ===================  ===================  ===================
+
+The falling-edge peak of the same runs moved by up to 0.16 V (NP2's gate-source at +150 mA and tt, 2.27 against 2.43 V) between decks that differ only in the device list, because the time points differ (1941 against 1926). The rising-edge peaks moved by 0.04 V or less. Falling-edge figures from this testbench can therefore move by about 0.15 V at the largest currents.
+
+At +100 mA and tt, GB falls about 0.4 ns before PA conducts, LX sits on NA's body diode at -0.72 V, and X2 reaches 3.26 V with LX still at -0.11 V, while GM has been pulled from 1.75 to 2.36 V partly by the middle driver and partly through PC's gate capacitance as X2 rises. Nine attempts were made on the four changes of the revised plan, and none is kept, so the bridge and its drivers are as before.
+
+1. GB's pull-down went through a diode-connected 960 um NMOS (pull-down 400 um), so that GB stops near NA's threshold and NA carries a positive valley current as a diode until the guard pulls GB to ground. LX stayed at -0.1 V until the P stack conducted, and the forced edges fell to 2.88 to 3.03 V at tt, 3.22 to 3.32 V at slow and 2.50 to 2.69 V at fast. GB then took 0.4 ns to pass 1 V, NA still carried the negative valleys, and the commutated edges became forced (tt: 2.77 V at -100 mA, 2.83 V at -50 mA). A 1.92 mm diode gave 2.62 V at -100 mA, an lvt diode of 0.96 mm 2.49 V, and an lvt diode of 1.92 mm with an 800 um pull-down 2.34 V at -100 mA, 2.64 V at -50 mA and 3.19 V at +150 mA (tt).
+2. A fixed later release (hs unstarved, so top_on came 0.15 ns earlier) gave 3.53 V at +150 mA. With the release of e slowed as well (xep 1 um long), +150 mA came to 2.98 V but -100 mA to 2.83 V (tt). A fixed dead time cannot serve both signs of the valley.
+3. A release loop: an lvt NMOS with its gate at ground and its source at Y1 pulls a hold node down whenever Y1 passes below about -0.4 V, a cascode at VM1 keeps its drain in range, a long PMOS bleeds the node back, and the hold node starves the second stage of driver_bot, delaying GB's fall. At 8 um the loop left LX at -0.55 to -0.65 V at +50 mA and between -0.13 and -0.74 V from cycle to cycle at +150 mA (3.41 and 3.49 V at tt), since the detector balances the bleed only once Y1 is that low. At 16 um it went into a limit cycle, and in the cycles where LX stayed at -0.12 V, PC still held about 3.0 V, because NA was still on when the P stack conducted and the overlap current raised PC's gate-source. Without a floor on the delay the hold node fell below ground and GB did not fall at all.
+4. The diode path of attempt 1 in parallel with the direct pull-down, the direct one in series with a 300 um NMOS gated by the hold node of attempt 3 (six devices), came to 3.05 to 3.38 V at tt, 3.62 to 3.78 V at slow and 2.55 to 2.94 V at fast for 0 to +150 mA, but raised -50 mA to 2.36 V at tt and 2.69 V at slow. The detector still needs Y1 near -0.5 V before it acts.
+5. A later mid_up (xm1r 110 um long instead of 60 um) left the forced edges unchanged (3.55 V at +150 mA) and raised -100 mA to 3.33 V (PC's gate-drain), so GM's early pull-up is not what sets the peak.
+6. A plain 10 pF capacitor from gm_down to GM, as a measure of the kick alone, did nothing (3.49 V at +150 mA), because the 50 um pull-down of driver_mid could not move gm_down against it, and NP2's gate-source on the falling edge rose to 3.71 V.
+7. Switched kicks: an inverter from driver_mid's second stage (400/16 um) drove 10 pF into GM, and an inverter from pa_on (40/8 um) drove 5 pF into PB's gate, which a 24 um PMOS returns to VM2. PB's gate came down 0.5 V as GT fell but was back, and 0.4 V beyond VM2, by the time X1 reached VIN. The GM kick fell only after LX had risen, 0.3 ns after X2, because the middle driver, widened to carry the kick, lost 0.2 ns. The peaks were 2.90 V at 0 mA, 3.42 V at +150 mA and 3.13 V at -100 mA (tt).
+8. A kick node in the top domain, an inverter from pa_on (400 um pull-down to VM2, 40 um pull-up), drove 20 pF into GM, so the kick falls with GT as PA turns on. The middle driver's pull-up switch got its own last stage, mid_up came about 0.25 ns earlier (xm1r 5 um long) so that the clamp at VM1 was released before the kick, and the pull-up switch waited for LX through a divider of LX into the middle domain (two 162 fF capacitors, reset to VM1 by gm_down) in series with the switch's pull-down (six MOSFETs in all). GM came 0.6 V below VM1 just before X2 rose. With 80 um instead of 400 um the kick node moved only 0.5 V against GM's load, and a 4 pF kick on PB's gate through a 24 um return was pulled 0.4 V above VM2 by PB's own gate charge as X1 rose, so PB's gate stayed at VM2 in this attempt. The table gives the rising-edge peaks with the 400 um kick (same testbench and runs as above). The falling edges stayed at or below 2.21 V except 2.65 V at slow and -100 mA (NC's drain-source).
+
+   ==========  ===================  ===================  ===================
+   valley      tt                   slow                 fast
+   ==========  ===================  ===================  ===================
+   -100 mA     2.93 V (NC ds)       2.99 V (NC ds)       2.77 V (NC ds)
+   -50 mA      2.60 V (NC ds)       2.70 V (PB ds)       2.51 V (NC ds)
+   0 mA        2.81 V (PB ds)       3.12 V (PC ds)       2.54 V (PB ds)
+   +50 mA      2.80 V (PC ds)       3.26 V (PC ds)       2.54 V (PB ds)
+   +100 mA     2.90 V (PC ds)       3.32 V (PC ds)       2.54 V (PB ds)
+   +150 mA     2.96 V (PC ds)       3.37 V (PC ds)       2.59 V (PC ds)
+   ==========  ===================  ===================  ===================
+
+   The forced edges came down by 0.2 to 0.6 V at tt and slow and by 0.4 to 0.5 V at fast from +50 mA on, and at 0 mA the excess moved to PB as the revised plan expects. On the edges that the inductor commutates, LX had already risen when the kick came, GM stayed near 2.8 V with LX at 5.3 V, and the worst pair on those edges rose from 2.04 to 2.54 V to 2.51 to 2.99 V, so the attempt is not kept.
+9. A 960 um PMOS from VM2 to GM, driven with the pull-up switch, lifted GM after the commutated edge only from 102.45 ns on, because the LX-conditioned gate drive took 0.25 ns to move 1.9 mm of gate. -100 mA still read 2.88 V and +150 mA 2.98 V (tt). With that drive about four times wider (200 and 400 um in series, a divider of 0.6 and 0.3 pF), -100 and -50 mA came to 2.59 and 2.31 V, but +150 mA rose to 3.29 V, because the pull-up then caught the forced edge as well.
+
+The attempts show what the remaining design has to provide. The GM kick must land before X2 rises, about 0.1 ns after GT starts to fall, with the middle driver's pull-down released first, since the clamp at VM1 undoes any kick below VM1 while its switch is on. The pull-up to VM2 must wait until LX has risen. Holding GM about 0.6 V below VM1 while X2 rises takes about 20 pC per edge (GM's own 20 pF, and PC's gate charge as X2 rises by 1.3 V), so about 100 mA for 0.2 ns and 3.5 mW at 100 MHz. The middle driver therefore needs separate drives for its two switches and a kick timed from the top phase, and the kick must not come once LX has started to rise by itself, which a top-domain kick cannot see. Y1 tells the two cases apart within 0.1 ns of GB's fall (-0.7 V on a forced edge, +0.3 V or more on a commutated one), but it sits in the bottom domain. PB's gate cannot be kicked through a capacitor alone, because PB's gate charge drags a soft node with X1, so it needs a driver that is stiff after the kick. A predictive release of GB only pays once GM and PB's gate follow LX, because without them a clean release still leaves PC near 3.0 V.
