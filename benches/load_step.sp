@@ -25,12 +25,12 @@ bstep load 0 i = 50m * min(max((time - v(tstep)) / 10n, 0), 1) * (1 - min(max((t
 set num_threads=1
 
 * the step waits until the cycle averages of the output and the rails agree between the first and last five of
-* the ten cycles before it, checked on clock edges every 10 cycles from 0.401 us and at most until 1.001 us,
+* the ten cycles before it, checked on clock edges every 10 cycles from 0.401 us and at most until 1.501 us,
 * a little tighter than the measurement (3.5 mV and 9 mV against 4 mV and 10 mV)
 let stop_at = 0.401u
 stop when time > $&stop_at
 tran 0.05n 3u 0 0.5n
-while stop_at < 1.001u
+while stop_at < 1.501u
   let e3 = stop_at
   let e2 = e3 - 50n
   let e1 = e2

@@ -25,11 +25,11 @@ binj sense vout v = (time > v(tstart)) * 8m * (sin(6.2832e6 * (time - v(tstart))
 set num_threads=1
 
 * the tones wait until the cycle averages of the output and the rails agree between the first and last five of
-* the ten cycles before them, checked every 10 cycles from 0.401 us and at most until 1.001 us, as in load_step
+* the ten cycles before them, checked every 10 cycles from 0.401 us and at most until 1.501 us, as in load_step
 let stop_at = 0.401u
 stop when time > $&stop_at
 tran 0.05n 3u 0 0.5n
-while stop_at < 1.001u
+while stop_at < 1.501u
   let e3 = stop_at
   let e2 = e3 - 50n
   let e1 = e2
