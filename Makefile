@@ -9,7 +9,7 @@ SIMFLAGS ?= --at vdd=5.0 --at iload=0.05 --samples 0
 RTL_BUILD := build/rtl
 VVP := $(RTL_BUILD)/sequencer_off.vvp $(RTL_BUILD)/sequencer_regulating.vvp
 
-.PHONY: all rtl tables test sim signoff clean
+.PHONY: all rtl sequencer_cases tables test sim signoff clean
 
 all: rtl
 
@@ -25,6 +25,13 @@ $(RTL_BUILD)/sequencer_off.vvp: $(START)
 $(RTL_BUILD)/sequencer_regulating.vvp: $(START)
 	@mkdir -p $(RTL_BUILD)
 	iverilog -g2012 -s sequencer_start -Psequencer_start.REGULATING=1 -o $@ $^
+
+# the sequencer's own cases in Icarus
+sequencer_cases: rtl/sequencer.sv benches/sequencer/sequencer_cases.sv
+	@mkdir -p $(RTL_BUILD)
+	iverilog -g2012 -s sequencer_cases -o $(RTL_BUILD)/sequencer_cases.vvp $^
+	vvp -n $(RTL_BUILD)/sequencer_cases.vvp | tee $(RTL_BUILD)/sequencer_cases.log
+	@grep -q '^[0-9]* passed, 0 failed$$' $(RTL_BUILD)/sequencer_cases.log
 
 tables:
 	$(PYTHON) tools/sizing_tables.py

@@ -13,7 +13,9 @@ vsense sense vout 0
 vload vout load 0
 rload load 0 36
 
-.option reltol=3e-3
+* the power-on reset pulses while the transient operating point ramps the rails, and a second pass of that
+* operating point, which ngspice would otherwise start on any change of a cosimulation pin, fails
+.option reltol=3e-3 noopalter
 
 .control
 set num_threads=1

@@ -23,4 +23,4 @@
 .ic v(xdut.xctl.vea)={0.17*vdd/3+slope*(duty*10n+0.15n)} v(xdut.xctl.vramp)=1.2
 
 * sequencer outputs
-.ic v(xdut.xseq.bias_n)=0 v(xdut.xseq.ea_n)=0 v(xdut.xseq.drv_n)=0 v(xdut.xseq.ss_n)=0 v(xdut.xseq.pgood_n)=0
+.ic v(xdut.xseq.clk_en_n)=0 v(xdut.xseq.bias_n)=0 v(xdut.xseq.ea_n)=0 v(xdut.xseq.drv_n)=0 v(xdut.xseq.ss_n)=0 v(xdut.xseq.pgood_n)=0

@@ -1,14 +1,26 @@
-.subckt sequencer clk_i en_i vm1 gnd bias_en ea_en drv_en ss_en pgood
+.subckt sequencer clk_i en_i reset vm1 gnd clk_en bias_en ea_en drv_en ss_en pgood
 
 * pin sampling
 * thresholds near half of vm1 at every corner
-Aclk [clk_i en_i] [clk_d en_d] sequencer_sample
-Alogic [clk_d en_d] [bias_d ea_d drv_d ss_d pgood_d] sequencer_logic
-Aout [bias_d ea_d drv_d ss_d pgood_d] [bias_r ea_r drv_r ss_r pgood_r] sequencer_drive
+Aclk [reset clk_i en_i] [reset_d clk_d en_d] sequencer_sample
+Alogic [reset_d clk_d en_d] [clk_en_d bias_d ea_d drv_d ss_d pgood_d] sequencer_logic
+Aout [clk_en_d bias_d ea_d drv_d ss_d pgood_d] [clk_en_r bias_r ea_r drv_r ss_r pgood_r] sequencer_drive
+
+* supply load of the logic
+* the cosimulated logic draws nothing, so this inverter charges the logic's estimated switched capacitance from the clock
+* 170 ff each cycle: 23 flip-flops at about 5 ff of clock load each, 30 ff of clock buffers and wiring, two counter bits at 10 ff
+Xload1 load clk_i vm1 vm1 sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+Xload0 load clk_i gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+cload_logic load gnd 170f
 
 * output buffers on vm1
 * the bridges stand for the flip-flops' own output stage; these inverters set the levels
 * 2/1 then 4/2 um: minimum first stage off the bridge, then fan-out 2 into a few 10 ff enable inputs
+Xclk1 clk_en_n clk_en_r vm1 vm1 sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+Xclk0 clk_en_n clk_en_r gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+Xclk3 clk_en clk_en_n vm1 vm1 sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+Xclk2 clk_en clk_en_n gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+
 Xbias1 bias_n bias_r vm1 vm1 sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 Xbias0 bias_n bias_r gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 Xbias3 bias_en bias_n vm1 vm1 sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725

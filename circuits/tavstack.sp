@@ -2,6 +2,8 @@
 .include rail_holder.sp
 .include domain_decap.sp
 .include input_buffer.sp
+.include clock_buffer.sp
+.include power_on_reset.sp
 .include sequencer.sp
 .include controller.sp
 .include gate_drive.sp
@@ -22,11 +24,13 @@ xhold_mid bias_en hold_mid vm2 vm1 gnd level_shift_mid
 xhold_top hold_mid hold_top vin vm2 vm1 level_shift_top
 
 * pins
-xclk clk clk_i vm1 gnd input_buffer
+* the clock's buffer is gated by the sequencer, so a clock left running in power-down draws nothing from vm1
+xclk clk clk_i clk_en vm1 gnd clock_buffer
 xen en en_i vm1 gnd input_buffer
 
 * sequencing and regulation
-xseq clk_i en_i vm1 gnd bias_en ea_en drv_en ss_en pgood sequencer
+xpor vm1 gnd reset power_on_reset
+xseq clk_i en_i reset vm1 gnd clk_en bias_en ea_en drv_en ss_en pgood sequencer
 xctl vm1 gnd ref vout clk_i bias_en ea_en ss_en pwm controller
 
 * power path

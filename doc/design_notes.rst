@@ -165,3 +165,13 @@ Load-step window ending inside the step
 ---------------------------------------
 
 load_step first failed its settling check at tt in the whole run of 2026-12-21 (the output moved 4.6 mV), although its deck had found the same ten cycles settled and stepped the load 4 ns after them. The measurement took the ten cycles before the load's 75 % point, and the last of them held the first 6 ns of the step. The windows before the step now end at the last clock edge before the load starts to move (its 5 % point), which matches the deck, and the deck's own check is a little tighter than the measurement's (3.5 against 4 mV on the output, 9 against 10 mV on a rail).
+
+Power-on reset released before the logic could run
+---------------------------------------------------
+
+The first power-on reset compared VM1 with an lvt PMOS diode pulled down by a long NMOS whose gate was VM1. While VM1 was below the NMOS threshold the pull-down was off, the diode pulled the sense node up with VM1, and the reset was released at 0.66 V at tt, 0.44 V at ff and 85 C and 0.80 V at ss and -40 C in a 10 us ramp (scratch runs of the reset cell alone, 2026-12-21). The pull-down is now a 2 MOhm res_high_po resistor, which holds the sense node at ground from 0 V on. A long NMOS was also not usable as the pull-down, because the kit's continuous models have no valid bin at 0.42 um by 100 um, and at ss and -40 C a 0.42 um device of 19 um length stops the run with a negative Pclm. With a 0.42/2 um diode and a plain first inverter the release came at 1.54 V at ss and -40 C, too close to the lowest VM1 of 1.58 V. A 1/1 um lvt diode gives a release at 1.03 V at tt and 27 C, 1.37 V at ss and -40 C and 0.69 V at ff and 85 C, with 0.57 uA, 0.41 uA and 0.80 uA from VM1 once it is up (power_on_reset_ramp at tt, and the same testbench at the two corners in scratch runs, 2026-12-21).
+
+Second operating point after the reset pulse
+--------------------------------------------
+
+With the reset in the converter, wakeup did not start its transient. ngspice repeats an operating point that contains cosimulated logic whenever a pin of the logic changed during it, and the reset pulses once while the transient operating point ramps VM1 from 0 V. The second transient operating point then either stopped with "timestep too small" or made no progress in 5 minutes (scratch runs of the first 2 ns of wakeup at tt, 2026-12-21). The testbenches that start from the transient operating point (wakeup, powerdown, idle) now set `noopalter`, so the operating point is solved once and the logic takes the state that it reaches. The reset pin is active high, so that it reads low at a settled operating point like the other inputs, and the testbench-side wrapper reads a pin as low until the cosimulation's first input event, so that no output of the logic starts unknown.

@@ -3,17 +3,18 @@
 module sequencer #(
     parameter int unsigned RELEASE_CYCLES = 58,
     parameter int unsigned SOFT_CYCLES    = 63,
-    parameter int unsigned GOOD_CYCLES    = 278,
+    parameter int unsigned GOOD_CYCLES    = 215,
     parameter int unsigned STOP_CYCLES    = 400
 ) (
-    input  logic [1:0] pins_in,
-    output logic [4:0] pins_out
+    input  logic [2:0] pins_in,
+    output logic [5:0] pins_out
 );
 
-  // pins_in = {clk, en}; pins_out = {bias_en, ea_en, drv_en, ss_en, pgood}
-  logic clk, en;
-  assign clk = pins_in[1];
-  assign en  = pins_in[0];
+  // pins_in = {power_on_reset, clk, en}; pins_out = {clk_en, bias_en, ea_en, drv_en, ss_en, pgood}
+  logic power_on_reset, clk, en;
+  assign power_on_reset = pins_in[2];
+  assign clk            = pins_in[1];
+  assign en             = pins_in[0];
 
   typedef enum logic [2:0] {
     OFF   = 3'd0,
@@ -26,75 +27,110 @@ module sequencer #(
 
   state_t state;
   logic [8:0] count;
+  logic [6:0] age;
   logic [1:0] en_sync;
+  logic [1:0] reset_sync;
 
-  // enable synchroniser
-  always_ff @(posedge clk) en_sync <= {en_sync[0], en};
+  // synchronisers, cleared by the power-on reset itself
+  always_ff @(posedge clk or posedge power_on_reset) begin
+    if (power_on_reset) begin
+      en_sync    <= '0;
+      reset_sync <= '0;
+    end else begin
+      en_sync    <= {en_sync[0], en};
+      reset_sync <= {reset_sync[0], 1'b1};
+    end
+  end
 
-  wire en_s = en_sync[1];
-  wire count_done_release = (count == 9'(RELEASE_CYCLES));
-  wire count_done_soft    = (count == 9'(SOFT_CYCLES));
-  wire count_done_good    = (count == 9'(GOOD_CYCLES));
-  wire count_done_stop    = (count == 9'(STOP_CYCLES));
+  wire en_s  = en_sync[1];
+  wire reset = !reset_sync[1];
 
-  // no power-on reset: with EN low every state, unknown ones included, ends in OFF
-  always_ff @(posedge clk) begin
-    case (state)
-      OFF: begin
-        count <= '0;
-        if (en_s) state <= BIAS;
-        else state <= OFF;
-      end
-      BIAS: begin
-        count <= count + 9'd1;
-        if (!en_s) begin
-          state <= STOP;
+  // cycles since the bias was enabled, held once the soft-start may be released
+  wire age_release = (age == 7'(RELEASE_CYCLES));
+  wire age_soft    = (age == 7'(SOFT_CYCLES));
+
+  always_ff @(posedge clk or posedge reset) begin
+    if (reset) age <= '0;
+    else if (state == OFF) age <= '0;
+    else if (!age_soft) age <= age + 7'd1;
+  end
+
+  wire count_good = (count == 9'(GOOD_CYCLES - 1));
+  wire count_stop = (count == 9'(STOP_CYCLES));
+
+  always_ff @(posedge clk or posedge reset) begin
+    if (reset) begin
+      state <= OFF;
+      count <= '0;
+    end else begin
+      count <= count + 9'd1;
+      case (state)
+        OFF: begin
           count <= '0;
-        end else if (count_done_release) state <= DRIVE;
-      end
-      DRIVE: begin
-        count <= count + 9'd1;
-        if (!en_s) begin
-          state <= STOP;
+          if (en_s) state <= BIAS;
+        end
+
+        // nothing is released yet, so a stop here is a plain power-down
+        BIAS: begin
+          if (!en_s) state <= OFF;
+          else if (age_release) state <= DRIVE;
+        end
+
+        DRIVE: begin
+          if (!en_s) begin
+            state <= STOP;
+            count <= '0;
+          end else if (age_soft) begin
+            state <= SOFT;
+            count <= '0;
+          end
+        end
+
+        SOFT: begin
+          if (!en_s) begin
+            state <= STOP;
+            count <= '0;
+          end else if (count_good) state <= READY;
+        end
+
+        READY: begin
           count <= '0;
-        end else if (count_done_soft) state <= SOFT;
-      end
-      SOFT: begin
-        count <= count + 9'd1;
-        if (!en_s) begin
-          state <= STOP;
-          count <= '0;
-        end else if (count_done_good) state <= READY;
-      end
-      READY: begin
-        count <= '0;
-        if (!en_s) state <= STOP;
-      end
-      STOP: begin
-        count <= count + 9'd1;
-        if (count_done_stop) begin
+          if (!en_s) state <= STOP;
+        end
+
+        // a return of EN resumes the wake-up from where the soft-start stands
+        STOP: begin
+          if (en_s) begin
+            if (age_soft) state <= SOFT;
+            else state <= DRIVE;
+            count <= '0;
+          end else if (count_stop) begin
+            state <= OFF;
+            count <= '0;
+          end
+        end
+
+        default: begin
           state <= OFF;
           count <= '0;
         end
-      end
-      default: begin
-        state <= OFF;
-        count <= '0;
-      end
-    endcase
+      endcase
+    end
   end
 
-  logic bias_en, ea_en, drv_en, ss_en, pgood;
+  logic clk_en, bias_en, ea_en, drv_en, ss_en, pgood;
 
   always_comb begin
     bias_en = (state == BIAS) || (state == DRIVE) || (state == SOFT) || (state == READY) || (state == STOP);
     ea_en   = (state == DRIVE) || (state == SOFT) || (state == READY) || (state == STOP);
-    drv_en  = (state == DRIVE) || (state == SOFT) || (state == READY) || (state == STOP);
+    drv_en  = ea_en;
     ss_en   = (state == SOFT) || (state == READY);
     // pgood drops with the pin itself, ahead of the synchroniser
     pgood   = (state == READY) && en;
+    // the clock gate opens on the pin and stays open until the state and the enable synchroniser are back at rest
+    clk_en  = en || (state != OFF) || (en_sync != 2'b00);
   end
 
-  assign pins_out = {bias_en, ea_en, drv_en, ss_en, pgood};
+  assign pins_out = {clk_en, bias_en, ea_en, drv_en, ss_en, pgood};
 
 endmodule

@@ -228,6 +228,30 @@ def wakeup(run):
     print_stress("", peak, None)
 
 
+def wakeup_restart(run):
+    disable = _enable_edge(run, -1)
+    returned = _enable_edge(run, +1)
+    if returned <= disable:
+        raise MeasureError("EN rises before it falls")
+    period = run.period()
+    edges = run.clock_edges()
+    check_settled(run, edges[edges < disable][-2 * SETTLE_CYCLES - 1:], strict=False)
+    vout = run.wave("vout")
+    seconds, settled = settling_time(run.time, vout, TARGET, 0.02, returned, period)
+    if not settled:
+        raise MeasureError(f"the output had not settled {seconds * 1e6:.2f} us after EN returned, at the end of the run")
+    emit("settle_us", seconds * 1e6)
+    emit("low_us", (returned - disable) * 1e6)
+    emit("vout_min_v", float(vout[run.time >= disable].min()))
+    half = 0.5 * float(np.median(run.wave("xdut.vm1")))
+    rises = [moment for moment in crossings(run.time, run.wave("xdut.ss_en"), half, +1) if moment > returned]
+    if not rises:
+        raise MeasureError("ss_en never rises after EN returns")
+    emit("ss_en_ns", (rises[0] - returned) * 1e9)
+    peak, _ = run.stress(disable, run.time[-1], None)
+    print_stress("", peak, None)
+
+
 def sleep(run):
     disable = _enable_edge(run, -1)
     edges = run.clock_edges()
@@ -327,6 +351,7 @@ BENCHES = {
     "load_step": load_step,
     "idle": idle,
     "wakeup": wakeup,
+    "wakeup_restart": wakeup_restart,
     "sleep": sleep,
     "powerdown": powerdown,
     "loop": loop,

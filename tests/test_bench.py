@@ -191,3 +191,41 @@ def test_sleep_prints_but_accepts_a_drift_before_enable_falls(tmp_path, capsys):
     folder = sleep_folder(tmp_path / "drifting", 0.6e-6, rising_before=0.02)
     assert bench.main(["bench", "sleep", folder]) == 0
     assert figures(capsys.readouterr().out)["drift_vout_mv"] == pytest.approx(5.0, abs=0.2)
+
+
+def restart_folder(path, returns, recovers=True):
+    time = np.linspace(0, 2.0e-6, 80001)
+    disable, enable = 0.4e-6, 0.6e-6
+    low = (time >= disable) & (time < enable) if returns else time >= disable
+    en = np.where(low, 0.0, 1.8)
+    # 0.3 V dip that recovers with 0.2 us, inside the 36 mV band 0.2 us times ln(0.3 / 0.036) after EN returns
+    after = np.clip(time - enable, 0, None)
+    vout = np.where(time < disable, 1.8, 1.8 - 0.3 * np.exp(-after / 0.2e-6))
+    if not returns or not recovers:
+        vout = np.where(time < disable, 1.8, 1.5)
+    ss_en = np.where(low | (time < enable + 30e-9) & (time >= disable), 0.0, 1.667)
+    columns = {"v(en)": en, "v(vout)": vout, "v(xdut.ss_en)": ss_en, "i(vload)": np.full_like(time, 0.05)}
+    return converter_folder(path, "wakeup_restart", time, columns)
+
+
+def test_wakeup_restart_known_answers(tmp_path, capsys):
+    folder = restart_folder(tmp_path / "restart", returns=True)
+    assert bench.main(["bench", "wakeup_restart", folder]) == 0
+    values = figures(capsys.readouterr().out)
+    # the 10 ns cycle average enters the band about half a cycle late
+    assert values["settle_us"] == pytest.approx(0.2 * np.log(0.3 / 0.036), abs=0.015)
+    assert values["low_us"] == pytest.approx(0.2, abs=1e-3)
+    assert values["vout_min_v"] == pytest.approx(1.5, abs=1e-3)
+    assert values["ss_en_ns"] == pytest.approx(30.0, abs=0.1)
+
+
+def test_wakeup_restart_fails_when_enable_never_returns(tmp_path, capsys):
+    folder = restart_folder(tmp_path / "stays_low", returns=False)
+    assert bench.main(["bench", "wakeup_restart", folder]) == 1
+    assert "EN has no such edge" in capsys.readouterr().err
+
+
+def test_wakeup_restart_fails_when_the_output_stays_low(tmp_path, capsys):
+    folder = restart_folder(tmp_path / "low", returns=True, recovers=False)
+    assert bench.main(["bench", "wakeup_restart", folder]) == 1
+    assert "had not settled" in capsys.readouterr().err

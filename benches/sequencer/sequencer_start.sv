@@ -4,19 +4,26 @@
 module sequencer_start #(
     parameter bit REGULATING = 1'b0
 ) (
-    input  logic [1:0] pins_in,
-    output logic [4:0] pins_out
+    input  logic [2:0] pins_in,
+    output logic [5:0] pins_out
 );
 
+  // the pins read unknown until the cosimulation's first input event, and an output that depends on one would
+  // change after the operating point and force a second one, so the wrapper reads them as low until then
+  logic [2:0] pins_known;
+  assign pins_known = {pins_in[2] === 1'b1, pins_in[1] === 1'b1, pins_in[0] === 1'b1};
+
   sequencer core (
-      .pins_in (pins_in),
+      .pins_in (pins_known),
       .pins_out(pins_out)
   );
 
   initial begin
-    core.state   = REGULATING ? core.READY : core.OFF;
-    core.count   = '0;
-    core.en_sync = {2{REGULATING}};
+    core.state      = REGULATING ? core.READY : core.OFF;
+    core.count      = '0;
+    core.age        = REGULATING ? 7'(core.SOFT_CYCLES) : '0;
+    core.en_sync    = {2{REGULATING}};
+    core.reset_sync = 2'b11;
   end
 
 endmodule
