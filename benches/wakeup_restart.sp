@@ -20,7 +20,7 @@ rload load 0 {1.8/iload}
 .control
 set num_threads=1
 * the reference falls to about 0.35 v in 0.2 us and recharges with 0.3 us, so the output is back within 2 % about
-* 0.9 us after enable returns; the run goes on 0.4 us beyond that to show that it stays there
+* 1 us after enable returns; the run ends 0.3 us later, and a run whose output has not settled by then fails
 tran 0.05n 1.9u 0 0.5n
 write wakeup_restart.raw
 .endc

@@ -9,6 +9,7 @@ Aout [clk_en_d bias_d ea_d drv_d ss_d pgood_d] [clk_en_r bias_r ea_r drv_r ss_r 
 * supply load of the logic
 * the cosimulated logic draws nothing, so this inverter charges the logic's estimated switched capacitance from the clock
 * 170 ff each cycle: 23 flip-flops at about 5 ff of clock load each, 30 ff of clock buffers and wiring, two counter bits at 10 ff
+* about 28 ua from vm1 while the clock runs; 2/1 um gives edges near 0.5 ns, so the charge is drawn over the edge as in the logic
 Xload1 load clk_i vm1 vm1 sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 Xload0 load clk_i gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 cload_logic load gnd 170f
