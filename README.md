@@ -7,10 +7,10 @@ tavstack is a hard-macro synchronous buck converter for SKY130. It makes a 1.8 V
       │   top    VM2..VIN : level shift ─ driver_top ─ GT ─┐
       │   middle VM1..VM2 : level shift ─ driver_mid ─ GM ─┤ bridge ── LX ── 60 nH ──┬── VOUT
       │   bottom 0..VM1   : ───────────── driver_bot ─ GB ─┘                        16 nF
- CLK ─┼─ input buffer ─ ramp ─┐                                                       │
+ CLK ─┼─ gated buffer ─ ramp ─┐                                                       │
  REF ─┼─ divider ─ soft-start ─ error amp (type III) ─ PWM comparator ─ dead time ─ phases
       │                                                       LX-low detector ─┘
- EN ──┴─ input buffer ─ sequencer (SystemVerilog) ─ bias_en, ea_en, drv_en, ss_en, PGOOD
+ EN ──┴─ input buffer ─ sequencer (SystemVerilog, power-on reset) ─ clk_en, bias_en, ea_en, drv_en, ss_en, PGOOD
 ```
 
 ## Results
@@ -94,7 +94,7 @@ make sim BENCH=steady CORNER=tt
 make test
 ```
 
-`make sim` compiles the sequencer and its testbench-side starting states for ngspice's d_cosim and runs one bench through `signoff sim`, by default steady at the point of function_tt (SIMFLAGS sets others). `make signoff` runs the whole sign-off, which is what CI runs.
+`make sequencer_cases` runs the sequencer's own cases in Icarus and prints their pass and fail counts. `make sim` compiles the sequencer and its testbench-side starting states for ngspice's d_cosim and runs one bench through `signoff sim`, by default steady at the point of function_tt (SIMFLAGS sets others). `make signoff` runs the whole sign-off, which is what CI runs.
 
 The sign-off command `signoff` is a tool that the project needs; it is installed on the machine and is not part of this repository. It runs every bench of signoff/tavstack.toml at the typical, slow and fast corners, with mismatch samples where a row asks for them, and compares each figure with the locked limits in signoff/tavstack.limits.toml. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
@@ -111,7 +111,7 @@ The sign-off command `signoff` is a tool that the project needs; it is installed
 | EN | input | 0 to 1.8 V | high runs the converter, low is power-down |
 | PGOOD | output | 0 to VM1 | asserted once the wake-up sequence has completed |
 
-EN must be low while VIN ramps, because the sequencer has no power-on reset, and for about 20 us after VIN is up, while the ladder charges the holders' reference taps. CLK must run whenever EN is high and until a power-down sequence has finished.
+A power-on reset on VM1 is the sequencer's only asynchronous reset, so EN may be high or low while VIN ramps. EN should still stay low for about 20 us after VIN is up, while the ladder charges the holders' reference taps. CLK must run whenever EN is high and until a power-down sequence has finished. Its input buffer is gated off otherwise, so a clock left running in power-down draws no current from VM1.
 
 ## Layout of the repository
 
