@@ -25,8 +25,9 @@ rload load 0 36
 .nodeset v(xdut.xps.xbridge.gb)={vdd/3} v(lx)=0 v(xdut.xps.xbridge.y1)=0 v(xdut.xps.xbridge.y2)=0
 .nodeset v(xdut.xps.pa_on)={2*vdd/3} v(xdut.xps.gm_down)={2*vdd/3} v(xdut.xps.na_off)=0
 
-* with every p device of the stack off, newton iteration can take more than the default 100 steps
-.option reltol=3e-3 itl1=500
+* with every p device of the stack off, newton iteration can take more than the default 100 steps, and the
+* operating point is solved once, because ngspice would otherwise solve it again on any change of a cosimulation pin
+.option reltol=3e-3 itl1=500 noopalter
 
 .control
 set num_threads=1

@@ -34,4 +34,4 @@
 .ic v(xdut.xctl.xss.done)={vdd/3} v(xdut.xctl.xss.done_b)=0
 
 * sequencer outputs
-.ic v(xdut.xseq.bias_n)=0 v(xdut.xseq.ea_n)=0 v(xdut.xseq.drv_n)=0 v(xdut.xseq.ss_n)=0 v(xdut.xseq.pgood_n)=0
+.ic v(xdut.xseq.clk_en_n)=0 v(xdut.xseq.bias_n)=0 v(xdut.xseq.ea_n)=0 v(xdut.xseq.drv_n)=0 v(xdut.xseq.ss_n)=0 v(xdut.xseq.pgood_n)=0

@@ -211,7 +211,7 @@ GB rose after the LX-low detector had seen LX near 3 V and driver_bot had taken 
 
 The results below are from gate_drive_edges at 5.25 V (2026-12-21), with the GM stage of the next entry, with slow at ss and -40 C and fast at ff and 85 C. The settled delay is given by bot_on's rise ahead of GT's rise in the last cycle of the step and constant runs, and NB's gate-source is the largest over every falling edge of the run. The first six rows give LX at GB's rise.
 
-==============================  =======================  =======================  =======================
+==============================  =======================  =======================  ================
 case                            tt                       slow                     fast
 ==============================  =======================  =======================  =======================
 148 mA peak, settled            0.68 V                   0.48 V                   0.70 V
@@ -310,3 +310,13 @@ At +100 mA and tt, GB falls about 0.4 ns before PA conducts, LX sits on NA's bod
 9. A 960 um PMOS from VM2 to GM, driven with the pull-up switch, lifted GM after the commutated edge only from 102.45 ns on, because the LX-conditioned gate drive took 0.25 ns to move 1.9 mm of gate. -100 mA still read 2.88 V and +150 mA 2.98 V (tt). With that drive about four times wider (200 and 400 um in series, a divider of 0.6 and 0.3 pF), -100 and -50 mA came to 2.59 and 2.31 V, but +150 mA rose to 3.29 V, because the pull-up then caught the forced edge as well.
 
 The attempts show what the remaining design has to provide. The GM kick must land before X2 rises, about 0.1 ns after GT starts to fall, with the middle driver's pull-down released first, since the clamp at VM1 undoes any kick below VM1 while its switch is on. The pull-up to VM2 must wait until LX has risen. Holding GM about 0.6 V below VM1 while X2 rises takes about 20 pC per edge (GM's own 20 pF, and PC's gate charge as X2 rises by 1.3 V), so about 100 mA for 0.2 ns and 3.5 mW at 100 MHz. The middle driver therefore needs separate drives for its two switches and a kick timed from the top phase, and the kick must not come once LX has started to rise by itself, which a top-domain kick cannot see. Y1 tells the two cases apart within 0.1 ns of GB's fall (-0.7 V on a forced edge, +0.3 V or more on a commutated one), but it sits in the bottom domain. PB's gate cannot be kicked through a capacitor alone, because PB's gate charge drags a soft node with X1, so it needs a driver that is stiff after the kick. A predictive release of GB only pays once GM and PB's gate follow LX, because without them a clean release still leaves PC near 3.0 V.
+=======
+Power-on reset released before the logic could run
+---------------------------------------------------
+
+The first power-on reset compared VM1 with an lvt PMOS diode pulled down by a long NMOS whose gate was VM1. While VM1 was below the NMOS threshold the pull-down was off, the diode pulled the sense node up with VM1, and the reset was released at 0.66 V at tt, 0.44 V at ff and 85 C and 0.80 V at ss and -40 C in a 10 us ramp (scratch runs of the reset cell alone, 2026-12-21). The pull-down is now a 2 MOhm res_high_po resistor, which holds the sense node at ground from 0 V on. A long NMOS was also not usable as the pull-down, because the kit's continuous models have no valid bin at 0.42 um by 100 um, and at ss and -40 C a 0.42 um device of 19 um length stops the run with a negative Pclm. With a 0.42/2 um diode and a plain first inverter the release came at 1.54 V at ss and -40 C, too close to the lowest VM1 of 1.58 V. A 1/1 um lvt diode gives a release at 1.03 V at tt and 27 C, 1.37 V at ss and -40 C and 0.69 V at ff and 85 C, with 0.57 uA, 0.41 uA and 0.80 uA from VM1 once it is up (power_on_reset_ramp at tt, and the same testbench at the two corners in scratch runs, 2026-12-21).
+
+Second operating point after the reset pulse
+--------------------------------------------
+
+With the reset in the converter, wakeup did not start its transient. ngspice repeats an operating point that contains cosimulated logic whenever a pin of the logic changed during it, and the reset pulses once while the transient operating point ramps VM1 from 0 V. The second transient operating point then either stopped with "timestep too small" or made no progress in 5 minutes (scratch runs of the first 2 ns of wakeup at tt, 2026-12-21). The testbenches that start from the transient operating point (wakeup, powerdown, idle) now set `noopalter`, so the operating point is solved once and the logic takes the state that it reaches. The reset pin is active high, so that it reads low at a settled operating point like the other inputs, and the testbench-side wrapper reads a pin as low until the cosimulation's first input event, so that no output of the logic starts unknown.
