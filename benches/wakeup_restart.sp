@@ -19,9 +19,26 @@ rload load 0 {1.8/iload}
 
 .control
 set num_threads=1
-* the reference falls to about 0.35 v in 0.2 us and recharges with 0.3 us, so the output is back within 2 % about
-* 1 us after enable returns; the run ends 0.3 us later, and a run whose output has not settled by then fails
-tran 0.05n 1.9u 0 0.5n
+* the reference falls to about 0.35 v in 0.2 us and recharges towards ref; the run ends once the output has stayed
+* inside the 2 % band for 0.4 us, checked every 10 cycles from 1.2 us, and at 2.6 us at the latest
+let stop_at = 1.2u
+stop when time > $&stop_at
+tran 0.05n 2.6u 0 0.5n
+while stop_at < 2.6u
+  let since = stop_at - 0.4u
+  let high = vecmax(v(vout) * (time ge since))
+  let low = vecmin(v(vout) + 10 * (time lt since))
+  if high < 1.836
+    if low > 1.764
+      break
+    end
+  end
+  delete all
+  let stop_at = stop_at + 100n
+  stop when time > $&stop_at
+  resume
+end
+unlet since high low stop_at
 write wakeup_restart.raw
 .endc
 .end

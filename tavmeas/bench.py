@@ -259,8 +259,10 @@ def wakeup_restart(run):
     check_settled(run, edges[edges < disable][-2 * SETTLE_CYCLES - 1:], strict=False)
     vout = run.wave("vout")
     seconds, settled = settling_time(run.time, vout, TARGET, 0.02, returned, period)
-    if not settled:
-        raise MeasureError(f"the output had not settled {seconds * 1e6:.2f} us after EN returned, at the end of the run")
+    held = run.time[-1] - (returned + seconds)
+    if not settled or held < WAKEUP_HOLD - period:
+        raise MeasureError(f"the output was inside the 2 % band for only {held * 1e6:.2f} us at the end of the run, "
+                           f"so its settling time of at least {seconds * 1e6:.2f} us after EN returned is not shown")
     emit("settle_us", seconds * 1e6)
     emit("low_us", (returned - disable) * 1e6)
     emit("vout_min_v", float(vout[run.time >= disable].min()))

@@ -438,4 +438,4 @@ def test_wakeup_restart_fails_when_enable_never_returns(tmp_path, capsys):
 def test_wakeup_restart_fails_when_the_output_stays_low(tmp_path, capsys):
     folder = restart_folder(tmp_path / "low", returns=True, recovers=False)
     assert bench.main(["bench", "wakeup_restart", folder]) == 1
-    assert "had not settled" in capsys.readouterr().err
+    assert "inside the 2 % band for only" in capsys.readouterr().err
