@@ -173,7 +173,7 @@ load_step first failed its settling check at tt in the whole run of 2026-12-21 (
 Soft-start current and its kick
 -------------------------------
 
-The RC soft-start charged towards the regulation level with a time constant of 0.3 us, so the output capacitor took 96 to 123 mA at its release, and the wake-up's first cycles were forced rising edges with a large valley current. Its node also carried the error amplifier's 1.1 pF of input-pair capacitance behind 150 kOhm, and a fast move of the output kicked it by 2 to 4 mV, which it recovered with its own 0.3 us. The soft-start now charges towards REF, twice its final level, through 450 kOhm into 4 pF, and a comparator closes a switch to the halved reference once the node reaches it, so the ramp is close to linear and ends without a step. The halved reference carries 20 pF, and in a steady run at tt (5.0 V, 50 mA, 2026-12-21) the soft-start node moved by at most 0.1 mV between the first and last cycles of any window from 0.3 us on. A first version instead gave the amplifier a third input device matched to its pair, so that the lower of the ramp and the reference would set the output, but the handover between two matched devices at this current density is about 0.2 V wide, and the output was still 3 % low 0.8 us after the ramp had crossed the reference (controller_wakeup_tran at tt, 50 mA). Holding the amplifier's output at the ramp floor rather than at ground before the release, to save the integrator's wind-up of about 0.25 us, let the comparator's minimum pulse through and raised the output to 0.8 V before the release, so the output is still held at ground.
+The RC soft-start charged towards the regulation level with a time constant of 0.3 us, so the output capacitor took 96 to 123 mA at its release, and the wake-up's first cycles were forced rising edges with a large valley current. Its node also carried the error amplifier's 1.1 pF of input-pair capacitance behind 150 kOhm, and a fast move of the output kicked it by 2 to 4 mV, which it recovered with its own 0.3 us. The soft-start now charges towards REF, twice its final level, through 450 kOhm into 4 pF, and a comparator, which trips about 8 mV early by design, closes a switch to the halved reference once the node gets there. In controller_wakeup_tran (tt, 50 mA, 2026-12-21) the output capacitor took about 50 mA for the first 0.1 us, while the amplifier's integrator wound up, then 13 to 23 mA, and the output settled 1.43 us after the release with 0.83 % of overshoot. The halved reference carries 20 pF, and in a steady run at tt (5.0 V, 50 mA, 2026-12-21) the soft-start node moved by at most 0.1 mV between the first and last cycles of any window from 0.3 us on. A first version instead gave the amplifier a third input device matched to its pair, so that the lower of the ramp and the reference would set the output, but the handover between two matched devices at this current density is about 0.2 V wide, and the output was still 3 % low 0.8 us after the ramp had crossed the reference (controller_wakeup_tran at tt, 50 mA). Holding the amplifier's output at the ramp floor rather than at ground before the release, to save the integrator's wind-up of about 0.25 us, let the comparator's minimum pulse through and raised the output to 0.8 V before the release, so the output is still held at ground. With both comparator inputs equal once the clamp had closed, the comparator's output sat at mid-rail, and at fast the 0.2 ns dip of the enables at the start of a regulated-state run cleared the done latch for good, so the soft-start charged on towards REF. The comparator's vhalf device is now 5/1 against 4/1, so its output stays high once the clamp has closed.
 
 Raw reader on a cut variable list
 ---------------------------------

@@ -68,7 +68,7 @@ The plan of the converter was reviewed before design work by reviewers who had o
      - The plan counts about 70 runs and sets a time budget for each testbench.
      - CI's wall time, recorded in the README with each landing
 
-The first converter run was then read edge by edge, and the revised plan was reviewed again. The findings that the testbenches and the sequencer answer so far are below. The others (rails with loop gain, predictive timing of GB, forced rising edges, GM's excursions, the steady stress window, power-down leakage and the loop measurement) are open and stand in signoff/pending.
+The first converter run was then read edge by edge, and the revised plan was reviewed again. Each finding and what answers it so far is below. Rows that are still open stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -79,6 +79,31 @@ The first converter run was then read edge by edge, and the revised plan was rev
      - Severity
      - Fix
      - Covered by
+   * - 12
+     - While switching at 100 mA, VM1 sat at 1.58 V and VM2 at 3.40 V, so off devices already held 1.82 to 1.85 V before any edge. The open-loop followers droop about 0.05 V per mA of domain current.
+     - major
+     - Each follower is driven by an amplifier in its own domain against a plain tap of the ladder.
+     - steady at every corner, with the rail error as the project's row rail_error; holder_step and ladder_holder_load in benches/blocks/
+   * - 13
+     - GB rose 0.45 ns after LX crossed VIN/2 at 100 mA, with LX already at -0.34 V and falling to -0.93 V, so NB's gate-source reached 2.43 V.
+     - blocker
+     - GB is released by a delay from GT's rise that starts short and is corrected each cycle from the overlap of its release with a high LX, with feed-forward from the on-time and a guard at the GB output stage that holds GB until LX is below about 1.4 V. On the open-loop testbench LX at GB's rise stays between -0.23 and +1.28 V at every corner through a step to 250 mA and a ramp from 0 to 190 mA, and NB's gate-source stays at or below 1.96 V. The guard's latency is 93 to 192 ps against the 85 ps asked for, and the feed-forward acts only in the step's own cycle.
+     - benches/blocks/gate_drive_edges.sp at tt, slow and fast; steady, which prints LX at GB's rise in the first and in every window cycle
+   * - 14
+     - A cascode whose gate sits at a rail conducts on a forced rising edge only once its source passes the gate by the gate-source voltage of the edge current, so PC held 2.65 V at 100 mA and 3.66 V in the wake-up at slow.
+     - blocker
+     - Not met. Ten attempts on the open-loop testbench (a GB held near NA's threshold, kicks of GM from the top domain, an LX-conditioned pull-up on GM, shorter rising dead times) are recorded in the design notes. The best lowered the forced edges by 0.2 to 0.6 V but broke the edges that the inductor commutates, and none reached 2.2 V. The high-threshold P devices that power-down needs raised PC's peak by about 0.5 V.
+     - stress rows, all in signoff/pending; benches/blocks/gate_drive_edges.sp at valley currents from -100 to +150 mA
+   * - 15
+     - GM left its domain by 0.42 V above VM2 and 0.67 V below VM1 at 100 mA, which put 2.4 to 2.5 V on the middle driver, NP2 and PN2, and at 5 mA it fell ahead of LX.
+     - major
+     - The GM stage drives GM through clamps whose gates sit 1.0 V inside the middle domain, so it pulls weakly inside the domain and hard beyond the rails. This lowered the falling edge's peak by 0.2 to 0.4 V on the open-loop testbench. GM moved by LX is not built, and NP2's gate-source still reaches 2.22 to 2.40 V at a step to 250 mA.
+     - benches/blocks/gate_drive_edges.sp; stress rows in signoff/pending
+   * - 16
+     - stress_steady_v equalled stress_peak_v (PC, 2.69 V), because a forced edge starts with the gates up to 0.6 ns before LX moves and the steady window looked at LX alone.
+     - major
+     - Crossings of GT, GM and GB at the middle of their swings count as events, like LX and the sequencer outputs.
+     - a measurement test with a forced edge that starts 0.6 ns ahead of LX (tests/test_bench.py)
    * - 17
      - The drivers were released 0.32 us after EN instead of 0.6 us, because the bridge that samples CLK had an undefined band between its thresholds and each rising edge reached the logic as 0 to x and x to 1.
      - major
@@ -87,15 +112,87 @@ The first converter run was then read edge by edge, and the revised plan was rev
    * - 18
      - The landed sign-off used 259 minutes of one core, with the six sleep runs cut off at their time-out, so CI would not fit 120 minutes on 2 cores.
      - blocker for landing
-     - steady, load_step, loop and sleep start from the regulated state, set from the deck's parameters, and sleep ends once the reference is below the ramp floor. The sleep runs now finish, but the whole sign-off still takes 478 minutes of one core, so the finding stays open.
+     - The settled-converter testbenches start from the regulated state and end once settled, sleep ends once the reference is below the ramp floor, the wake-up ends once the output has stayed in its band for 0.4 us, and the soft-start no longer kicks the reference. The whole run still costs more than the 150 minutes, so the finding stays open.
      - the whole run's minutes in the README; cpu_budget in signoff/pending
-   * - 23
-     - Starting from the regulated state, a testbench could open its window while a slow loop (the rails, the soft-start node) is still moving, and its figures would describe a converter that is not settled.
+   * - 19
+     - loop_phase_margin read 92.5 degrees at tt, 19.8 at slow and no crossover at fast, against 62 degrees from the amplifier's AC testbench.
      - major
-     - Each settled-converter testbench compares the cycle averages of the output and the rails over the first and last five cycles of its window, or of the ten cycles before its event, fails the run beyond 4 mV on the output or 10 mV on a rail, and prints LX at GB's rise and the rail error in the first cycle. steady and load_step make the same check in their decks and run on until it holds.
+     - The tones start once the output has settled, are fitted together over a whole number of their periods and of the clock, and run from 1 to 6 MHz. On the controller with a behavioural bridge the same injection reads 7.3 MHz and 60.2 degrees against 8.0 MHz and 61.7 degrees, so the method holds. On the converter the power stage gives 7 to 10 dB less gain than the ideal modulator with the LC, and the loop crosses near 2 MHz. The design notes give the likely cause.
+     - loop at every corner; controller_loop_tran with the tones added
+   * - 20
+     - powerdown_current read 159 uA at fast and 85 C, from a run too short to show where the rails settle, and the deep n-well junctions were ideal capacitors.
+     - major
+     - The powerdown testbench takes its figures from the DC operating point with CLK running after it. PA, PB, PC and the GM pull-up are high-threshold devices, and powerdown_current reads 26.8 uA at fast. The kit's deep n-well diode stops the simulator through its series resistance of about 0.2 pOhm, which the design notes record as a model fault with an estimated 0.24 nA of leakage.
+     - powerdown at every corner; benches/blocks/deep_nwell_junction.sp
+   * - 21
+     - A GB delay that starts long is unsafe, because a late GB always leaves NA's body diode on, and the soft-start draws about 100 mA at its release.
+     - blocker
+     - The delay starts short and converges from the early side, with the guard at GB (finding 13).
+     - benches/blocks/gate_drive_edges.sp with the current stepped from 148 to 250 mA and ramped from 0 to 190 mA
+   * - 22
+     - Neither placing the inner nodes before a forced edge nor a kick of a whole threshold works as first written.
+     - major
+     - Not built. The kicks of PB's gate and GM are among the attempts of finding 14, and PB's gate stays tied to VM2.
+     - stress rows in signoff/pending
+   * - 23
+     - Starting from the regulated state, a testbench could open its window while a slow loop was still moving.
+     - major
+     - Each settled-converter testbench checks the cycle averages of the output and the rails before its window or event and fails beyond 4 mV on the output or 10 mV on a rail. The starting state now also sets the ramp floor and the output at their switching levels and the soft-start's latch. The delay loop of GB starts at its short end, which is its safe side, and settles within 30 cycles.
      - steady, load_step, loop and sleep; a measurement test with a drifting output
    * - 24
-     - At the measured rate of about 2.5 minutes of one core per microsecond of switching, the testbenches as planned would cost about 190 minutes.
+     - At the measured rate the testbenches as planned would cost about 190 minutes of one core.
      - major for CI time
-     - Each testbench simulates only what its rows need: steady runs until its 20-cycle window has settled (0.6 to 1.2 us), load_step waits for settling (0.4 to 1.0 us) and holds 1.2 us, and sleep runs 0.6 us after enable falls. The rail holders' amplifiers then made each nanosecond 45 % dearer, and the whole run of 2026-12-21 took 478 minutes of one core, so this finding stays open.
+     - As finding 18.
      - the whole run's minutes in the README; cpu_budget in signoff/pending
+   * - 25
+     - EN falling in the bias phase and returning 0.1 us later released the soft-start at 0.22 us, before the bias could be up.
+     - major
+     - A stop requested before the drivers were released goes straight to power-down, and a returning EN releases the soft-start no sooner than 63 cycles after the bias was enabled.
+     - the sequencer's Icarus cases (make sequencer_cases, 58 checks); wakeup_restart
+   * - 26
+     - Forced rising edges in the first soft-start cycles carried up to about 150 mA and started from NA's body diode.
+     - blocker
+     - The soft-start charges towards REF and is clamped to the halved reference once it gets there, so the output capacitor takes about 50 mA for the first 0.1 us, while the amplifier's integrator winds up, and 13 to 23 mA after that, instead of 96 to 123 mA at the release (controller_wakeup_tran at tt, 50 mA, 2026-12-21). The predictive rising dead time is among the attempts of finding 14 and is not built.
+     - wakeup (stress_wakeup) in signoff/pending
+
+A second review of the revised plan, by reading alone, gave six more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - The sequencer was held in reset while EN was low, yet it must run the stop sequence after EN falls, and without a reset its flops could start in any state while VIN ramps.
+     - major
+     - A power-on reset on VM1 is the logic's only asynchronous reset, and EN is a synchronised request whose fall starts the stop sequence. The sleep run prints VOUT's lowest value.
+     - the sequencer's Icarus cases; benches/blocks/power_on_reset_ramp.sp; sleep (vout_min_v)
+   * - 28
+     - On a hard-switched rising edge PB's drain-source is a domain plus PB's gate-source, and raising GM early makes PC worse.
+     - blocker
+     - Open, as finding 14.
+     - stress rows in signoff/pending
+   * - 29
+     - A 5 us power-down run from .ic on the rails cannot show where rails with a 260 us time constant settle.
+     - major
+     - The powerdown testbench takes its figures from the DC operating point, and the wake-up starts from the same operating point.
+     - powerdown and wakeup at every corner
+   * - 30
+     - A clock left running in power-down would load VM1 through the sequencer's clock pin, and the cosimulated logic draws no current.
+     - major
+     - The clock's input buffer is gated by the sequencer, open only while EN is high or a stop sequence runs, and a small inverter charges an estimate of the logic's switched capacitance from the gated clock. The powerdown testbench runs CLK after its operating point and takes the larger of the two currents.
+     - powerdown; benches/blocks/clock_buffer_gate.sp
+   * - 31
+     - No single LX-low threshold can time GB at both 5 and 100 mA.
+     - blocker
+     - GB's release is predictive (finding 13).
+     - benches/blocks/gate_drive_edges.sp
+   * - 32
+     - EN returning 0.2 us after it fell would wait for the whole stop sequence, so the output would be back about 5.9 us after EN at slow.
+     - major
+     - A returning EN stops the discharge and resumes the wake-up at once, with the PGOOD count restarted.
+     - wakeup_restart at the slow corner (the project's row restart_settle)

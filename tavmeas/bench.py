@@ -15,6 +15,7 @@ from .raw import read_raw, signal
 from .stress import settled_mask, transition_times, worst_pair
 from .waves import (MeasureError, average, crossings, efficiency_percent, overshoot_percent,
                     peak_to_peak, phase_margin, settling_time)
+from .waves import drift_under_tones
 from .waves import tones as fit_tones
 
 TARGET = 1.8
@@ -337,8 +338,14 @@ def loop(run):
     before_edges = edges[edges <= tone_start][-2 * SETTLE_CYCLES - 1:]
     check_settled(run, before_edges)
     print_window_start(run, before_edges)
-    # the tones move the output by design, so only the rails are checked in the window, and each fit takes out a drift
-    check_settled(run, edges[edges >= start], names=("xdut.vm1", "xdut.vm2"), prefix="window_")
+    # the tones move the output and, through the domain currents, the rails, so the rails are checked in the window
+    # by their drift once the tones are taken out
+    stop_whole = start + round((stop - start) * min(tones)) / min(tones)
+    for name in ("xdut.vm1", "xdut.vm2"):
+        drift = drift_under_tones(run.time, run.wave(name), tones, start, min(stop_whole, stop))
+        emit(f"window_drift_{name.split('.')[-1]}_mv", 1e3 * drift)
+        if abs(drift) > RAIL_DRIFT:
+            raise MeasureError(f"{name} drifted {1e3 * drift:.1f} mV across the window with the tones taken out")
     # the window is cut to the whole periods that the deck placed in it
     stop = start + round((stop - start) * min(tones)) / min(tones)
     if stop > run.time[-1] + 1e-12:

@@ -129,6 +129,19 @@ def tones(time, values, frequencies, start, stop):
     return [complex(coefficients[2 + 2 * index], -coefficients[3 + 2 * index]) for index in range(len(frequencies))]
 
 
+def drift_under_tones(time, values, frequencies, start, stop):
+    """Change of a wave across the window once the tones are taken out: the fitted line's slope times the window."""
+    length = stop - start
+    grid = np.linspace(start, stop, max(int(length * max(frequencies) * 40), int(length / 50e-12)) + 1)
+    sampled = np.interp(grid, time, values)
+    columns = [np.ones_like(grid), grid - start]
+    for frequency in frequencies:
+        angle = 2 * np.pi * frequency * grid
+        columns += [np.cos(angle), np.sin(angle)]
+    coefficients, *_ = np.linalg.lstsq(np.column_stack(columns), sampled, rcond=None)
+    return float(coefficients[1] * length)
+
+
 def phase_margin(frequencies, loop_gains):
     """Crossover frequency and phase margin from loop gain T = -out/in at a few tones."""
     order = np.argsort(frequencies)

@@ -115,3 +115,10 @@ def test_tones_need_whole_periods():
     time = np.linspace(0, 1e-6, 20001)
     with pytest.raises(waves.MeasureError):
         waves.tones(time, np.zeros_like(time), [4e6, 6e6], 0.25e-6, 0.6e-6)
+
+
+def test_drift_under_tones_keeps_the_sign_and_ignores_the_tones():
+    time = np.linspace(0, 1e-6, 20001)
+    tone_part = 0.02 * np.sin(2 * np.pi * 1e6 * time) + 0.01 * np.cos(2 * np.pi * 3e6 * time)
+    assert waves.drift_under_tones(time, 1.6 + tone_part, [1e6, 3e6], 0, 1e-6) == pytest.approx(0, abs=1e-6)
+    assert waves.drift_under_tones(time, 1.6 - 0.005 * time / 1e-6 + tone_part, [1e6, 3e6], 0, 1e-6) == pytest.approx(-0.005, abs=1e-5)
