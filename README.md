@@ -94,7 +94,7 @@ make sim BENCH=steady CORNER=tt
 make test
 ```
 
-`make sequencer_cases` runs the sequencer's own cases in Icarus and prints their pass and fail counts. `make sim` compiles the sequencer and its testbench-side starting states for ngspice's d_cosim and runs one bench through `signoff sim`, by default steady at the point of function_tt (SIMFLAGS sets others). `make signoff` runs the whole sign-off, which is what CI runs.
+`make test` runs the sequencer's own cases in Icarus (`make sequencer_cases`, which fails on any failed case) and the pytest tests. `make sim` compiles the sequencer and its testbench-side starting states for ngspice's d_cosim and runs one bench through `signoff sim`, by default steady at the point of function_tt (SIMFLAGS sets others). `make signoff` runs the whole sign-off, which is what CI runs.
 
 The sign-off command `signoff` is a tool that the project needs; it is installed on the machine and is not part of this repository. It runs every bench of signoff/tavstack.toml at the typical, slow and fast corners, with mismatch samples where a row asks for them, and compares each figure with the locked limits in signoff/tavstack.limits.toml. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
