@@ -227,18 +227,23 @@ def idle(run):
     emit("supply_current_ma", 1e3 * average(run.time, -run.wave("i(vsup)"), start, run.time[-1]))
 
 
+def settled_and_held(run, vout, event, period):
+    """Settling time after event, failing unless the output then stayed inside the band for WAKEUP_HOLD."""
+    seconds, settled = settling_time(run.time, vout, TARGET, 0.02, event, period)
+    held = run.time[-1] - (event + seconds)
+    if not settled or held < WAKEUP_HOLD - period:
+        raise MeasureError(f"the output was inside the 2 % band for only {held * 1e6:.2f} us at the end of the run, "
+                           f"so its settling time of at least {seconds * 1e6:.2f} us is not shown")
+    return seconds
+
+
 def wakeup(run):
     # the run starts from the power-down operating point
     check_operating_point(run.folder)
     period = run.period()
     enable = _enable_edge(run, +1)
     vout = run.wave("vout")
-    seconds, settled = settling_time(run.time, vout, TARGET, 0.02, enable, period)
-    held = run.time[-1] - (enable + seconds)
-    if not settled or held < WAKEUP_HOLD - period:
-        raise MeasureError(f"the output was inside the 2 % band for only {held * 1e6:.2f} us at the end of the run, "
-                           f"so its settling time of at least {seconds * 1e6:.2f} us is not shown")
-    emit("settle_us", seconds * 1e6)
+    emit("settle_us", settled_and_held(run, vout, enable, period) * 1e6)
     emit("overshoot_pct", overshoot_percent(run.time, vout, TARGET, enable, period))
     half = 0.5 * float(np.median(run.wave("xdut.vm1")))
     for name in ("bias_en", "drv_en", "ss_en"):
@@ -259,12 +264,7 @@ def wakeup_restart(run):
     edges = run.clock_edges()
     check_settled(run, edges[edges < disable][-2 * SETTLE_CYCLES - 1:], strict=False)
     vout = run.wave("vout")
-    seconds, settled = settling_time(run.time, vout, TARGET, 0.02, returned, period)
-    held = run.time[-1] - (returned + seconds)
-    if not settled or held < WAKEUP_HOLD - period:
-        raise MeasureError(f"the output was inside the 2 % band for only {held * 1e6:.2f} us at the end of the run, "
-                           f"so its settling time of at least {seconds * 1e6:.2f} us after EN returned is not shown")
-    emit("settle_us", seconds * 1e6)
+    emit("settle_us", settled_and_held(run, vout, returned, period) * 1e6)
     emit("low_us", (returned - disable) * 1e6)
     emit("vout_min_v", float(vout[run.time >= disable].min()))
     half = 0.5 * float(np.median(run.wave("xdut.vm1")))

@@ -107,6 +107,20 @@ def tone(time, values, frequency, start, stop):
     return complex(coefficients[2], -coefficients[3])
 
 
+def _line_and_tones(time, values, frequencies, start, stop):
+    """Least-squares offset, slope and cosine and sine of every tone over the window."""
+    length = stop - start
+    # 50 ps steps, so that the switching ripple and its harmonics cannot alias onto a tone
+    grid = np.linspace(start, stop, max(int(length * max(frequencies) * 40), int(length / 50e-12)) + 1)
+    sampled = np.interp(grid, time, values)
+    columns = [np.ones_like(grid), grid - start]
+    for frequency in frequencies:
+        angle = 2 * np.pi * frequency * grid
+        columns += [np.cos(angle), np.sin(angle)]
+    coefficients, *_ = np.linalg.lstsq(np.column_stack(columns), sampled, rcond=None)
+    return coefficients
+
+
 def tones(time, values, frequencies, start, stop):
     """Complex amplitudes of several tones fitted together with an offset and a straight line.
 
@@ -118,28 +132,13 @@ def tones(time, values, frequencies, start, stop):
         periods = length * frequency
         if periods < 1 - 1e-6 or abs(periods - round(periods)) > 1e-3:
             raise MeasureError(f"the window of {length * 1e9:.3f} ns holds no whole number of periods at {frequency:.4g} Hz")
-    # 50 ps steps, so that the switching ripple and its harmonics cannot alias onto a tone
-    grid = np.linspace(start, stop, max(int(length * max(frequencies) * 40), int(length / 50e-12)) + 1)
-    sampled = np.interp(grid, time, values)
-    columns = [np.ones_like(grid), grid - start]
-    for frequency in frequencies:
-        angle = 2 * np.pi * frequency * grid
-        columns += [np.cos(angle), np.sin(angle)]
-    coefficients, *_ = np.linalg.lstsq(np.column_stack(columns), sampled, rcond=None)
+    coefficients = _line_and_tones(time, values, frequencies, start, stop)
     return [complex(coefficients[2 + 2 * index], -coefficients[3 + 2 * index]) for index in range(len(frequencies))]
 
 
 def drift_under_tones(time, values, frequencies, start, stop):
     """Change of a wave across the window once the tones are taken out: the fitted line's slope times the window."""
-    length = stop - start
-    grid = np.linspace(start, stop, max(int(length * max(frequencies) * 40), int(length / 50e-12)) + 1)
-    sampled = np.interp(grid, time, values)
-    columns = [np.ones_like(grid), grid - start]
-    for frequency in frequencies:
-        angle = 2 * np.pi * frequency * grid
-        columns += [np.cos(angle), np.sin(angle)]
-    coefficients, *_ = np.linalg.lstsq(np.column_stack(columns), sampled, rcond=None)
-    return float(coefficients[1] * length)
+    return float(_line_and_tones(time, values, frequencies, start, stop)[1] * (stop - start))
 
 
 def phase_margin(frequencies, loop_gains):

@@ -14,6 +14,17 @@ Xgbd gb vm1 gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15
 DECK = "* run\nxdut vin 0 lx vout ref clk en pgood tavstack\n"
 
 
+def write_run(path, bench_name, columns, cells=None):
+    """A run folder as the sign-off leaves it: the netlist, the deck and the waveforms."""
+    os.makedirs(path, exist_ok=True)
+    with open(os.path.join(path, "cells.spice"), "w") as handle:
+        handle.write(CELLS if cells is None else cells)
+    with open(os.path.join(path, "run.sp"), "w") as handle:
+        handle.write(DECK)
+    write_binary(os.path.join(path, f"{bench_name}.raw"), list(columns), np.column_stack(list(columns.values())))
+    return str(path)
+
+
 def steady_folder(tmp_path, supply_current, vout_drift=0.0, vm1=1.667, vm2=3.333):
     period = 10e-9
     time = np.linspace(0, 400e-9, 40001)
@@ -29,13 +40,7 @@ def steady_folder(tmp_path, supply_current, vout_drift=0.0, vm1=1.667, vm2=3.333
         "v(xdut.xps.xbridge.gt)": np.where(lx > 0, vm2, 5.0),
         "v(vin)": np.full_like(time, 5.0),
     }
-    os.makedirs(tmp_path, exist_ok=True)
-    with open(os.path.join(tmp_path, "cells.spice"), "w") as handle:
-        handle.write(CELLS)
-    with open(os.path.join(tmp_path, "run.sp"), "w") as handle:
-        handle.write(DECK)
-    write_binary(os.path.join(tmp_path, "steady.raw"), list(columns), np.column_stack(list(columns.values())))
-    return str(tmp_path)
+    return write_run(tmp_path, "steady", columns)
 
 
 def figures(output):
@@ -113,13 +118,7 @@ def forced_edge_folder(tmp_path, gates=True):
         columns["v(xdut.xps.xbridge.gt)"] = np.where(forced | (phase < 3.6e-9), 10 / 3, 5.0)
         columns["v(xdut.xps.xbridge.gm)"] = columns["v(xdut.gm)"]
         columns["v(xdut.xps.xbridge.gb)"] = np.where((phase >= 4e-9) & (phase < 9.2e-9), 5 / 3, 0.0)
-    os.makedirs(tmp_path, exist_ok=True)
-    with open(os.path.join(tmp_path, "cells.spice"), "w") as handle:
-        handle.write(FORCED_CELLS)
-    with open(os.path.join(tmp_path, "run.sp"), "w") as handle:
-        handle.write(DECK)
-    write_binary(os.path.join(tmp_path, "steady.raw"), list(columns), np.column_stack(list(columns.values())))
-    return str(tmp_path)
+    return write_run(tmp_path, "steady", columns, FORCED_CELLS)
 
 
 def test_steady_window_leaves_out_a_forced_edge_that_starts_with_the_gates(tmp_path, capsys, monkeypatch):
@@ -163,13 +162,7 @@ def converter_folder(path, bench_name, time, columns):
         "v(xdut.gb)": np.full_like(time, 1.667),
     }
     base.update(columns)
-    os.makedirs(path, exist_ok=True)
-    with open(os.path.join(path, "cells.spice"), "w") as handle:
-        handle.write(CELLS)
-    with open(os.path.join(path, "run.sp"), "w") as handle:
-        handle.write(DECK)
-    write_binary(os.path.join(path, f"{bench_name}.raw"), list(base), np.column_stack(list(base.values())))
-    return str(path)
+    return write_run(path, bench_name, base)
 
 
 def load_step_folder(path, recovers):
