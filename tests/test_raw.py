@@ -55,17 +55,14 @@ def test_missing_file_and_missing_signal_fail(tmp_path):
         signal(read_raw(path), "lx")
 
 
-def test_garbled_header_fails(tmp_path):
+@pytest.mark.parametrize("text", [
+    "Title: case\nNo. Points: 2\nBinary:\n",
+    # a variable list cut short
+    "Title: case\nNo. Variables: 3\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(lx)\tvoltage",
+])
+def test_garbled_header_fails(tmp_path, text):
     path = os.path.join(tmp_path, "case.raw")
     with open(path, "w") as handle:
-        handle.write("Title: case\nNo. Points: 2\nBinary:\n")
-    with pytest.raises(RawError):
-        read_raw(path)
-
-
-def test_variable_list_cut_short_fails(tmp_path):
-    path = os.path.join(tmp_path, "case.raw")
-    with open(path, "w") as handle:
-        handle.write("Title: case\nNo. Variables: 3\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(lx)\tvoltage")
+        handle.write(text)
     with pytest.raises(RawError):
         read_raw(path)
