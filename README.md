@@ -63,7 +63,7 @@ The plan allows 150 minutes of one core for the whole sign-off, so that CI fits 
 
 ## Block testbenches
 
-The block testbenches in benches/blocks/ are plain ngspice decks run by hand while designing. The figures below come from runs at tt, 27 C and VIN 5.0 V (5.25 V where marked) on 2026-12-20, and for the rail holders at the three corners on 2026-12-21; they are schematic figures and are not part of the sign-off.
+The block testbenches in benches/blocks/ are plain ngspice decks run by hand while designing. The figures below come from runs at tt, 27 C and VIN 5.0 V (5.25 V where marked) on 2026-12-20, and for the rail holders, the soft-start, the gate drive's edges, the P devices, the reset and the clock gate on 2026-12-21; they are schematic figures and are not part of the sign-off. The gate-drive rows before these edge rows describe the gate drive as it was on 2026-12-20, before GB's release became predictive.
 
 | testbench | figure | value |
 |---|---|---|
@@ -82,6 +82,12 @@ The block testbenches in benches/blocks/ are plain ngspice decks run by hand whi
 | ladder_holder_load (tt, ss, ff) | domain error for -5, 0 and +5 mA into each rail | within 40 mV, worst -39.5 mV (middle domain, 5 mA into VM1, ss) |
 | ladder_holder_load (tt, ff at 85 C) | current from VIN with the holders enabled and disabled | 273 and 15.2 uA at tt, 968 and 20.3 uA at ff |
 | holder_step (tt, ss, ff) | 4 mA steps of domain current with 10 ns edges: peak, settling to 5 mV | 17 to 46 mV, 11 to 131 ns |
+| controller_wakeup_tran (tt, 50 mA) | soft-start: output capacitor current, settling after the release, overshoot | about 50 mA for 0.1 us, then 13 to 23 mA; 1.43 us; 0.83 % |
+| gate_drive_edges (5.25 V, tt, ss, ff) | LX at GB's rise at 196 mA, and through a step from 148 to 250 mA | 0.37, 0.04 and 0.51 V; -0.23 to +0.29 V |
+| gate_drive_edges (5.25 V, tt, ss, ff) | worst pair on forced rising edges, valley 0 to +150 mA | PC drain-source 3.01 to 3.55, 3.61 to 3.93 and 2.52 to 3.13 V |
+| p_stack_device (ff, 85 C) | off leakage of a P device at 0.15 um, standard and high threshold | 28 uA/mm and 5 nA/mm |
+| power_on_reset_ramp (tt, 10 us ramp) | reset release, current from VM1 once up | VM1 at 1.03 V, 0.57 uA |
+| clock_buffer_gate (tt, ss, ff) | pulses passed with the gate opened and closed in both clock phases, current when closed | 7 full pulses of 5.04 to 5.05 ns; 0.27 nA at tt, 55 nA at ff and 85 C |
 
 The comparator misses its 0.6 ns target at low common mode, and the error amplifier's gain-bandwidth into the network is about 67 MHz against the plan's 150 MHz. The loop figures above include both.
 
