@@ -211,7 +211,7 @@ GB rose after the LX-low detector had seen LX near 3 V and driver_bot had taken 
 
 The results below are from gate_drive_edges at 5.25 V (2026-12-21), with the GM stage of the next entry, with slow at ss and -40 C and fast at ff and 85 C. The settled delay is given by bot_on's rise ahead of GT's rise in the last cycle of the step and constant runs, and NB's gate-source is the largest over every falling edge of the run. The first six rows give LX at GB's rise.
 
-==============================  =======================  =======================  ================
+==============================  =======================  =======================  =======================
 case                            tt                       slow                     fast
 ==============================  =======================  =======================  =======================
 148 mA peak, settled            0.68 V                   0.48 V                   0.70 V
@@ -310,7 +310,7 @@ At +100 mA and tt, GB falls about 0.4 ns before PA conducts, LX sits on NA's bod
 9. A 960 um PMOS from VM2 to GM, driven with the pull-up switch, lifted GM after the commutated edge only from 102.45 ns on, because the LX-conditioned gate drive took 0.25 ns to move 1.9 mm of gate. -100 mA still read 2.88 V and +150 mA 2.98 V (tt). With that drive about four times wider (200 and 400 um in series, a divider of 0.6 and 0.3 pF), -100 and -50 mA came to 2.59 and 2.31 V, but +150 mA rose to 3.29 V, because the pull-up then caught the forced edge as well.
 
 The attempts show what the remaining design has to provide. The GM kick must land before X2 rises, about 0.1 ns after GT starts to fall, with the middle driver's pull-down released first, since the clamp at VM1 undoes any kick below VM1 while its switch is on. The pull-up to VM2 must wait until LX has risen. Holding GM about 0.6 V below VM1 while X2 rises takes about 20 pC per edge (GM's own 20 pF, and PC's gate charge as X2 rises by 1.3 V), so about 100 mA for 0.2 ns and 3.5 mW at 100 MHz. The middle driver therefore needs separate drives for its two switches and a kick timed from the top phase, and the kick must not come once LX has started to rise by itself, which a top-domain kick cannot see. Y1 tells the two cases apart within 0.1 ns of GB's fall (-0.7 V on a forced edge, +0.3 V or more on a commutated one), but it sits in the bottom domain. PB's gate cannot be kicked through a capacitor alone, because PB's gate charge drags a soft node with X1, so it needs a driver that is stiff after the kick. A predictive release of GB only pays once GM and PB's gate follow LX, because without them a clean release still leaves PC near 3.0 V.
-=======
+
 Power-on reset released before the logic could run
 ---------------------------------------------------
 

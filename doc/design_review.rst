@@ -117,12 +117,12 @@ The first converter run was then read edge by edge, and the revised plan was rev
    * - 19
      - loop_phase_margin read 92.5 degrees at tt, 19.8 at slow and no crossover at fast, against 62 degrees from the amplifier's AC testbench.
      - major
-     - The tones start once the output has settled, are fitted together over a whole number of their periods and of the clock, and run from 1 to 6 MHz. On the controller with a behavioural bridge the same injection reads 7.3 MHz and 60.2 degrees against 8.0 MHz and 61.7 degrees, so the method holds. On the converter the power stage gives 7 to 10 dB less gain than the ideal modulator with the LC, and the loop crosses near 2 MHz. The design notes give the likely cause.
+     - The tones start once the output has settled, are fitted together over a whole number of their periods and of the clock, and run from 1 to 6 MHz. On the controller with a behavioural bridge the same injection reads 7.3 MHz and 60.2 degrees against 8.0 MHz and 61.7 degrees, so the method holds. On the converter the power stage gives 7 to 10 dB less gain than the ideal modulator with the LC, and the loop crosses at 1.5 MHz with 111 degrees at tt and at 1.2 MHz with 95 degrees at fast (clean-clone run of 2026-12-21). At slow the middle rail drifted 41 mV across the window, so that corner is not measured. The design notes give the likely cause.
      - loop at every corner; controller_loop_tran with the tones added
    * - 20
      - powerdown_current read 159 uA at fast and 85 C, from a run too short to show where the rails settle, and the deep n-well junctions were ideal capacitors.
      - major
-     - The powerdown testbench takes its figures from the DC operating point with CLK running after it. PA, PB, PC and the GM pull-up are high-threshold devices, and powerdown_current reads 26.8 uA at fast. The kit's deep n-well diode stops the simulator through its series resistance of about 0.2 pOhm, which the design notes record as a model fault with an estimated 0.24 nA of leakage.
+     - The powerdown testbench takes its figures from the DC operating point with CLK running after it. PA, PB, PC and the GM pull-up are high-threshold devices, and powerdown_current reads 26.2 uA at fast (clean-clone run of 2026-12-21). The kit's deep n-well diode stops the simulator through its series resistance of about 0.2 pOhm, which the design notes record as a model fault with an estimated 0.24 nA of leakage.
      - powerdown at every corner; benches/blocks/deep_nwell_junction.sp
    * - 21
      - A GB delay that starts long is unsafe, because a late GB always leaves NA's body diode on, and the soft-start draws about 100 mA at its release.

@@ -15,51 +15,53 @@ tavstack is a hard-macro synchronous buck converter for SKY130. It makes a 1.8 V
 
 ## Results
 
-The figures below are from the whole `signoff run signoff/tavstack.toml` that `.ci/run` made on a clean clone on 2026-12-21, on the schematic (no layout is extracted yet), at the typical (tt, 5.0 V, 27 C), slow (ss, 4.75 V, -40 C, high resistance and capacitance) and fast (ff, 5.25 V, 85 C, low resistance and capacitance) corners. The worst value over the row's points is given with the point that set it. Rows that are not met are listed with their reasons in signoff/pending.
+The figures below are from the whole `signoff run signoff/tavstack.toml` that `.ci/run` made on a clean clone on 2026-12-21 (commit 3678130), on the schematic (no layout is extracted yet), at the typical (tt, 5.0 V, 27 C), slow (ss, 4.75 V, -40 C, high resistance and capacitance) and fast (ff, 5.25 V, 85 C, low resistance and capacitance) corners. The worst value over the row's points is given with the point that set it. Rows that are not met are listed with their reasons in signoff/pending.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| function_tt (output, 50 mA) | 1.746 to 1.854 V | 1.794 V | tt, 5.0 V | met |
-| function | 1.746 to 1.854 V | 1.794 to 1.801 V | all corners | met |
-| function_mismatch (5 samples) | 1.746 to 1.854 V | 1.775 V | tt, sample 3 (1.775 to 1.806 V) | met |
-| regulation (5 and 100 mA, 4.75 and 5.25 V) | 1.746 to 1.854 V | 1.786 V | slow, 4.75 V, 100 mA (1.786 to 1.796 V) | met |
-| efficiency_100ma | at least 65 % | 74.0 % | slow, 5.0 V | met |
-| load_step_dip | at most 180 mV | 103 mV | tt; not measured at slow | not met |
-| load_step_settle | at most 2 us | 0.36 us | tt; not measured at slow | not met |
-| idle_current | at most 1.5 mA | 0.63 mA | tt | met |
-| ripple (stretch) | at most 50 mV | 33.8 mV | slow, 4.75 V, 100 mA | met |
-| rail_error (the project's own row) | -40 to 40 mV | -26.5 mV | fast, 4.75 V, 100 mA | met |
-| stress_switching_steady | at most 1.98 V | 3.14 V | slow, 5.25 V, 100 mA | not met |
-| stress_switching_peak | at most 2.2 V | 3.14 V | slow, 5.25 V, 100 mA | not met |
-| stress_mismatch | at most 2.2 V | 2.76 V | tt, sample 4 | not met |
-| stress_load_step | at most 2.2 V | 2.79 V | tt, 5.25 V; not measured at slow | not met |
-| stress_wakeup | at most 2.2 V | 3.67 V | slow, 5.25 V | not met |
-| stress_sleep | at most 2.2 V | 3.19 V | slow, 5.25 V, 5 mA | not met |
-| stress_powerdown | at most 1.98 V | 1.89 V | fast, 5.25 V | met |
-| wakeup_settle | at most 3 us | 2.57 us | slow | met |
-| wakeup_overshoot | at most 3 % | 0 % | all corners | met |
-| powerdown_current | at most 30 uA | 162 uA | fast, 85 C | not met |
-| loop_phase_margin | at least 45 degrees | no figure | no crossover between the tones at tt and fast, rails still moving at slow | not met |
+| function_tt (output, 50 mA) | 1.746 to 1.854 V | 1.788 V | tt, 5.0 V | met |
+| function | 1.746 to 1.854 V | 1.779 to 1.791 V | all corners | met |
+| function_mismatch (5 samples) | 1.746 to 1.854 V | 1.783 V | tt, sample 1 (1.783 to 1.792 V) | met |
+| regulation (5 and 100 mA, 4.75 and 5.25 V) | 1.746 to 1.854 V | 1.774 V | fast, 4.75 V, 100 mA; not measured at slow, 5.25 V, 100 mA | not met |
+| efficiency_100ma | at least 65 % | 66.9 % | fast, 5.0 V (75.4 % at tt) | met |
+| load_step_dip | at most 180 mV | 157 mV | slow (95 mV at tt) | met |
+| load_step_settle | at most 2 us | 0.72 us | slow (0.37 us at tt) | met |
+| idle_current | at most 1.5 mA | 0.92 mA | tt | met |
+| ripple (stretch) | at most 50 mV | 32.5 mV | slow, 4.75 V, 100 mA; not measured at slow, 5.25 V | met where measured |
+| rail_error (the project's own row) | -40 to 40 mV | -28.7 mV | fast, 4.75 V, 100 mA; not measured at slow, 5.25 V, 100 mA | not met |
+| stress_switching_steady | at most 1.98 V | 2.23 V | slow, 5.25 V, 5 mA (2.03 V at tt, 100 mA) | not met |
+| stress_switching_peak | at most 2.2 V | 3.02 V | tt, 5.25 V, 100 mA | not met |
+| stress_mismatch | at most 2.2 V | 3.03 V | tt, sample 4 | not met |
+| stress_load_step | at most 2.2 V | 3.77 V | slow, 4.75 V; not measured at slow, 5.25 V | not met |
+| stress_wakeup | at most 2.2 V | 4.00 V | slow, 5.25 V | not met |
+| stress_sleep | at most 2.2 V | 3.48 V | slow, 5.25 V, 100 mA | not met |
+| stress_powerdown | at most 1.98 V | 1.93 V | fast, 5.25 V | met |
+| wakeup_settle | at most 3 us | 2.51 us | slow; not measured at tt, 5.0 V | not met |
+| wakeup_overshoot | at most 3 % | 0 % | every run measured; not measured at tt, 5.0 V | not met |
+| powerdown_current | at most 30 uA | 26.2 uA | fast, 85 C (17.4 uA at tt, 14.5 uA at slow) | met |
+| loop_phase_margin | at least 45 degrees | 95.2 degrees | fast, crossing at 1.24 MHz (111.0 degrees at 1.49 MHz at tt); not measured at slow | not met |
 | bias_startup | at most 500 ns | 33 ns | slow | met |
+| restart_settle (the project's own row) | at most 3 us | 0.58 us | slow | met |
 | model_agreement, model_efficiency_20ma | | not built | | not met |
 | sequencer_bench, _reset, _routing, _slack_slow, _slack_fast | | not built | | not met |
 
-Efficiency at 5.0 V and tt is 73.5 % at 50 mA and 75.1 % at 100 mA. At 5 mA it is 23 to 34 %, because the fixed gate-drive and holder losses dominate. The domains stay within 27 mV of a third of VIN while switching at every corner. In the wake-up the bias is enabled 24 ns after EN, the drivers are released at 611 ns and the soft-start at 661 ns, at every corner.
+Efficiency at tt is 72.2 % at 50 mA and 75.4 % at 100 mA (5.0 V). At 5 mA it is 20 to 29 %, because the fixed gate-drive and holder losses dominate. The domains stay within 29 mV of a third of VIN while switching wherever measured. In the wake-up the bias is enabled 24 ns after EN, the drivers are released at 611 ns and the soft-start at 661 ns, at every corner. The stress rows are set by PC's drain-source on the forced rising edge, for which no remedy works yet (design notes, "Forced rising edge on the revised scheme").
 
-The settled-converter testbenches start from the regulated state (benches/regulated.sp) and run on until their windows have settled. A run's minutes below are its wall-clock time with eight runs sharing the eight cores of the machine, in the same whole run, as printed by the testbench (run_minutes) or, where its measurement failed, from the times of its deck and log. The whole run took 424 minutes of user and 4 of system time on one core, 61 minutes on eight.
+The settled-converter testbenches start from the regulated state (benches/regulated.sp) and run on until their windows have settled. A run's minutes below are its wall-clock time with eight runs sharing the eight cores of the machine, in the same whole run, as printed by the testbench (run_minutes) or, where its measurement failed, from the times of its deck and log. The whole run took 496 minutes of user and 5 of system time on one core, 71 minutes on eight.
 
 | testbench | simulated | runs | minutes per run | minutes in all |
 |---|---|---|---|---|
-| steady | 0.6 to 1.2 us, until the 20-cycle window has settled | 28 | 3.9 to 7.8 | 161 |
-| wakeup | 3.2 us from power-down | 6 | 15.9 to 18.0 | 104 |
-| load_step | 0.4 to 1.0 us, then 1.4 us around the step | 6 | 11.2 to 17.3 | 84 |
-| sleep | 1.0 us, enable falling at 0.4 us | 6 | 5.4 to 8.3 | 40 |
-| powerdown | 3 us after a 20 us transient operating point | 6 | 2.9 to 3.6 | 20 |
-| loop | 0.9 us | 3 | 5.6 to 6.9 | 19 |
-| idle | 1.5 us | 1 | 3.7 | 3.7 |
+| steady | 0.6 to 1.2 us, until the 20-cycle window has settled | 28 | 4.0 to 10.0 | 186 |
+| wakeup | from power-down until the output has stayed in its band for 0.4 us, 3.4 us at most | 6 | 13.5 to 23.3 | 106 |
+| load_step | 0.4 to 1.5 us, then 1.4 us around the step | 6 | 13.0 to 26.2 | 97 |
+| sleep | 1.0 us, enable falling at 0.4 us | 6 | 6.9 to 8.5 | 48 |
+| loop | 0.4 to 1.5 us, then 1.1 us of tones | 3 | 13.4 to 14.7 | 43 |
+| wakeup_restart | 1.2 to 2.6 us, enable low from 0.4 to 0.6 us | 1 | 19.2 | 19 |
+| powerdown | operating point, then 2 us with the clock running | 6 | 1.1 to 1.3 | 7 |
+| idle | 1.5 us | 1 | 3.3 | 3 |
 | bias_start | 1 us, the bias cell alone | 3 | under 0.1 | 0.1 |
 
-The plan allows 150 minutes of one core for the whole sign-off, so that CI fits on two cores; the run above needs nearly three times that, and signoff/pending records it.
+The plan allows 150 minutes of one core for the whole sign-off, so that CI fits on two cores; the run above needs more than three times that, and signoff/pending records it.
 
 ## Block testbenches
 
