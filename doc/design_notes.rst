@@ -320,3 +320,12 @@ Second operating point after the reset pulse
 --------------------------------------------
 
 With the reset in the converter, wakeup did not start its transient. ngspice repeats an operating point that contains cosimulated logic whenever a pin of the logic changed during it, and the reset pulses once while the transient operating point ramps VM1 from 0 V. The second transient operating point then either stopped with "timestep too small" or made no progress in 5 minutes (scratch runs of the first 2 ns of wakeup at tt, 2026-12-21). The testbenches that start from the transient operating point (wakeup, powerdown, idle) now set `noopalter`, so the operating point is solved once and the logic takes the state that it reaches. The reset pin is active high, so that it reads low at a settled operating point like the other inputs, and the testbench-side wrapper reads a pin as low until the cosimulation's first input event, so that no output of the logic starts unknown.
+
+Runs that gave no figure in the clean-clone run
+-----------------------------------------------
+
+Three runs of the clean-clone sign-off of 2026-12-21 gave no figure, and their rows stand in signoff/pending.
+
+- steady at slow, 5.25 V and 100 mA still moved 10.9 mV across its window after the full 1.2 us from the regulated state. The loop crosses near 1.5 MHz, so the integrator's tail after the first cycles lasts several hundred nanoseconds, and at the slow corner the rails also ring by about 10 mV with a period near 0.2 us (a scratch steady run at slow, 4.75 V and 50 mA). load_step at slow and 5.25 V stopped on VM1 for the same reason, and loop at slow saw VM2 drift 41 mV with the tones in.
+- wakeup at tt and 5.0 V reached its starting operating point only by ngspice's transient fallback, which the measurement refuses. The other five wake-ups converged by Newton iteration from the power-down nodesets, so the nodesets probably miss a node of the power-on reset or the clock gate, which were added after the nodesets were written. This has not been tried yet.
+- The starting state of the regulated runs is an estimate. The ramp floor sits about 50 mV higher with the clock stopped than while switching, so it is now set to its switching level, and the output starts at its regulation level. The error amplifier's output still starts 10 to 40 mV away from its settled level at some corners, because the delays that add to the on-time vary by about 0.25 ns between corners.
