@@ -9,7 +9,7 @@ SIMFLAGS ?= --at vdd=5.0 --at iload=0.05 --samples 0
 RTL_BUILD := build/rtl
 VVP := $(RTL_BUILD)/sequencer_off.vvp $(RTL_BUILD)/sequencer_regulating.vvp
 
-.PHONY: all rtl sequencer_cases tables test sim signoff clean
+.PHONY: all rtl sequencer_cases tables test sim signoff crossed clean
 
 all: rtl
 
@@ -44,6 +44,10 @@ sim: rtl
 
 signoff: rtl
 	$(SIGNOFF) run $(CONFIG)
+
+# block testbenches at the crossings of process, supply, temperature and passives that the locked corners leave out
+crossed:
+	$(PYTHON) tools/crossed_corners.py
 
 clean:
 	rm -rf build
