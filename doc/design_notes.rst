@@ -329,3 +329,129 @@ Three runs of the clean-clone sign-off of 2026-12-21 gave no figure, and their r
 - steady at slow, 5.25 V and 100 mA still moved 10.9 mV across its window after the full 1.2 us from the regulated state. The loop crosses near 1.5 MHz, so the integrator's tail after the first cycles lasts several hundred nanoseconds, and at the slow corner the rails also ring by about 10 mV with a period near 0.2 us (a scratch steady run at slow, 4.75 V and 50 mA). load_step at slow and 5.25 V stopped on VM1 for the same reason, and loop at slow saw VM2 drift 41 mV with the tones in.
 - wakeup at tt and 5.0 V reached its starting operating point only by ngspice's transient fallback, which the measurement refuses. The other five wake-ups converged by Newton iteration from the power-down nodesets, so the nodesets probably miss a node of the power-on reset or the clock gate, which were added after the nodesets were written. This has not been tried yet.
 - The starting state of the regulated runs is an estimate. The ramp floor sits about 50 mV higher with the clock stopped than while switching, so it is now set to its switching level, and the output starts at its regulation level. The error amplifier's output still starts 10 to 40 mV away from its settled level at some corners, because the delays that add to the on-time vary by about 0.25 ns between corners.
+
+Crossed corners
+---------------
+
+The locked corners pair slow transistors with cold, low supply and high resistance and capacitance, and fast transistors with hot, high supply and low resistance and capacitance. The specification's ranges (4.75 to 5.25 V, -40 to 85 C) also allow the crossings below, which `make crossed` (tools/crossed_corners.py) runs outside the sign-off. It copies each block testbench into build/crossed/<crossing>/<testbench>/, sets the kit's transistor corner, the temperature, the supply parameter and the kit's continuous resistor and capacitor files, runs `ngspice -b` with one thread, and judges the figures that the deck prints. The pad level of CLK and EN is 1.71 V with 4.75 V and 1.89 V with 5.25 V, as in the locked corners. A run that stops, reports a convergence or measurement error, runs at another temperature or prints no figure fails.
+
+================  ===========  ===========  ======  =====================
+crossing          transistors  temperature  VIN     resistors, capacitors
+================  ===========  ===========  ======  =====================
+ss_cold_high      ss           -40 C        5.25 V  high
+ss_hot_low        ss           85 C         4.75 V  high
+ff_hot_low        ff           85 C         4.75 V  low
+ff_cold_high      ff           -40 C        5.25 V  low
+ss_passives_low   ss           -40 C        4.75 V  low
+ff_passives_high  ff           85 C         5.25 V  high
+================  ===========  ===========  ======  =====================
+
+Every block testbench was first run once as committed (tt, 2026-12-21). None needed more than 94 s of one core (controller_wakeup_tran 93 s, controller_loop_tran 58 s, gate_drive_power_stage 16 s, gate_drive_edges 16 s, every other one 5 to 11 s), so each block keeps its shortest testbench that shows it working. The holders' load testbench (8 s) stands for holder_step (11 s), gate_drive_timing (7 s) for the other gate-drive testbenches, and controller_wakeup_tran for the bias, the reference divider and the soft-start, because controller_loop_tran starts near the regulated state and does not exercise the soft-start. power_stage_open, gate_drive_power_stage and gate_drive_edges are not run, because the bridge's stress rows already fail at tt (stress_switching_peak), and p_stack_device is not run because it characterises devices rather than a block. The criteria and their reasons are in the script's table.
+
+The results below are from `make crossed` of 2026-12-21 (commit 0c2a23a), 72 runs in 7.6 minutes on two cores (15.1 minutes of one core). Each cell gives the worst figure over the testbench's points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 11 11 11 11 11 11
+
+   * - block (testbench), figure, limit
+     - ss_cold_high
+     - ss_hot_low
+     - ff_hot_low
+     - ff_cold_high
+     - ss_passives_low
+     - ff_passives_high
+   * - ladder and rail holders (ladder_holder_load), domain error with 5 mA, within 40 mV
+     - -32.4 mV
+     - -38.3 mV
+     - 22.2 mV
+     - -16.2 mV
+     - -38.4 mV
+     - 22.6 mV
+   * - bias, reference and soft-start (controller_wakeup_tran), settling from the release within 2.35 us, overshoot at most 3 %
+     - 1.71 us, 0.83 %
+     - 1.79 us, 0.66 %
+     - no figure
+     - no figure
+     - 1.31 us, 0.76 %
+     - no figure
+   * - error amplifier (error_amp_cm_sweep), gain at 0 to 0.6 V of common mode, at least 50 dB
+     - 59.5 dB
+     - 54.5 dB
+     - 53.5 dB
+     - 60.2 dB
+     - 56.7 dB
+     - 55.7 dB
+   * - type-III loop (error_amp_loop_ac), phase margin, at least 45 degrees
+     - 57.2 at 9.08 MHz
+     - 56.5 at 8.66 MHz
+     - 63.6 at 7.04 MHz
+     - 61.7 at 7.38 MHz
+     - 64.4 at 6.92 MHz
+     - 52.0 at 9.38 MHz
+   * - ramp (controller_ramp), bottom at least 0.25 V, maximum duty at least 50 %
+     - 0.303 V, 81.7 %
+     - 0.284 V, 78.5 %
+     - 0.295 V, 87.2 %
+     - 0.307 V, 89.0 %
+     - 0.287 V, 86.2 %
+     - 0.304 V, 82.8 %
+   * - PWM comparator (controller_comparator_delay), delay at 20 mV of overdrive, at most 0.6 ns
+     - 0.90 ns, fail
+     - 1.12 ns, fail
+     - no figure
+     - no figure
+     - 1.12 ns, fail
+     - no figure
+   * - level shifters (level_shift_chain), peak and steady terminal pair, at most 2.2 and 1.98 V
+     - 2.04, 1.75 V
+     - 1.86, 1.58 V
+     - 1.88, 1.58 V
+     - 2.07, 1.75 V
+     - 1.91, 1.58 V
+     - 1.98, 1.75 V
+   * - gate drive (gate_drive_timing), peak and steady terminal pair, at most 2.2 and 1.98 V, and rising dead time
+     - 2.02, 1.88 V, 0.36 ns
+     - 1.83, 1.67 V, 0.37 ns
+     - 1.87, 1.74 V, 0.32 ns
+     - 2.07, 1.95 V, 0.29 ns
+     - 1.84, 1.68 V, 0.49 ns
+     - 2.06, 1.93 V, 0.24 ns
+   * - power-on reset (power_on_reset_ramp), VM1 at the release, 0.7 to 1.4 V
+     - 1.377 V
+     - 0.977 V
+     - 0.681 V, fail
+     - 1.108 V
+     - 1.381 V
+     - 0.686 V, fail
+   * - clock buffer (clock_buffer_gate), current with the gate closed, at most 1 uA
+     - 0.13 nA
+     - 1.3 nA
+     - 44 nA
+     - 0.09 nA
+     - 0.09 nA
+     - 55 nA
+   * - input buffer (input_buffer_clock), duty 45 to 55 %, terminal pairs at most 1.98 V
+     - 50.2 %, 1.89 V
+     - 50.2 %, 1.71 V
+     - 50.2 %, 1.71 V
+     - 50.2 %, 1.89 V
+     - 50.2 %, 1.71 V
+     - 50.2 %, 1.89 V
+   * - deep n-well junction (deep_nwell_junction), leakage, at most 1 uA
+     - 3.5 pA
+     - 72 pA
+     - 72 pA
+     - 3.5 pA
+     - 3.2 pA
+     - 73 pA
+
+The clock buffer passed its seven pulses (5.0 ns wide, each within 2 ns of its expected time) and nothing once closed at every crossing. The rising dead time stayed positive and the middle phase followed the top phase everywhere.
+
+The PWM comparator stops every run at ff, because four of its devices (xin1, xin2, xca and xcb, nfet_01v8_lvt at w=4 l=0.15 nf=2) fall in the kit's bin 24, whose output conductance parameter Pclm is negative at ff (-0.0755), and ngspice refuses the model. This holds at any temperature and supply, the locked fast corner's included, so the controller's wake-up has no figure at the three ff crossings either. A lone device at w=2 nf=1 m=2 (the same total width) or at w=3 or 5 solves at ff. In a scratch copy of the circuits with the four devices split into two 2 um copies, the comparator ran at the ff crossings with delays of 0.59 to 0.90 ns and 0.82 / 0.92 ns at tt against 0.80 / 0.90 ns, and the wake-up settled at every ff crossing, but with 4.99 % of overshoot at ff_passives_high, where the type-III loop also has its lowest margin (52 degrees). The controller's power-down current rose from 58 nA at tt to 4.5 to 5.0 uA at ff and 85 C in those runs. The circuits themselves are unchanged, and the rows stand in signoff/pending.
+
+The comparator's delay at the slow crossings, 0.85 to 1.12 ns, is the miss already recorded at tt (0.80 / 0.90 ns), made worse by the slow corner. The power-on reset releases at 0.681 and 0.686 V at ff and 85 C, just below the 0.7 V that its diode was sized for, as at the locked fast corner (0.69 V). Its release spans 0.68 to 1.38 V over the crossings below a lowest VM1 of 1.58 V, so a larger diode drop would move the slow release too close to VM1, and no small change fixes both ends.
+
+Near their limits, though passing, are the middle domain's error of -38.4 mV at ss_passives_low and -38.3 mV at ss_hot_low, the gate drive's steady 1.95 V at ff_cold_high, and the level shifters' 2.07 V peak at ff_cold_high. The ramp's slope follows 1/RC and spans 0.088 to 0.160 V/ns over the crossings against 0.118 V/ns at tt, but the type-III testbench models the modulator with a fixed 1 V ramp, so its phase margins do not include that spread of the modulator's gain. With the holders enabled, the ladder and holders draw 1.0 mA from VIN at ff_passives_high (holder_idle_fast).
+
+The kit's skew corners sf and fs were run once at 27 C and 5.0 V (`python3 tools/crossed_corners.py --crossing sf --crossing fs`, 2026-12-21), although no locked corner asks for them. At sf the holder-enable path of the level shifters starts with its top output high and stays at 4.99 V with the input low until the first falling input edge, and the shifters reach 2.60 V peak and 2.30 V steady across a PMOS drain and source. The gate drive's top shifter peaks at 2.44 V there. At fs the wake-up overshoots by 13.3 %. The comparator's delays at sf and fs match tt's, and every other block passed. These rows are in signoff/pending as well.
