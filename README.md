@@ -102,7 +102,7 @@ make sim BENCH=steady CORNER=tt
 make test
 ```
 
-`make test` runs the sequencer's own cases in Icarus (`make sequencer_cases`, which fails on any failed case) and the pytest tests. `make sim` compiles the sequencer and its testbench-side starting states for ngspice's d_cosim and runs one bench through `signoff sim`, by default steady at the point of function_tt (SIMFLAGS sets others). `make signoff` runs the whole sign-off, which is what CI runs.
+`make test` runs the sequencer's own cases in Icarus (`make sequencer_cases`, which fails on any failed case) and the pytest tests. `make sim` compiles the sequencer and its testbench-side starting states for ngspice's d_cosim and runs one bench through `signoff sim`, by default steady at the point of function_tt (SIMFLAGS sets others). `make signoff` runs the whole sign-off, which is what CI runs. `make crossed` runs one block testbench of each block at the crossings of transistor corner, supply, temperature and passives that the locked corners leave out, which takes about 8 minutes on two cores; it is not part of CI, and its results are in the design notes ("Crossed corners").
 
 The sign-off command `signoff` is a tool that the project needs; it is installed on the machine and is not part of this repository. It runs every bench of signoff/tavstack.toml at the typical, slow and fast corners, with mismatch samples where a row asks for them, and compares each figure with the locked limits in signoff/tavstack.limits.toml. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
@@ -129,7 +129,7 @@ A power-on reset on VM1 is the sequencer's only asynchronous reset, so EN may be
 | rtl/ | the sequencer in SystemVerilog |
 | benches/ | the sign-off testbenches, plain ngspice decks, with the regulated starting state in regulated.sp and the sequencer's starting states in sequencer/; benches/blocks/ holds block testbenches |
 | tavmeas/ | measurement code that the benches run after ngspice (cycle averages, settling, overshoot, ripple, efficiency, loop gain, device stress) |
-| tools/ | sizing_tables.py, which writes the gm/ID, on-resistance, gate-charge and inverter-delay tables in doc/sizing/ |
+| tools/ | sizing_tables.py, which writes the gm/ID, on-resistance, gate-charge and inverter-delay tables in doc/sizing/, and crossed_corners.py, which runs the block testbenches at the crossed corners |
 | tests/ | pytest tests of the measurement code and the sizing script |
 | doc/ | design review, design notes, sizing tables |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
