@@ -15,7 +15,7 @@ rload load 0 36
 
 * the power-on reset pulses while the transient operating point ramps the rails, and a second pass of that
 * operating point, which ngspice would otherwise start on any change of a cosimulation pin, fails
-.option reltol=3e-3 noopalter
+.option reltol=3e-3 klu noopalter
 
 .control
 set num_threads=1

@@ -14,20 +14,20 @@ vsense sense vout 0
 vload vout load 0
 rload load 0 {1.8/iload}
 
-* step of 50 ma, up at the time held by tstep and back 1.2 us later, which bounds the settling time that can be shown
+* step of 50 ma, up at the time held by tstep and back 1 us later, which bounds the settling time that can be shown
 * tstep starts a second out and is set by the control block once the loops have settled
 vtstep tstep 0 1
-bstep load 0 i = 50m * min(max((time - v(tstep)) / 10n, 0), 1) * (1 - min(max((time - v(tstep) - 1.2u) / 10n, 0), 1))
+bstep load 0 i = 50m * min(max((time - v(tstep)) / 10n, 0), 1) * (1 - min(max((time - v(tstep) - 1u) / 10n, 0), 1))
 
-.option reltol=3e-3
+.option reltol=3e-3 klu
 
 .control
 set num_threads=1
 
 * the step waits until the cycle averages of the output and the rails agree between the first and last five of
-* the ten cycles before it, checked on clock edges every 10 cycles from 0.401 us and at most until 1.501 us,
+* the ten cycles before it, checked on clock edges every 5 cycles from 0.251 us and at most until 1.501 us,
 * a little tighter than the measurement (3.5 mV and 9 mV against 4 mV and 10 mV)
-let stop_at = 0.401u
+let stop_at = 0.251u
 stop when time > $&stop_at
 tran 0.05n 3u 0 0.5n
 while stop_at < 1.501u
@@ -51,13 +51,13 @@ while stop_at < 1.501u
     break
   end
   delete all
-  let stop_at = stop_at + 100n
+  let stop_at = stop_at + 50n
   stop when time > $&stop_at
   resume
 end
 let step_at = stop_at + 4n
 alter vtstep dc = $&step_at
-let end_at = step_at + 1.4u
+let end_at = step_at + 1.2u
 delete all
 stop when time > $&end_at
 resume

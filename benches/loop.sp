@@ -19,14 +19,14 @@ vtstart tstart 0 1
 binj sense vout v = (time > v(tstart)) * 8m * (sin(6.2832e6 * (time - v(tstart))) + sin(6.2832e6 * 2 * (time - v(tstart)))
 + + sin(6.2832e6 * 3 * (time - v(tstart))) + sin(6.2832e6 * 4 * (time - v(tstart))) + sin(6.2832e6 * 6 * (time - v(tstart))))
 
-.option reltol=3e-3
+.option reltol=3e-3 klu
 
 .control
 set num_threads=1
 
 * the tones wait until the cycle averages of the output and the rails agree between the first and last five of
-* the ten cycles before them, checked every 10 cycles from 0.401 us and at most until 1.501 us, as in load_step
-let stop_at = 0.401u
+* the ten cycles before them, checked every 5 cycles from 0.251 us and at most until 1.501 us, as in load_step
+let stop_at = 0.251u
 stop when time > $&stop_at
 tran 0.05n 3u 0 0.5n
 while stop_at < 1.501u
@@ -50,7 +50,7 @@ while stop_at < 1.501u
     break
   end
   delete all
-  let stop_at = stop_at + 100n
+  let stop_at = stop_at + 50n
   stop when time > $&stop_at
   resume
 end

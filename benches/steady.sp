@@ -14,15 +14,15 @@ vsense sense vout 0
 vload vout load 0
 rload load 0 {1.8/iload}
 
-.option reltol=3e-3
+.option reltol=3e-3 klu
 
 .control
 set num_threads=1
 
 * the window is the last 20 cycles, and the run stops once the cycle averages of the output and the rails
-* agree between its first and last five cycles, going on 10 cycles at a time up to 1.2 us, a little tighter
+* agree between its first and last five cycles, checked from 0.4 us and going on 5 cycles at a time up to 1.2 us, a little tighter
 * than the measurement (3.5 mV and 9 mV against 4 mV and 10 mV)
-let stop_at = 0.6u
+let stop_at = 0.4u
 stop when time > $&stop_at
 tran 0.05n 1.2u 0 0.5n
 while stop_at < 1.2u
@@ -46,7 +46,7 @@ while stop_at < 1.2u
     break
   end
   delete all
-  let stop_at = stop_at + 100n
+  let stop_at = stop_at + 50n
   stop when time > $&stop_at
   resume
 end
