@@ -85,15 +85,16 @@ class Run:
         return peak, steady
 
     def edge_events(self, start, stop):
-        """Crossings of LX, the three bridge gates and the sequencer outputs, each at the middle of its swing.
+        """Crossings of PWM, LX, the three bridge gates and the sequencer outputs, each at the middle of its swing.
 
-        A forced edge starts with the gates, up to 0.6 ns before LX moves, so LX alone does not mark it.
+        A forced edge starts with the gates, up to 0.6 ns before LX moves, so LX alone does not mark it, and the
+        gate drive's level shifters switch up to 1 ns before the gates, so PWM marks the start of every edge.
         """
         vin = float(np.median(self.wave("vin")))
         vm1 = float(np.median(self.wave("xdut.vm1")))
         vm2 = float(np.median(self.wave("xdut.vm2")))
-        names = [("lx", 0.5 * vin), (BRIDGE + "gt", 0.5 * (vm2 + vin)), (BRIDGE + "gm", 0.5 * (vm1 + vm2)),
-                 (BRIDGE + "gb", 0.5 * vm1)]
+        names = [("xdut.pwm", 0.5 * vm1), ("lx", 0.5 * vin), (BRIDGE + "gt", 0.5 * (vm2 + vin)),
+                 (BRIDGE + "gm", 0.5 * (vm1 + vm2)), (BRIDGE + "gb", 0.5 * vm1)]
         for name in SEQUENCER_OUTPUTS:
             if name in self.waves:
                 names.append((name, 0.5 * vm1))

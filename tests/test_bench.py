@@ -37,7 +37,7 @@ def steady_folder(tmp_path, supply_current, vout_drift=0.0, vm1=1.667, vm2=3.333
         "v(vsup)": np.full_like(time, 5.0), "i(vsup)": np.full_like(time, -supply_current),
         "v(lx)": lx, "v(xdut.vm1)": np.full_like(time, vm1), "v(xdut.vm2)": np.full_like(time, vm2), "v(xdut.gb)": gb,
         "v(xdut.xps.xbridge.gb)": gb, "v(xdut.xps.xbridge.gm)": np.where(lx > 0, vm2, vm1),
-        "v(xdut.xps.xbridge.gt)": np.where(lx > 0, vm2, 5.0),
+        "v(xdut.xps.xbridge.gt)": np.where(lx > 0, vm2, 5.0), "v(xdut.pwm)": np.where(lx > 0, vm1, 0.0),
         "v(vin)": np.full_like(time, 5.0),
     }
     return write_run(tmp_path, "steady", columns)
@@ -95,12 +95,16 @@ def test_steady_fails_on_a_window_that_has_not_settled(tmp_path, capsys, monkeyp
 
 FORCED_CELLS = """.subckt tavstack vin gnd lx vout ref clk en pgood
 Xpc lx gm x2 x2 sky130_fd_pr__pfet_01v8 w=1 l=0.15
+Xcnb zb vm2 xb xb sky130_fd_pr__nfet_01v8 w=1 l=0.15
 .ends
 """
 
 
-def forced_edge_folder(tmp_path, gates=True):
-    """PA turns on 0.6 ns before LX rises, and X2 sits 2.7 V above LX until it does."""
+def forced_edge_folder(tmp_path, gates=True, pwm=True):
+    """PA turns on 0.6 ns before LX rises, and X2 sits 2.7 V above LX until it does.
+
+    PWM falls 1 ns before GT rises, and a level shifter's cascode holds 1.9 V from 0.4 to 0.8 ns after PWM fell.
+    """
     period = 10e-9
     time = np.linspace(0, 400e-9, 40001)
     phase = time % period
@@ -113,9 +117,13 @@ def forced_edge_folder(tmp_path, gates=True):
         "v(xdut.vm2)": np.full_like(time, 10 / 3), "v(lx)": lx,
         "v(xdut.x2)": np.where(lx > 0, lx, np.where(forced, 2.7, 5 / 3)),
         "v(xdut.gm)": np.where(lx > 0, 10 / 3, 5 / 3),
+        "v(xdut.zb)": np.where((phase >= 2.6e-9) & (phase < 3.0e-9), 1.9 + 5 / 3, 5 / 3),
+        "v(xdut.xb)": np.full_like(time, 5 / 3),
     }
+    if pwm:
+        columns["v(xdut.pwm)"] = np.where((phase >= 9.4e-9) | (phase < 2.2e-9), 5 / 3, 0.0)
     if gates:
-        columns["v(xdut.xps.xbridge.gt)"] = np.where(forced | (phase < 3.6e-9), 10 / 3, 5.0)
+        columns["v(xdut.xps.xbridge.gt)"] = np.where(forced | (phase < 3.2e-9), 10 / 3, 5.0)
         columns["v(xdut.xps.xbridge.gm)"] = columns["v(xdut.gm)"]
         columns["v(xdut.xps.xbridge.gb)"] = np.where((phase >= 4e-9) & (phase < 9.2e-9), 5 / 3, 0.0)
     return write_run(tmp_path, "steady", columns, FORCED_CELLS)
@@ -130,6 +138,23 @@ def test_steady_window_leaves_out_a_forced_edge_that_starts_with_the_gates(tmp_p
     assert values["stress_peak_v"] == pytest.approx(2.7, abs=1e-3)
     # a domain in the on and off states
     assert values["stress_steady_v"] == pytest.approx(5 / 3, abs=1e-3)
+
+
+def test_steady_window_leaves_out_the_gate_drive_switching_ahead_of_the_gates(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(bench, "gb_rise_lx", lambda run, start, stop: 0.0)
+    folder = forced_edge_folder(tmp_path)
+    assert bench.main(["bench", "steady", folder]) == 0
+    values = figures(capsys.readouterr().out)
+    # the cascode's 1.9 V lies after PWM fell and before GT rose, so it belongs to the edge
+    assert values["stress_steady_v"] < 1.8
+    assert values["stress_peak_v"] == pytest.approx(2.7, abs=1e-3)
+
+
+def test_steady_fails_without_pwm(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(bench, "gb_rise_lx", lambda run, start, stop: 0.0)
+    folder = forced_edge_folder(tmp_path, pwm=False)
+    assert bench.main(["bench", "steady", folder]) == 1
+    assert "pwm" in capsys.readouterr().err
 
 
 def test_steady_fails_without_the_bridge_gates(tmp_path, capsys, monkeypatch):
