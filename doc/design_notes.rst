@@ -455,3 +455,47 @@ The comparator's delay at the slow crossings, 0.85 to 1.12 ns, is the miss alrea
 Near their limits, though passing, are the middle domain's error of -38.4 mV at ss_passives_low and -38.3 mV at ss_hot_low, the gate drive's steady 1.95 V at ff_cold_high, and the level shifters' 2.07 V peak at ff_cold_high. The ramp's slope follows 1/RC and spans 0.088 to 0.160 V/ns over the crossings against 0.118 V/ns at tt, but the type-III testbench models the modulator with a fixed 1 V ramp, so its phase margins do not include that spread of the modulator's gain. With the holders enabled, the ladder and holders draw 1.0 mA from VIN at ff_passives_high (holder_idle_fast).
 
 The kit's skew corners sf and fs were run once at 27 C and 5.0 V (`python3 tools/crossed_corners.py --crossing sf --crossing fs`, 2026-12-21), although no locked corner asks for them. At sf the holder-enable path of the level shifters starts with its top output high and stays at 4.99 V with the input low until the first falling input edge, and the shifters reach 2.60 V peak and 2.30 V steady across a PMOS drain and source. The gate drive's top shifter peaks at 2.44 V there. At fs the wake-up overshoots by 13.3 %. The comparator's delays at sf and fs match tt's, and every other block passed. These rows are in signoff/pending as well.
+
+Sign-off cost, second pass
+--------------------------
+
+The clean-clone run of 2026-12-21 took 501 minutes of one core against the 150 that let CI fit on two cores. A converter run costs 5 to 7 minutes of one core per simulated microsecond, nearly all of it in model evaluation and factorisation at about 230 accepted and 90 rejected time points per cycle (0.2 us from the regulated state at tt, 5.0 V and 50 mA: 24,750 iterations, 38.5 s of 56.7 s in matrix loading, ngspice's statistics). Three simulator settings were tried on that run and on a whole steady run from the regulated state, each once, on 2026-12-21:
+
+- KLU in place of ngspice's sparse solver took 52.5 s against 65.8 s of analysis for the 0.2 us, with both runs side by side on the machine, at the same number of time points, and the steady figures moved by less than their run-to-run scatter (output 1.790 against 1.788 V, efficiency 72.4 against 72.2 %, stress peak 2.159 against 2.157 V). It is used in every transient-only converter testbench. With KLU the power-down operating point fell back to the transient at tt and 5.0 V, slow and 4.75 V and fast and 5.25 V, so powerdown and wakeup keep the sparse solver.
+- Device bypass took 135 s against 199 s for the whole run but raised the ripple from 25.2 to 29.9 mV, the output by 4.5 mV and the stress peak by 12 mV, and lowered efficiency by 0.7 point. It is not used.
+- reltol of 5e-3 instead of 3e-3 took 156 s against 199 s, but the output read 9 mV lower and the stress peak 25 mV lower. It is not used.
+
+The runs are shorter instead. steady checks its window from 0.4 us in steps of 5 cycles, load_step and loop check the ten cycles before their events from 0.251 us in steps of 5 cycles, the load in load_step is held for 1 us, sleep takes EN low at 0.3 us and stops one cycle after the soft-start reference has passed the ramp floor (0.69 us in all at tt), and the restart takes EN low from 0.3 to 0.5 us. At tt these runs settled at their first check (signoff sim of 2026-12-21). The cost of the final whole run is in the README and in signoff/pending (cpu_budget).
+
+Regulated start against a wake-up
+---------------------------------
+
+steady at tt, 5.0 V and 50 mA was run once from a whole wake-up, with its window from 3.4 to 3.6 us (a scratch run of the wakeup deck with the same measurement, 2026-12-21), and compared with the regulated start:
+
+=====================  ===========  =================  ==================
+figure                 from wake-up  regulated, 0.6 us  regulated, 0.35 us
+=====================  ===========  =================  ==================
+vout_avg_v             1.7910       1.7897             1.7852
+ripple_mv              24.5         25.2               25.2
+efficiency_pct         72.58        72.35              71.46
+rail_error_mv          -15.9        -13.9              -15.2
+stress_peak_v          2.143        2.159              2.149
+stress_steady_v        1.929        1.931              1.933
+=====================  ===========  =================  ==================
+
+The regulated runs used KLU and the wake-up the sparse solver. The output and the efficiency move by more than their rounding (1 mV and a tenth of a point): after the wake-up the output still crept from 1.7846 V at 2.5 us to 1.7906 V at 3.4 us, tracking the error amplifier's integrator (its output moved 5.6 mV over the same time) while the halved reference moved 0.2 mV. The loop's slow tail (loop_gain_low) sets how long every settled-converter run must wait, and the regulated runs read the output 1 to 6 mV low and the efficiency up to 1.1 points low against the wake-up. Both are far inside their limits at tt, and the settling check of each run holds the drift across its window under 4 mV.
+
+Power-down operating point at tt and 5.0 V
+------------------------------------------
+
+The wake-up at tt and 5.0 V gave no figure in the clean-clone run, because Newton iteration failed from the power-down nodesets and ngspice reached the operating point by its transient fallback. The fallback's state (VM1 at 1.305 V) is not a DC solution: started from it as a nodeset, Newton iteration converges to VM1 at 1.668 V. The controller's bias core, held off by its power-down clamps, was the missing guess. With its two nodes and the enable inverter's output set to the power-down levels, Newton iteration converges at tt with 5.0 and 5.25 V, at slow with 4.75 and 5.25 V and at fast with 5.25 V, to the same states as before where it did converge (scratch operating points of the wakeup deck, 2026-12-21), and the wake-up at tt and 5.0 V reads 2.17 us and no overshoot (signoff sim of 2026-12-21). powerdown takes the same nodesets.
+
+Reset edge pumping the comparator's NOR
+---------------------------------------
+
+stress_switching_steady read 2.03 V at tt, 5.25 V and 100 mA across xo3 of the PWM comparator's output NOR. The NOR's PMOS stack held the rst device in the middle. With x1 high the node below it is isolated, and when rst rises the device injects its channel charge into that node, which rose 0.27 V above VM1 (the comparator's testbench with x1 high and a reset pulse, 2.03 V at VM1 of 1.75 V). A keeper alone shortened the excursion but left 2.02 V. The rst device now sits at the top of the stack, with a 0.42/1 um keeper on the node above xo3 while PWM is low, and the largest pair in the NOR is 1.89 V. The comparator's delay grew by 0.01 to 0.02 ns.
+
+Gate drive switching ahead of the gates
+---------------------------------------
+
+With the NOR mended, the steady figure at tt, 5.25 V and 100 mA read 1.99 V across the top level shifter's cascode (xgd.xshift_top.xcnb), 0.3 ns before GT rose: while the shifter flips, its cascode node lags its source by 0.3 V for about 0.1 ns. The steady window counted the edge only from the bridge gates' transitions, but the gate drive switches up to 1 ns earlier, so PWM's transitions now mark the start of each edge as well, with a measurement test of a cascode excursion between PWM and GT.
