@@ -1,4 +1,4 @@
-.subckt bridge vin vm2 vm1 gnd lx pa_on gm_down na_off
+.subckt bridge vin vm2 vm1 gnd lx pa_on gm_down na_off gt gm gb x1 x2 y1 y2 gmx
 
 * p stack
 * high threshold: at 0.15 um the standard device leaks 28 ua/mm with its gate at its source (ff, 85 c), the hvt device 5 na/mm
@@ -77,28 +77,5 @@ Xgdcp gmcp vm1 sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7 $ 10 pf
 * lx to gm tracking
 * 3 pf: makes gm follow lx rather than x2 through the edge
 Xtrack lx gm sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
-
-* fixed p-wells to the deep n-well as estimated junction loads at 0.25 ff/um2
-* the kit's p-well to deep n-well diode draws amperes in reverse bias in ngspice, so wells are capacitors
-Cwna gnd vin 1.2p
-Cwnp1 vm2 vin 30f
-Cwgtn vm2 vin 20f
-Cwgmn vm1 vin 290f
-
-* switching p-wells, same estimate
-Cwnc y2 vin 1.2p
-Cwnb y1 vin 1.2p
-Cwnp2 gm vin 0.01p
-Cwgmx gmx vin 290f
-
-* estimated wire loads
-Clx lx gnd 1p
-Cgm gm gnd 0.3p
-Cgt gt gnd 0.3p
-Cgb gb gnd 0.3p
-Cx1 x1 gnd 0.2p
-Cx2 x2 gnd 0.2p
-Cy1 y1 gnd 0.2p
-Cy2 y2 gnd 0.2p
 
 .ends bridge
