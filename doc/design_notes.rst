@@ -329,3 +329,66 @@ Three runs of the clean-clone sign-off of 2026-12-21 gave no figure, and their r
 - steady at slow, 5.25 V and 100 mA still moved 10.9 mV across its window after the full 1.2 us from the regulated state. The loop crosses near 1.5 MHz, so the integrator's tail after the first cycles lasts several hundred nanoseconds, and at the slow corner the rails also ring by about 10 mV with a period near 0.2 us (a scratch steady run at slow, 4.75 V and 50 mA). load_step at slow and 5.25 V stopped on VM1 for the same reason, and loop at slow saw VM2 drift 41 mV with the tones in.
 - wakeup at tt and 5.0 V reached its starting operating point only by ngspice's transient fallback, which the measurement refuses. The other five wake-ups converged by Newton iteration from the power-down nodesets, so the nodesets probably miss a node of the power-on reset or the clock gate, which were added after the nodesets were written. This has not been tried yet.
 - The starting state of the regulated runs is an estimate. The ramp floor sits about 50 mV higher with the clock stopped than while switching, so it is now set to its switching level, and the output starts at its regulation level. The error amplifier's output still starts 10 to 40 mV away from its settled level at some corners, because the delays that add to the on-time vary by about 0.25 ns between corners.
+
+Bridge layout
+-------------
+
+The bridge (circuits/bridge.sp) is drawn by layout/bridge.py with gdstk, and `make layout` writes build/gds/bridge.gds. Each device is a block of finger rows in its own ring, and the blocks stand in one row, the top stack's devices on the left, then the N stack, the GB stage and its guard, the GM stage, the MIM capacitors and the clamp bias divider. A channel of 22 metal3 tracks runs above the row, one for each net of the cell, 5 um wide for the stack, gate and rail nets and 1.5 um for the small signals. Every block brings its drain, source and gate up on metal4 to its net's track, and each deep n-well block also its guard ring, which goes to VIN. The ports are labelled on their tracks. The cell measures 926 x 405 um.
+
+Inside a block the gates are 0.15 um on a 0.44 um pitch, with one contact column on every source and drain. Metal2 straps cross each row, alternately source and drain, and metal3 combs join the straps of all rows, the source comb's bar below the rows and the drain comb's bar above them. The gates of a row are joined by a contacted poly strap above the row and a metal1 spine at its left end. The ring around the rows is a tap tied to the source, which is the body of every device in this cell. P devices sit in their own n-well. N devices above ground sit in a p-well on deep n-well, inside an n-well guard ring tied to VIN. N devices at ground sit in the substrate, so NA's well is not drawn, although the power stage keeps its estimate (Cwna).
+
+========  =======  ============  ======  ================================
+device    fingers  rows x per    finger  body
+========  =======  ============  ======  ================================
+PA        725      25 x 29       10 um   n-well at VIN
+PB        725      25 x 29       10 um   n-well at X1
+PC        950      19 x 50       10 um   n-well at X2
+NC        400      8 x 50        10 um   p-well at Y2 on deep n-well
+NB        400      8 x 50        10 um   p-well at Y1 on deep n-well
+NA        400      8 x 50        10 um   substrate
+NP1       20       1 x 20        5 um    p-well at VM2 on deep n-well
+NP2       4        1 x 4         5 um    p-well at GM on deep n-well
+PN1       20       1 x 20        5 um    n-well at VM1
+PN2       20       1 x 20        5 um    n-well at GM
+GTP       100      2 x 50        5 um    n-well at VIN
+GTN       12       1 x 12        5 um    p-well at VM2 on deep n-well
+GMP       116      4 x 29        10 um   n-well at VM2
+GMCP      288      6 x 48        5 um    n-well at GMY
+GMN       192      4 x 48        5 um    p-well at VM1 on deep n-well
+GMCN      192      4 x 48        5 um    p-well at GMX on deep n-well
+GBP       80       2 x 40        5 um    n-well at VM1
+GBN       40       1 x 40        5 um    substrate
+guard     50       1 x 50        5 um    substrate
+GRST      1        1 x 1         0.84 um substrate
+GIN, GIP  4 each   1 x 4         4 um    substrate, n-well at VM1
+GON       8        1 x 8         5 um    substrate
+GOP       4        1 x 4         5 um    n-well at VM1
+========  =======  ============  ======  ================================
+
+The MIM capacitors have their exact schematic sides, with the top plate on metal4 and the bottom plate's tab reached by its own metal4 drop. The three bias resistors are one chain of 0.35 um high-resistance poly segments (12, 4 and 12 of about 38.5 um) in an n-well at VM2, joined at alternate ends on metal1, and metal2 risers take the four taps of the chain to their pads. LVS merges the series segments and does not compare resistor bodies.
+
+The ideal capacitors of the schematic (the well junction and wire load estimates) could not stay in the drawn cell, because LVS refuses ideal elements. They now sit in the power stage. The bridge's inner nets that carry them became ports, and the power stage names its nets xbridge.gt, xbridge.gm and so on, so that probes such as v(xps.xbridge.gt) still find them. The steady run at tt, 5.0 V and 50 mA printed the same figures before and after the move (signoff sim, 2026-12-21).
+
+signoff/bridge.toml judges the cell alone. DRC, LVS and extraction pass with the kit's decks and Magic. Magic's netlist holds 4,788 devices (4,755 transistor fingers, 28 resistor segments and 5 MIM capacitors) and 321 wiring capacitors, and no parallel fingers are merged. tools/merge_fingers.py (`make extracted`) writes each group of parallel fingers as one instance of the finger's width with m as the count, and adds the schematics' nrd and nrs, which Magic does not give. The configuration simulates that netlist. Its one row bounds the P stack's on-resistance from VIN to LX with every gate 1.58 V beyond its source (benches/bridge/stack_resistance.sp) at 2.5 Ohm. The schematic gives 2.01 Ohm at tt, 2.26 at slow and 1.92 at fast, and the merged extraction 2.01, 2.27 and 1.92. The same deck prints the N stack, 0.75, 0.69 and 0.83 Ohm extracted against 0.76, 0.70 and 0.84 in the schematic. The merged extraction has C only, so the metal's resistance is not yet in these figures.
+
+The planted fault tests/faults/pb_gate_on_x1.patch sends PB's gate drop to the X1 track, which shorts PB's gate to its source, and LVS must refuse it.
+
+Extracted fingers too costly to simulate
+----------------------------------------
+
+The first extraction wrote every finger as its own instance, 8,504 devices with 5 um fingers. ngspice builds the kit's model set once per instance, so the stack testbench with the bridge extracted had not reached its first operating point after 14 minutes and held 6 GB (one bridge, tt), and with two bridges in the deck each corner's run grew past 10 GB, so the runs were stopped. The merged netlist solves the same testbench in about 11 s and 80 MB.
+
+Kit model bins at 5 um
+----------------------
+
+With 5 um fingers the extracted P stack read 3.6 Ohm at fast against 1.92 Ohm in the schematic. At ff and 85 C the kit's pfet_01v8_hvt reads 1.43 Ohm for 7.25 mm drawn as 5 um instances and 0.63 Ohm as 7 um or wider ones, against 0.68 Ohm at tt, while the schematic's w=250 nf=50 instance reads 0.70 Ohm (single-device runs, 2026-12-21). nfet_01v8 reads 13 % high at 5 um at ff. The stacks and GMP are therefore drawn with 10 um fingers, which keeps the schematic's total widths, and the extracted stacks now agree with the schematic within 1 %. The schematic still writes them as 5 um fingers (nf=50).
+
+Off-grid contacts
+-----------------
+
+The first GDS failed DRC with vias of 0.145 um and via3 spacings of 0.195 um. Contact arrays centred in a box with an odd number of grid steps started on a half grid step, and rounding each corner on its own shrank some cuts. Every array origin is now put on the 5 nm grid first, and each cut is drawn from its snapped corner with its exact size.
+
+Latch-up distance in wide rows
+------------------------------
+
+Rows of 145 fingers of 10 um left the middle of PA and PB more than 15 um from their ring, which Magic's LU.3 rule refuses (818 places). Rows are now at most 50 fingers (22 um) wide, so PA and PB have 25 rows of 29.
