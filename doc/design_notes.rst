@@ -371,7 +371,9 @@ The ideal capacitors of the schematic (the well junction and wire load estimates
 
 signoff/bridge.toml judges the cell alone. DRC, LVS and extraction pass with the kit's decks and Magic. Magic's netlist holds 4,788 devices (4,755 transistor fingers, 28 resistor segments and 5 MIM capacitors) and 321 wiring capacitors, and no parallel fingers are merged. tools/merge_fingers.py (`make extracted`) writes each group of parallel fingers as one instance of the finger's width with m as the count, and adds the schematics' nrd and nrs, which Magic does not give. The configuration simulates that netlist. Its one row bounds the P stack's on-resistance from VIN to LX with every gate 1.58 V beyond its source (benches/bridge/stack_resistance.sp) at 2.5 Ohm. The schematic gives 2.01 Ohm at tt, 2.26 at slow and 1.92 at fast, and the merged extraction 2.01, 2.27 and 1.92. The same deck prints the N stack, 0.75, 0.69 and 0.83 Ohm extracted against 0.76, 0.70 and 0.84 in the schematic. The merged extraction has C only, so the metal's resistance is not yet in these figures.
 
-The planted fault tests/faults/pb_gate_on_x1.patch sends PB's gate drop to the X1 track, which shorts PB's gate to its source, and LVS must refuse it.
+The planted fault tests/faults/pb_gate_on_x1.patch sends PB's gate drop to the X1 track, which shorts PB's gate to its source, and LVS must refuse it. doc/bridge_layout.png is drawn from the GDS by `make layout_png` (2026-12-21).
+
+The converter's configuration can judge the bridge on its layout with a `[[cell]]` entry for bridge that gives its layout and `parasitics = "c"`, with `extracted` pointing at the merged netlist. The steady run at tt, 5.0 V and 50 mA (`signoff sim signoff/tavstack.toml steady --corner tt --at vdd=5.0 --at iload=0.05 --samples 0`, 2026-12-21) took 416 s of one core with the extracted bridge and 274 s with the schematic bridge when both ran at the same time, 52 % more, so the entry is not in signoff/tavstack.toml. Run alone, the two took 339 s and between 160 and 267 s, as the machine's load varied. The extracted bridge lowered the efficiency from 72.2 % to 67.1 % and LX at GB's rise from 0.46 V to 0.05 V, moved the rail error from -13.9 to -20.1 mV, and changed the output by 0.2 mV, the ripple by 1 mV and the stress figures by less than 0.01 V. The power stage still holds the estimated wire loads, so the extracted run counts the wiring twice, and the cause of the lost efficiency has not been traced yet.
 
 Extracted fingers too costly to simulate
 ----------------------------------------
