@@ -373,7 +373,7 @@ signoff/bridge.toml judges the cell alone. DRC, LVS and extraction pass with the
 
 The planted fault tests/faults/pb_gate_on_x1.patch sends PB's gate drop to the X1 track, which shorts PB's gate to its source, and LVS must refuse it. doc/bridge_layout.png is drawn from the GDS by `make layout_png` (2026-12-21).
 
-The converter's configuration can judge the bridge on its layout with a `[[cell]]` entry for bridge that gives its layout and `parasitics = "c"`, with `extracted` pointing at the merged netlist. The steady run at tt, 5.0 V and 50 mA (`signoff sim signoff/tavstack.toml steady --corner tt --at vdd=5.0 --at iload=0.05 --samples 0`, 2026-12-21) took 416 s of one core with the extracted bridge and 274 s with the schematic bridge when both ran at the same time, 52 % more, so the entry is not in signoff/tavstack.toml. Run alone, the two took 339 s and between 160 and 267 s, as the machine's load varied. The extracted bridge lowered the efficiency from 72.2 % to 67.1 % and LX at GB's rise from 0.46 V to 0.05 V, moved the rail error from -13.9 to -20.1 mV, and changed the output by 0.2 mV, the ripple by 1 mV and the stress figures by less than 0.01 V. The power stage still holds the estimated wire loads, so the extracted run counts the wiring twice, and the cause of the lost efficiency has not been traced yet.
+The converter's configuration can judge the bridge on its layout with a `[[cell]]` entry for bridge that gives its layout and `parasitics = "c"`, with `extracted` pointing at the merged netlist. The steady run at tt, 5.0 V and 50 mA (`signoff sim signoff/tavstack.toml steady --corner tt --at vdd=5.0 --at iload=0.05 --samples 0`, 2026-12-21) took 416 s of one core with the extracted bridge and 274 s with the schematic bridge when both ran at the same time, 52 % more, so the entry is not in signoff/tavstack.toml. Run alone, the two took 339 s and between 160 and 267 s, as the machine's load varied. The extracted bridge lowered the efficiency from 72.2 % to 67.1 % and LX at GB's rise from 0.46 V to 0.05 V, moved the rail error from -13.9 to -20.1 mV, and changed the output by 0.2 mV, the ripple by 1 mV and the stress figures by less than 0.01 V. The power stage still holds the estimated wire loads, so the extracted run counts the wiring twice, and the cause of the lost efficiency has not been traced yet. With `parasitics = "c"` alone, signoff simulates Magic's netlist of 4,788 separate devices. That run spent about 3 minutes building the models and 4 in its operating point, held 3.7 GB, and had not finished its transient when the bench's 16 minutes ran out (1,035 s of one core).
 
 Extracted fingers too costly to simulate
 ----------------------------------------
