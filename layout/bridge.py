@@ -96,9 +96,6 @@ class Box:
         dy = dx if dy is None else dy
         return Box(self.x0 - dx, self.y0 - dy, self.x1 + dx, self.y1 + dy)
 
-    def shift(self, dx, dy):
-        return Box(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
-
     def union(self, other):
         return Box(min(self.x0, other.x0), min(self.y0, other.y0), max(self.x1, other.x1), max(self.y1, other.y1))
 
@@ -234,7 +231,7 @@ def draw_device(top, x, y, spec):
     block_width = max(strap_width, MIN_BLOCK_WIDTH)
     origin_x, origin_y = snap(x), snap(y)
     for row in range(rows):
-        top.add(gdstk.Reference(cell, (snap(origin_x), snap(origin_y + row * pitch))))
+        top.add(gdstk.Reference(cell, (origin_x, snap(origin_y + row * pitch))))
 
     def local(x0, y0, x1, y1):
         return Box(origin_x + x0, origin_y + y0, origin_x + x1, origin_y + y1)
@@ -364,7 +361,7 @@ def draw_resistors(top, x, y):
     for node, end in zip(RESISTOR_NODES, ends):
         index = end - 1 if end == len(segments) else end
         cx = x + index * RESISTOR_PITCH
-        riser_x = cx - 0.75 if end == 0 else cx + 0.75 if end == len(segments) else cx - 0.75
+        riser_x = cx + 0.75 if end == len(segments) else cx - 0.75
         level = y - head + 0.05
         rect(top, "met1", min(cx, riser_x) - 0.3, level, max(cx, riser_x) + 0.3, level + 0.45)
         cut(top, "via", riser_x - 0.075, level + 0.15, 0.15)
