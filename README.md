@@ -104,6 +104,8 @@ make test
 
 `make test` runs the sequencer's own cases in Icarus (`make sequencer_cases`, which fails on any failed case) and the pytest tests. `make sim` compiles the sequencer and its testbench-side starting states for ngspice's d_cosim and runs one bench through `signoff sim`, by default steady at the point of function_tt (SIMFLAGS sets others). `make signoff` runs the whole sign-off, which is what CI runs.
 
+The bridge has its own layout and sign-off. `make layout` writes build/gds/bridge.gds from layout/bridge.py, `make extracted` extracts it with Magic and merges its parallel fingers (build/extracted/bridge_merged.spice), and `signoff run signoff/bridge.toml` then runs DRC, LVS, extraction, the bridge's stack-resistance row and its planted fault. `make layout_png` draws doc/bridge_layout.png with the Python that has the klayout module (PYTHON_EXE).
+
 The sign-off command `signoff` is a tool that the project needs; it is installed on the machine and is not part of this repository. It runs every bench of signoff/tavstack.toml at the typical, slow and fast corners, with mismatch samples where a row asks for them, and compares each figure with the locked limits in signoff/tavstack.limits.toml. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
 ## Pins
@@ -127,13 +129,14 @@ A power-on reset on VM1 is the sequencer's only asynchronous reset, so EN may be
 |---|---|
 | circuits/ | one SPICE subcircuit a block; circuits/tavstack.sp is the converter top |
 | rtl/ | the sequencer in SystemVerilog |
-| benches/ | the sign-off testbenches, plain ngspice decks, with the regulated starting state in regulated.sp and the sequencer's starting states in sequencer/; benches/blocks/ holds block testbenches |
+| benches/ | the sign-off testbenches, plain ngspice decks, with the regulated starting state in regulated.sp and the sequencer's starting states in sequencer/; benches/blocks/ holds block testbenches and benches/bridge/ the bridge's own |
+| layout/ | bridge.py, which draws the bridge with gdstk |
 | tavmeas/ | measurement code that the benches run after ngspice (cycle averages, settling, overshoot, ripple, efficiency, loop gain, device stress) |
-| tools/ | sizing_tables.py, which writes the gm/ID, on-resistance, gate-charge and inverter-delay tables in doc/sizing/ |
-| tests/ | pytest tests of the measurement code and the sizing script |
+| tools/ | sizing_tables.py, which writes the gm/ID, on-resistance, gate-charge and inverter-delay tables in doc/sizing/; merge_fingers.py, which merges the extracted bridge's parallel fingers; render_layout.py, which draws a GDS to a PNG |
+| tests/ | pytest tests of the measurement code and the sizing script; faults/ holds the planted faults |
 | doc/ | design review, design notes, sizing tables |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 
 ## Tools
 
-ngspice 45 with d_cosim and Icarus Verilog 13, Python 3 with numpy and pytest, GNU make and the `signoff` command. `.ci/run` installs the Python packages from requirements.txt and checks that the others are present.
+ngspice 45 with d_cosim and Icarus Verilog 13, Python 3 with numpy, pytest and gdstk, GNU make and the `signoff` command. `.ci/run` installs the Python packages from requirements.txt and checks that the others are present.
