@@ -60,7 +60,8 @@ test: sequencer_cases
 sim: rtl
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) $(SIMFLAGS)
 
-signoff: rtl
+signoff: rtl extracted
+	$(SIGNOFF) run signoff/bridge.toml
 	$(SIGNOFF) run $(CONFIG)
 
 # block testbenches at the crossings of process, supply, temperature and passives that the locked corners leave out
