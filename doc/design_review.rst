@@ -196,3 +196,23 @@ A second review of the revised plan, by reading alone, gave six more cases.
      - major
      - A returning EN stops the discharge and resumes the wake-up at once, with the PGOOD count restarted.
      - wakeup_restart at the slow corner (the project's row restart_settle)
+   * - 33
+     - The power-down state reached by Newton iteration depends on the nodesets, and at tt and 5.0 V none was reached, so the wake-up there had no starting point. The transient fallback's state (VM1 at 1.305 V) is not a DC solution.
+     - major
+     - The controller's bias core gets power-down nodesets of its own in powerdown and wakeup.
+     - wakeup at tt and 5.0 V; powerdown at every corner
+   * - 34
+     - The reset edge of the PWM comparator's NOR injected the rst device's channel charge into an isolated stack node, which rose 0.27 V above VM1 and put 2.03 V across xo3 at 5.25 V in a steady interval.
+     - major
+     - rst's device sits at the top of the stack, and a keeper holds the node above xo3 while PWM is low.
+     - steady at 5.25 V (stress_switching_steady); a comparator run with x1 high and a reset pulse
+   * - 35
+     - The steady stress window took the bridge gates as the start of an edge, but the gate drive's level shifters switch up to 1 ns earlier, so a shifter's 0.1 ns excursion read as a steady 1.99 V.
+     - minor
+     - PWM's transitions also mark the start of an edge, with a measurement test of an excursion between PWM and GT.
+     - tests/test_bench.py; steady (stress_switching_steady)
+   * - 36
+     - The crossings that the locked corners leave out were not run. At ff and 85 C the power-on reset releases at 0.68 V against its 0.7 V floor, at the skew corner sf the holder-enable shifter starts in the wrong state and its devices reach 2.60 V, and at fs the wake-up overshoots by 13.3 %.
+     - major
+     - `make crossed` runs each block's shortest testbench at six crossings and at sf and fs; each failure stands in signoff/pending.
+     - make crossed (design notes, "Crossed corners")
