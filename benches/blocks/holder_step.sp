@@ -22,18 +22,19 @@ ven_mid1 en_mid1 vm1 {vdd/3}
 ven_bot en_bot 0 {vdd/3}
 
 * 10 ns edges: into vm1, back, out of vm1, back, then the same on vm2
-iload1 0 vm1 pwl(0 0 1u 0 1.01u 4m 2.5u 4m 2.51u 0 4u 0 4.01u -4m 5.5u -4m 5.51u 0)
-iload2 0 vm2 pwl(0 0 7u 0 7.01u 4m 8.5u 4m 8.51u 0 10u 0 10.01u -4m 11.5u -4m 11.51u 0)
+* then 0.3 to 1 ma out of each rail and back, where the source follower's own pole is lowest
+iload1 0 vm1 pwl(0 0 1u 0 1.01u 4m 2.5u 4m 2.51u 0 4u 0 4.01u -4m 5.5u -4m 5.51u 0 13u 0 13.01u -0.3m 14.5u -0.3m 14.51u -1m 16u -1m 16.01u -0.3m 17.5u -0.3m 17.51u 0)
+iload2 0 vm2 pwl(0 0 7u 0 7.01u 4m 8.5u 4m 8.51u 0 10u 0 10.01u -4m 11.5u -4m 11.51u 0 19u 0 19.01u -0.3m 20.5u -0.3m 20.51u -1m 22u -1m 22.01u -0.3m 23.5u -0.3m 23.51u 0)
 
 .control
 set num_threads=1
 op
-tran 0.5n 13u 0 2n
+tran 0.5n 25u 0 2n
 
-* peak excursion and last time outside 5 mv of the settled value, per step
+* peak excursion against the settled value, and the last time outside 2 mv of it, per step
 let vm1 = v(vm1)
 let vm2 = v(vm2)
-foreach step 1u 2.5u 4u 5.5u
+foreach step 1u 2.5u 4u 5.5u 14.5u 16u
   echo "vm1 step at $step"
   let ta = $step+1.35e-6
   let tb = $step+1.45e-6
@@ -42,13 +43,16 @@ foreach step 1u 2.5u 4u 5.5u
   meas tran low min vm1 from=$step to=$&tb
   let peak_up_mv = (high-settled)*1e3
   let peak_down_mv = (low-settled)*1e3
-  let upper = settled+5e-3
-  let lower = settled-5e-3
-  meas tran out_high when vm1=$&upper cross=last from=$step to=$&tb
-  meas tran out_low when vm1=$&lower cross=last from=$step to=$&tb
-  print peak_up_mv peak_down_mv
+  let error = abs(vm1-settled)
+  meas tran worst max error from=$step to=$&tb
+  let settle_ns = 0
+  if worst > 2e-3
+    meas tran last_out when error=2e-3 cross=last from=$step to=$&tb
+    let settle_ns = (last_out-$step)*1e9
+  end
+  print peak_up_mv peak_down_mv settle_ns
 end
-foreach step 7u 8.5u 10u 11.5u
+foreach step 7u 8.5u 10u 11.5u 20.5u 22u
   echo "vm2 step at $step"
   let ta = $step+1.35e-6
   let tb = $step+1.45e-6
@@ -57,11 +61,14 @@ foreach step 7u 8.5u 10u 11.5u
   meas tran low min vm2 from=$step to=$&tb
   let peak_up_mv = (high-settled)*1e3
   let peak_down_mv = (low-settled)*1e3
-  let upper = settled+5e-3
-  let lower = settled-5e-3
-  meas tran out_high when vm2=$&upper cross=last from=$step to=$&tb
-  meas tran out_low when vm2=$&lower cross=last from=$step to=$&tb
-  print peak_up_mv peak_down_mv
+  let error = abs(vm2-settled)
+  meas tran worst max error from=$step to=$&tb
+  let settle_ns = 0
+  if worst > 2e-3
+    meas tran last_out when error=2e-3 cross=last from=$step to=$&tb
+    let settle_ns = (last_out-$step)*1e9
+  end
+  print peak_up_mv peak_down_mv settle_ns
 end
 .endc
 .end
