@@ -329,3 +329,34 @@ Three runs of the clean-clone sign-off of 2026-12-21 gave no figure, and their r
 - steady at slow, 5.25 V and 100 mA still moved 10.9 mV across its window after the full 1.2 us from the regulated state. The loop crosses near 1.5 MHz, so the integrator's tail after the first cycles lasts several hundred nanoseconds, and at the slow corner the rails also ring by about 10 mV with a period near 0.2 us (a scratch steady run at slow, 4.75 V and 50 mA). load_step at slow and 5.25 V stopped on VM1 for the same reason, and loop at slow saw VM2 drift 41 mV with the tones in.
 - wakeup at tt and 5.0 V reached its starting operating point only by ngspice's transient fallback, which the measurement refuses. The other five wake-ups converged by Newton iteration from the power-down nodesets, so the nodesets probably miss a node of the power-on reset or the clock gate, which were added after the nodesets were written. This has not been tried yet.
 - The starting state of the regulated runs is an estimate. The ramp floor sits about 50 mV higher with the clock stopped than while switching, so it is now set to its switching level, and the output starts at its regulation level. The error amplifier's output still starts 10 to 40 mV away from its settled level at some corners, because the delays that add to the on-time vary by about 0.25 ns between corners.
+
+Rail holders ringing at low source-follower current
+---------------------------------------------------
+
+In the converter at the slow corner the rails rang by about 10 mV with a period near 0.2 us. The holder_step testbench now also steps the current out of each rail between 0.3 and 1 mA, which the source follower carries alone, and the ringing appears there. The new testbench benches/blocks/holder_loop_ac.sp measures each holder's loop gain at loads from 4 mA out of its rail to 4 mA into it. It drives both ladder taps of one holder with the AC source, and because the amplifiers compare the tap with the rail, the rail follows L/(1+L) of the drive. At tt it agreed within 1 degree with a scratch copy of the holder whose amplifier inputs were broken out and driven directly.
+
+The figures below come from holder_step and holder_loop_ac at tt (5.0 V, 27 C), slow (ss, -40 C, high resistance and capacitance) and fast (ff, 85 C, 5.25 V, low resistance and capacitance), 2026-12-21. The ringing period and its decay per period were read from waveforms of the same holder_step deck written with wrdata, since the deck itself reports only the last time outside 2 mV.
+
+===========  =====================  =====================  =====================  ======================  ==================
+corner       VM1 source side,       VM1 sink side,         VM2 holder, worst      VM1 after steps         4 mA steps: peak,
+             0.3 and 1 mA           0.3 and 1 mA           margin                 between 0.3 and 1 mA    outside 2 mV until
+===========  =====================  =====================  =====================  ======================  ==================
+tt           5.6 and 7.0 deg        32.1 and 33.9 deg      14.3 deg (1 mA in)     237 and 139 ns period,  22 mV, 231 ns
+                                                                                  0.50 and 0.77 per
+                                                                                  period
+slow 4.75 V  -3.0 and 2.4 deg       43.0 and 54.4 deg      22.3 deg (0.3 mA out)  226 and 134 ns,         35 mV, 563 ns
+                                                                                  0.81 and 0.63
+slow 5.25 V  -1.2 and 10.7 deg      37.6 and 45.9 deg      19.7 deg (0.3 mA out)  252 and 131 ns,         28 mV, 391 ns
+                                                                                  0.76 and 1.09
+fast         38.7 and 30.8 deg      39.4 and 26.9 deg      21.9 deg (1 mA in)     settled after 52 ns     12 mV, 149 ns
+===========  =====================  =====================  =====================  ======================  ==================
+
+The source side of each holder crosses at 4 to 7 MHz with almost no phase left when its follower carries 0.3 to 1 mA. The amplifier's output current sets the follower's gate through the diode, one finger of the follower, so the gate node's pole is the diode's transconductance over the follower's gate capacitance. That pole falls in proportion to the follower's current, to about 0.4 MHz at 0.3 mA and 0.9 MHz at 1 mA at tt (from the crossing and the margin). The loop's integrator, the amplifier's transconductance times the mirror ratio over the domain capacitance, would cross at 40 to 60 MHz at any current, so below about 3 mA the loop crosses on two integrators. The sink side, at a mirror ratio near 320 instead of 1300 to 1700, keeps more margin, and at the fast corner the followers conduct against each other even at zero load, which keeps both gate poles higher. The period of the ringing at 0.3 mA matches the one seen in the converter, but the holders' currents in the converter were not read.
+
+Three remedies were tried on scratch copies of the holder with the same testbenches, and none is kept.
+
+1. A series 25 kOhm and 20 pF MIM from each follower's gate to its rail, a zero near 0.3 MHz. Every margin at the testbench's loads rose to 60 to 86 degrees at the three corners (fast with 4 mA out of VM1 found no operating point). The 4 mA steps then settled only after 0.8 to 1.3 us, with peaks up to 74 mV at slow and 4.75 V, and ladder_holder_load read -49 mV in the middle domain at slow at the end of its 1.5 us plateaus. At zero load the amplifier holds the source follower's gate 0.15 V above the rail, and 4 mA needs 0.85 V. Through the resistor the amplifier needs about 28 uA, and so about 60 mV of error, to move the gate that far before the capacitor follows.
+2. A smaller zero on the source side alone (100 kOhm, 2.5 pF) gave 40.8 and 32.4 degrees at 0.3 and 1 mA (slow, 4.75 V), but 4 mA out of VM1 settled after 777 ns instead of 170 ns.
+3. A diode of two fingers instead of one (mirror ratio near 750) gave 17.5 and 40.5 degrees and settled the small steps within 96 ns, but 4 mA out of VM1 left it 27.2 mV below a third of VIN instead of 17.6 mV (slow, 4.75 V), and the return to zero load took 408 ns instead of 112 ns. Three and four fingers left it 37.1 and 47.3 mV below.
+
+The loop needs a conductance at the gate that does not fall with the follower's current. The mirror drive can give one only with a standing follower current, for which the idle budget has no room at ff and 85 C, or with a slow path that the amplifier must drag through the gate's whole swing. The holders are therefore unchanged. The remedies still open are an amplifier bias that falls with the follower's current, so that the loop's crossing falls with the gate pole, and a gate held near its threshold at zero load, so that a zero network has only a small swing to follow. steady at slow with 5.25 V and 100 mA, load_step at slow and loop at slow stay as they were.
