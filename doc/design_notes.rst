@@ -333,30 +333,36 @@ Three runs of the clean-clone sign-off of 2026-12-21 gave no figure, and their r
 Rail holders ringing at low source-follower current
 ---------------------------------------------------
 
-In the converter at the slow corner the rails rang by about 10 mV with a period near 0.2 us. The holder_step testbench now also steps the current out of each rail between 0.3 and 1 mA, which the source follower carries alone, and the ringing appears there. The new testbench benches/blocks/holder_loop_ac.sp measures each holder's loop gain at loads from 4 mA out of its rail to 4 mA into it. It drives both ladder taps of one holder with the AC source, and because the amplifiers compare the tap with the rail, the rail follows L/(1+L) of the drive. At tt it agreed within 1 degree with a scratch copy of the holder whose amplifier inputs were broken out and driven directly.
+In the converter at the slow corner the rails rang by about 10 mV with a period near 0.2 us. In steady at slow, 5.25 V and 100 mA (signoff sim with no samples, 2026-12-21), the rails read from the run's waveforms and averaged over each 10 ns cycle were in a limit cycle of 123 ns. VM2 swung between 28 mV below and 8 mV above two thirds of VIN, and its source follower, whose current was read from its gate-source voltage against a DC sweep of the same device, went from off to 5.6 mA and back in every period with a mean near 1 mA. The VM1 holder's source follower swung between 0.3 and 5.5 mA, and both sink followers were off. The output then still moved 10.9 mV across the window.
 
-The figures below come from holder_step and holder_loop_ac at tt (5.0 V, 27 C), slow (ss, -40 C, high resistance and capacitance) and fast (ff, 85 C, 5.25 V, low resistance and capacitance), 2026-12-21. The ringing period and its decay per period were read from waveforms of the same holder_step deck written with wrdata, since the deck itself reports only the last time outside 2 mV.
+The holder_step testbench now also steps the current out of each rail between 0.3 and 1 mA, which the source follower carries alone, and the ringing appears there. The testbench benches/blocks/holder_loop_ac.sp measures each holder's loop gain at loads from 4 mA out of its rail to 4 mA into it. It drives both ladder taps of one holder with the AC source, and because the amplifiers compare the tap with the rail, the rail follows L/(1+L) of the drive. At tt it agreed within 1 degree with a scratch copy of the holder whose amplifier inputs were broken out and driven directly.
 
-===========  =====================  =====================  =====================  ======================  ==================
-corner       VM1 source side,       VM1 sink side,         VM2 holder, worst      VM1 after steps         4 mA steps: peak,
-             0.3 and 1 mA           0.3 and 1 mA           margin                 between 0.3 and 1 mA    outside 2 mV until
-===========  =====================  =====================  =====================  ======================  ==================
-tt           5.6 and 7.0 deg        32.1 and 33.9 deg      14.3 deg (1 mA in)     237 and 139 ns period,  22 mV, 231 ns
-                                                                                  0.50 and 0.77 per
-                                                                                  period
-slow 4.75 V  -3.0 and 2.4 deg       43.0 and 54.4 deg      22.3 deg (0.3 mA out)  226 and 134 ns,         35 mV, 563 ns
-                                                                                  0.81 and 0.63
-slow 5.25 V  -1.2 and 10.7 deg      37.6 and 45.9 deg      19.7 deg (0.3 mA out)  252 and 131 ns,         28 mV, 391 ns
-                                                                                  0.76 and 1.09
-fast         38.7 and 30.8 deg      39.4 and 26.9 deg      21.9 deg (1 mA in)     settled after 52 ns     12 mV, 149 ns
-===========  =====================  =====================  =====================  ======================  ==================
+The source side crossed at 4 to 7 MHz with almost no phase left when its follower carried 0.3 to 1 mA. The amplifier's output current sets the follower's gate through the diode, so the gate node's pole is the diode's transconductance over the follower's gate capacitance. That pole falls in proportion to the follower's current, to about 0.4 MHz at 0.3 mA and 0.9 MHz at 1 mA at tt (from the crossing and the margin). The loop's integrator, the amplifier's transconductance times the mirror ratio over the domain capacitance, would cross at 40 to 60 MHz at any current, so below about 3 mA the loop crossed on two integrators. Halving the mirror ratio raises the gate pole twice and lowers the integrator twice. The diode is therefore now two fingers of the follower instead of one. The sink side, at a ratio near 320, is unchanged.
 
-The source side of each holder crosses at 4 to 7 MHz with almost no phase left when its follower carries 0.3 to 1 mA. The amplifier's output current sets the follower's gate through the diode, one finger of the follower, so the gate node's pole is the diode's transconductance over the follower's gate capacitance. That pole falls in proportion to the follower's current, to about 0.4 MHz at 0.3 mA and 0.9 MHz at 1 mA at tt (from the crossing and the margin). The loop's integrator, the amplifier's transconductance times the mirror ratio over the domain capacitance, would cross at 40 to 60 MHz at any current, so below about 3 mA the loop crosses on two integrators. The sink side, at a mirror ratio near 320 instead of 1300 to 1700, keeps more margin, and at the fast corner the followers conduct against each other even at zero load, which keeps both gate poles higher. The period of the ringing at 0.3 mA matches the one seen in the converter, but the holders' currents in the converter were not read.
+The table compares the holders before and after from holder_step and holder_loop_ac at tt (5.0 V, 27 C), slow (ss, -40 C, high resistance and capacitance) and fast (ff, 85 C, 5.25 V, low resistance and capacitance), 2026-12-21. The margins are those of each holder's source side with 0.3 and 1 mA out of its rail. The small steps are those between 0.3 and 1 mA out of VM1, the 4 mA figures cover all eight 4 mA steps, and the last column is VM1's distance from a third of VIN with 4 mA out of it.
 
-Three remedies were tried on scratch copies of the holder with the same testbenches, and none is kept.
+===========  ===============  ===============  ===============  ==================  ================
+corner       VM1 margin,      VM2 margin,      VM1 small steps  4 mA steps: peak,   VM1 at 4 mA out
+             before / after   before / after   outside 2 mV     outside 2 mV until  before / after
+===========  ===============  ===============  ===============  ==================  ================
+tt           5.6 and 7.0 /    24.5 and 31.0 /  253 ns / 98 ns   22 mV, 231 ns /     -16.8 / -26.7 mV
+             21.4 and 43.8    42.9 and 56.4                     28 mV, 152 ns
+slow 4.75 V  -3.0 and 2.4 /   22.3 and 28.8 /  219 ns / 96 ns   35 mV, 563 ns /     -17.6 / -27.2 mV
+             17.1 and 40.2    38.8 and 52.6                     35 mV, 561 ns
+slow 5.25 V  -1.2 and 10.7 /  19.7 and 24.2 /  1443 ns / 82 ns  28 mV, 391 ns /     -15.1 / -22.1 mV
+             12.3 and 29.6    33.9 and 45.5                     28 mV, 389 ns
+fast         38.7 and 30.8 /  38.2 and 41.9 /  52 ns / 11 ns    12 mV, 149 ns /     -14.3 / -24.0 mV
+             47.0 and 52.2    58.5 and 66.6                     21 mV, 151 ns
+===========  ===============  ===============  ===============  ==================  ================
 
-1. A series 25 kOhm and 20 pF MIM from each follower's gate to its rail, a zero near 0.3 MHz. Every margin at the testbench's loads rose to 60 to 86 degrees at the three corners (fast with 4 mA out of VM1 found no operating point). The 4 mA steps then settled only after 0.8 to 1.3 us, with peaks up to 74 mV at slow and 4.75 V, and ladder_holder_load read -49 mV in the middle domain at slow at the end of its 1.5 us plateaus. At zero load the amplifier holds the source follower's gate 0.15 V above the rail, and 4 mA needs 0.85 V. Through the resistor the amplifier needs about 28 uA, and so about 60 mV of error, to move the gate that far before the capacitor follows.
+Before, VM1 at slow and 5.25 V still rang at the end of the small steps' 1.45 us windows, with a period of 131 ns at 1 mA that grew by 9 % per period and one of 252 ns at 0.3 mA that fell to 0.76 of its amplitude per period (periods read from the same deck's waveforms written with wrdata). The slowest 4 mA recovery is unchanged, but VM1's return from 4 mA out to zero load took 408 ns against 112 ns at slow and 4.75 V, because the rail has about 10 mV farther to come back. In ladder_holder_load at slow and 4.75 V, 5 mA out of VM2 left the middle domain 39.3 mV short against 27.2 mV before, and 5 mA out of VM1 left the bottom domain 33.4 mV short against 20.7 mV. With -39.6 mV in the middle domain for 5 mA into VM1, which the unchanged sink side sets, the 40 mV limit has less than 1 mV left at that corner. The current from VIN with the holders enabled is 272.8 uA at tt and 874 uA at ff, 85 C and 5.25 V, against 273 and 968 uA before, and 15.2 and 20.3 uA with them disabled.
+
+Three other remedies were tried on scratch copies with the same testbenches, and none is kept.
+
+1. A series 25 kOhm and 20 pF MIM from each follower's gate to its rail, a zero near 0.3 MHz, raised every margin at the testbench's loads to 60 to 86 degrees at the three corners (fast with 4 mA out of VM1 found no operating point). The 4 mA steps then settled only after 0.8 to 1.3 us, with peaks up to 74 mV at slow and 4.75 V, and ladder_holder_load read -49 mV at slow at the end of its 1.5 us plateaus. At zero load the amplifier holds the source follower's gate 0.15 V above the rail, and 4 mA needs 0.85 V. Through the resistor the amplifier needs about 28 uA, and so about 60 mV of error, to move the gate that far before the capacitor follows.
 2. A smaller zero on the source side alone (100 kOhm, 2.5 pF) gave 40.8 and 32.4 degrees at 0.3 and 1 mA (slow, 4.75 V), but 4 mA out of VM1 settled after 777 ns instead of 170 ns.
-3. A diode of two fingers instead of one (mirror ratio near 750) gave 17.5 and 40.5 degrees and settled the small steps within 96 ns, but 4 mA out of VM1 left it 27.2 mV below a third of VIN instead of 17.6 mV (slow, 4.75 V), and the return to zero load took 408 ns instead of 112 ns. Three and four fingers left it 37.1 and 47.3 mV below.
+3. Three and four diode fingers gave up to 45.5 and 68.2 degrees but left VM1 37.1 and 47.3 mV below a third of VIN with 4 mA out (slow, 4.75 V).
 
-The loop needs a conductance at the gate that does not fall with the follower's current. The mirror drive can give one only with a standing follower current, for which the idle budget has no room at ff and 85 C, or with a slow path that the amplifier must drag through the gate's whole swing. The holders are therefore unchanged. The remedies still open are an amplifier bias that falls with the follower's current, so that the loop's crossing falls with the gate pole, and a gate held near its threshold at zero load, so that a zero network has only a small swing to follow. steady at slow with 5.25 V and 100 mA, load_step at slow and loop at slow stay as they were.
+The converter's steady run at slow, 5.25 V and 100 mA (signoff sim with no samples, 2026-12-21) now settles. Its output moved 3.2 mV across the window, against 10.9 mV before, and it read 1.7856 V with a rail error of -16.5 mV after 7.4 minutes. Its two stress rows stay missed for the known reasons (PC on a forced edge, 3.41 V, and the comparator's NOR stack, 2.08 V). load_step and loop at slow were not run again.
+
+The source side still has only 12 to 21 degrees at 0.3 mA out of VM1 at tt and slow, and the sink side of the VM2 holder 14.3 degrees with 1 mA into VM2 at tt. A larger step needs a gate conductance that does not fall with the follower's current, which the mirror drive can give only with a standing follower current or with a slow path through the gate's whole swing. The remedies still open are an amplifier bias that falls with the follower's current, so that the loop's crossing falls with the gate pole, and a gate held near its threshold at zero load, so that a zero network has only a small swing to follow.
