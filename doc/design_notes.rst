@@ -333,7 +333,7 @@ Three runs of the clean-clone sign-off of 2026-12-21 gave no figure, and their r
 Rail holders ringing at low source-follower current
 ---------------------------------------------------
 
-In the converter at the slow corner the rails rang by about 10 mV with a period near 0.2 us. In steady at slow, 5.25 V and 100 mA (signoff sim with no samples, 2026-12-21), the rails read from the run's waveforms and averaged over each 10 ns cycle were in a limit cycle of 123 ns. VM2 swung between 28 mV below and 8 mV above two thirds of VIN, and its source follower, whose current was read from its gate-source voltage against a DC sweep of the same device, went from off to 5.6 mA and back in every period with a mean near 1 mA. The VM1 holder's source follower swung between 0.3 and 5.5 mA, and both sink followers were off. The output then still moved 10.9 mV across the window.
+In the converter at the slow corner the rails rang by about 10 mV with a period near 0.2 us. Before the change below, in steady at slow, 5.25 V and 100 mA (signoff sim with no samples, 2026-12-21), the rails read from the run's waveforms and averaged over each 10 ns cycle were in a limit cycle of 123 ns. VM2 swung between 28 mV below and 8 mV above two thirds of VIN, and its source follower, whose current was read from its gate-source voltage against a DC sweep of the same device, went from off to 5.6 mA and back in every period with a mean near 1 mA. The VM1 holder's source follower swung between 0.3 and 5.5 mA, and both sink followers were off. The output then still moved 10.9 mV across the window.
 
 The holder_step testbench now also steps the current out of each rail between 0.3 and 1 mA, which the source follower carries alone, and the ringing appears there. The testbench benches/blocks/holder_loop_ac.sp measures each holder's loop gain at loads from 4 mA out of its rail to 4 mA into it. It drives both ladder taps of one holder with the AC source, and because the amplifiers compare the tap with the rail, the rail follows L/(1+L) of the drive. At tt it agreed within 1 degree with a scratch copy of the holder whose amplifier inputs were broken out and driven directly.
 
@@ -361,7 +361,7 @@ Three other remedies were tried on scratch copies with the same testbenches, and
 
 1. A series 25 kOhm and 20 pF MIM from each follower's gate to its rail, a zero near 0.3 MHz, raised every margin at the testbench's loads to 60 to 86 degrees at the three corners (fast with 4 mA out of VM1 found no operating point). The 4 mA steps then settled only after 0.8 to 1.3 us, with peaks up to 74 mV at slow and 4.75 V, and ladder_holder_load read -49 mV at slow at the end of its 1.5 us plateaus. At zero load the amplifier holds the source follower's gate 0.15 V above the rail, and 4 mA needs 0.85 V. Through the resistor the amplifier needs about 28 uA, and so about 60 mV of error, to move the gate that far before the capacitor follows.
 2. A smaller zero on the source side alone (100 kOhm, 2.5 pF) gave 40.8 and 32.4 degrees at 0.3 and 1 mA (slow, 4.75 V), but 4 mA out of VM1 settled after 777 ns instead of 170 ns.
-3. Three and four diode fingers gave up to 45.5 and 68.2 degrees but left VM1 37.1 and 47.3 mV below a third of VIN with 4 mA out (slow, 4.75 V).
+3. Four diode fingers gave 45.5 and 68.2 degrees at 0.3 and 1 mA but left VM1 47.3 mV below a third of VIN with 4 mA out, and three fingers 37.1 mV (slow, 4.75 V).
 
 The converter's steady run at slow, 5.25 V and 100 mA (signoff sim with no samples, 2026-12-21) now settles. Its output moved 3.2 mV across the window, against 10.9 mV before, and it read 1.7856 V with a rail error of -16.5 mV after 7.4 minutes. Its two stress rows stay missed for the known reasons (PC on a forced edge, 3.41 V, and the comparator's NOR stack, 2.08 V). load_step and loop at slow were not run again.
 
