@@ -335,7 +335,7 @@ Crossed corners
 
 The locked corners pair slow transistors with cold, low supply and high resistance and capacitance, and fast transistors with hot, high supply and low resistance and capacitance. The specification's ranges (4.75 to 5.25 V, -40 to 85 C) also allow the crossings below, which `make crossed` (tools/crossed_corners.py) runs outside the sign-off. It copies each block testbench into build/crossed/<crossing>/<testbench>/, sets the kit's transistor corner, the temperature, the supply parameter and the kit's continuous resistor and capacitor files, runs `ngspice -b` with one thread, and judges the figures that the deck prints. The pad level of CLK and EN is 1.71 V with 4.75 V and 1.89 V with 5.25 V, as in the locked corners. A run that stops, reports a convergence or measurement error, runs at another temperature or prints no figure fails.
 
-================  ===========  ===========  ======  ==============
+================  ===========  ===========  ======  =======
 crossing          transistors  temperature  VIN     resistors, capacitors
 ================  ===========  ===========  ======  =====================
 ss_cold_high      ss           -40 C        5.25 V  high
@@ -564,3 +564,40 @@ Latch-up distance in wide rows
 ------------------------------
 
 Rows of 145 fingers of 10 um left the middle of PA and PB more than 15 um from their ring, which Magic's LU.3 rule refuses (818 places). Rows are now at most 50 fingers (22 um) wide, so PA and PB have 25 rows of 29.
+=======
+Rail holders ringing at low source-follower current
+---------------------------------------------------
+
+In the converter at the slow corner the rails rang by about 10 mV with a period near 0.2 us. Before the change below, in steady at slow, 5.25 V and 100 mA (signoff sim with no samples, 2026-12-21), the rails read from the run's waveforms and averaged over each 10 ns cycle were in a limit cycle of 123 ns. VM2 swung between 28 mV below and 8 mV above two thirds of VIN, and its source follower, whose current was read from its gate-source voltage against a DC sweep of the same device, went from off to 5.6 mA and back in every period with a mean near 1 mA. The VM1 holder's source follower swung between 0.3 and 5.5 mA, and both sink followers were off. The output then still moved 10.9 mV across the window.
+
+The holder_step testbench now also steps the current out of each rail between 0.3 and 1 mA, which the source follower carries alone, and the ringing appears there. The testbench benches/blocks/holder_loop_ac.sp measures each holder's loop gain at loads from 4 mA out of its rail to 4 mA into it. It drives both ladder taps of one holder with the AC source, and because the amplifiers compare the tap with the rail, the rail follows L/(1+L) of the drive. At tt it agreed within 1 degree with a scratch copy of the holder whose amplifier inputs were broken out and driven directly.
+
+The source side crossed at 4 to 7 MHz with almost no phase left when its follower carried 0.3 to 1 mA. The amplifier's output current sets the follower's gate through the diode, so the gate node's pole is the diode's transconductance over the follower's gate capacitance. That pole falls in proportion to the follower's current, to about 0.4 MHz at 0.3 mA and 0.9 MHz at 1 mA at tt (from the crossing and the margin). The loop's integrator, the amplifier's transconductance times the mirror ratio over the domain capacitance, would cross at 40 to 60 MHz at any current, so below about 3 mA the loop crossed on two integrators. Halving the mirror ratio raises the gate pole twice and lowers the integrator twice. The diode is therefore now two fingers of the follower instead of one. The sink side, at a ratio near 320, is unchanged.
+
+The table compares the holders before and after from holder_step and holder_loop_ac at tt (5.0 V, 27 C), slow (ss, -40 C, high resistance and capacitance) and fast (ff, 85 C, 5.25 V, low resistance and capacitance), 2026-12-21. The margins are those of each holder's source side with 0.3 and 1 mA out of its rail. The small steps are those between 0.3 and 1 mA out of VM1, the 4 mA figures cover all eight 4 mA steps, and the last column is VM1's distance from a third of VIN with 4 mA out of it.
+
+===========  ===============  ===============  ===============  ==================  ================
+corner       VM1 margin,      VM2 margin,      VM1 small steps  4 mA steps: peak,   VM1 at 4 mA out
+             before / after   before / after   outside 2 mV     outside 2 mV until  before / after
+===========  ===============  ===============  ===============  ==================  ================
+tt           5.6 and 7.0 /    24.5 and 31.0 /  253 ns / 98 ns   22 mV, 231 ns /     -16.8 / -26.7 mV
+             21.4 and 43.8    42.9 and 56.4                     28 mV, 152 ns
+slow 4.75 V  -3.0 and 2.4 /   22.3 and 28.8 /  219 ns / 96 ns   35 mV, 563 ns /     -17.6 / -27.2 mV
+             17.1 and 40.2    38.8 and 52.6                     35 mV, 561 ns
+slow 5.25 V  -1.2 and 10.7 /  19.7 and 24.2 /  1443 ns / 82 ns  28 mV, 391 ns /     -15.1 / -22.1 mV
+             12.3 and 29.6    33.9 and 45.5                     28 mV, 389 ns
+fast         38.7 and 30.8 /  38.2 and 41.9 /  52 ns / 11 ns    12 mV, 149 ns /     -14.3 / -24.0 mV
+             47.0 and 52.2    58.5 and 66.6                     21 mV, 151 ns
+===========  ===============  ===============  ===============  ==================  ================
+
+Before, VM1 at slow and 5.25 V still rang at the end of the small steps' 1.45 us windows, with a period of 131 ns at 1 mA that grew by 9 % per period and one of 252 ns at 0.3 mA that fell to 0.76 of its amplitude per period (periods read from the same deck's waveforms written with wrdata). The slowest 4 mA recovery is unchanged, but VM1's return from 4 mA out to zero load took 408 ns against 112 ns at slow and 4.75 V, because the rail has about 10 mV farther to come back. In ladder_holder_load at slow and 4.75 V, 5 mA out of VM2 left the middle domain 39.3 mV short against 27.2 mV before, and 5 mA out of VM1 left the bottom domain 33.4 mV short against 20.7 mV. With -39.6 mV in the middle domain for 5 mA into VM1, which the unchanged sink side sets, the 40 mV limit has less than 1 mV left at that corner. The current from VIN with the holders enabled is 272.8 uA at tt and 874 uA at ff, 85 C and 5.25 V, against 273 and 968 uA before, and 15.2 and 20.3 uA with them disabled.
+
+Three other remedies were tried on scratch copies with the same testbenches, and none is kept.
+
+1. A series 25 kOhm and 20 pF MIM from each follower's gate to its rail, a zero near 0.3 MHz, raised every margin at the testbench's loads to 60 to 86 degrees at the three corners (fast with 4 mA out of VM1 found no operating point). The 4 mA steps then settled only after 0.8 to 1.3 us, with peaks up to 74 mV at slow and 4.75 V, and ladder_holder_load read -49 mV at slow at the end of its 1.5 us plateaus. At zero load the amplifier holds the source follower's gate 0.15 V above the rail, and 4 mA needs 0.85 V. Through the resistor the amplifier needs about 28 uA, and so about 60 mV of error, to move the gate that far before the capacitor follows.
+2. A smaller zero on the source side alone (100 kOhm, 2.5 pF) gave 40.8 and 32.4 degrees at 0.3 and 1 mA (slow, 4.75 V), but 4 mA out of VM1 settled after 777 ns instead of 170 ns.
+3. Four diode fingers gave 45.5 and 68.2 degrees at 0.3 and 1 mA but left VM1 47.3 mV below a third of VIN with 4 mA out, and three fingers 37.1 mV (slow, 4.75 V).
+
+The converter's steady run at slow, 5.25 V and 100 mA (signoff sim with no samples, 2026-12-21) now settles. Its output moved 3.2 mV across the window, against 10.9 mV before, and it read 1.7856 V with a rail error of -16.5 mV after 7.4 minutes. Its two stress rows stay missed for the known reasons (PC on a forced edge, 3.41 V, and the comparator's NOR stack, 2.08 V). load_step and loop at slow were not run again.
+
+The source side still has only 12 to 21 degrees at 0.3 mA out of VM1 at tt and slow, and the sink side of the VM2 holder 14.3 degrees with 1 mA into VM2 at tt. A larger step needs a gate conductance that does not fall with the follower's current, which the mirror drive can give only with a standing follower current or with a slow path through the gate's whole swing. The remedies still open are an amplifier bias that falls with the follower's current, so that the loop's crossing falls with the gate pole, and a gate held near its threshold at zero load, so that a zero network has only a small swing to follow.
