@@ -23,11 +23,9 @@ Xupmd up_mirror up_mirror hi hi sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.3
 Xupmo gn up_mirror hi hi sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.01812 nrs=0.01812 $ as xupmd
 
 * source follower
-* the amplifier's output current lands in a diode of two fingers of the follower,
-* so the follower carries about 750 to 900 times that current whatever its gate voltage
-* the diode's pole on the follower's gate falls with the follower's current; with one finger the loop had no margin
-* left from 0.3 to 1 ma out of the rail, and four fingers cost 30 mv more error at 4 ma
-Xdrive gn gn mid mid sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+* the amplifier's output current lands in a diode that is one finger of the follower,
+* so the follower carries 1300 to 1700 times that current whatever its gate voltage
+Xdrive gn gn mid mid sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
 * 400 um in 0.5 um fingers: 5 ma at about 0.8 v
 Xsrc hi gn mid mid sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=800 ad=58 as=58.145 pd=632 ps=633.58 nrd=0.000725 nrs=0.000725
 

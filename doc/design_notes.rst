@@ -601,3 +601,5 @@ Three other remedies were tried on scratch copies with the same testbenches, and
 The converter's steady run at slow, 5.25 V and 100 mA (signoff sim with no samples, 2026-12-21) now settles. Its output moved 3.2 mV across the window, against 10.9 mV before, and it read 1.7856 V with a rail error of -16.5 mV after 7.4 minutes. Its two stress rows stay missed for the known reasons (PC on a forced edge, 3.41 V, and the comparator's NOR stack, 2.08 V). load_step and loop at slow were not run again.
 
 The source side still has only 12 to 21 degrees at 0.3 mA out of VM1 at tt and slow, and the sink side of the VM2 holder 14.3 degrees with 1 mA into VM2 at tt. A larger step needs a gate conductance that does not fall with the follower's current, which the mirror drive can give only with a standing follower current or with a slow path through the gate's whole swing. The remedies still open are an amplifier bias that falls with the follower's current, so that the loop's crossing falls with the gate pole, and a gate held near its threshold at zero load, so that a zero network has only a small swing to follow.
+
+The two-finger diode did not hold in the rest of the converter, so the holders keep the one-finger diode, and the ringing stays open (holder_ringing in signoff/pending). With it, steady at fast, 4.75 V and 100 mA read a rail error of -50.5 mV against -28.7 mV before, outside the project's 40 mV, because the halved mirror ratio needs twice the amplifier current, and so more error, for the same follower current. steady at slow, 4.75 V and 100 mA no longer settled (the output moved 10.9 mV across the window at 1.2 us), and loop at slow found no crossing between its tones (signoff sim of each, 2026-12-21).

@@ -81,11 +81,11 @@ The block testbenches in benches/blocks/ are plain ngspice decks run by hand whi
 | gate_drive_rest (5.25 V) | gate levels with drv_en low | GT 5.25 V, GM 1.75 V, GB 1.75 V, LX 0 V |
 | level_shift_chain (5.25 V) | delay of the middle and top shifters, rise / fall | 126 / 206 ps and 137 / 177 ps |
 | input_buffer_clock | delay, rise / fall, into 50 fF | 163 / 181 ps |
-| ladder_holder_load (tt, slow, fast) | domain error for -5, 0 and +5 mA into each rail | within 40 mV, worst -39.6 mV (middle domain, 5 mA into VM1, slow) and -39.3 mV (middle domain, 5 mA out of VM2, slow) |
-| ladder_holder_load (tt, fast) | current from VIN with the holders enabled and disabled | 273 and 15.2 uA at tt, 874 and 20.3 uA at fast |
-| holder_step (tt, slow, fast) | 4 mA steps of domain current with 10 ns edges: peak against the settled level, last time outside 2 mV | 10 to 35 mV, 22 to 561 ns |
-| holder_step (tt, slow, fast) | steps between 0.3 and 1 mA out of each rail: last time outside 2 mV | 6 to 98 ns |
-| holder_loop_ac (tt, slow, fast) | phase margin of each holder from 4 mA out of its rail to 4 mA into it | 12.3 to 21.4 degrees with 0.3 mA out of VM1 at tt and slow, 14.3 degrees with 1 mA into VM2 at tt, 24.2 to 78.6 degrees at every other point |
+| ladder_holder_load (tt, slow, fast) | domain error for -5, 0 and +5 mA into each rail | within 40 mV, worst -39.5 mV (middle domain, 5 mA into VM1, slow) |
+| ladder_holder_load (tt, fast) | current from VIN with the holders enabled and disabled | 273 and 15.2 uA at tt, 968 and 20.3 uA at fast |
+| holder_step (tt, slow, fast) | 4 mA steps of domain current with 10 ns edges: peak against the settled level, last time outside 2 mV | 12 to 35 mV, 149 to 563 ns |
+| holder_step (tt, slow, fast) | steps between 0.3 and 1 mA out of each rail: last time outside 2 mV | 52 to 253 ns; at slow and 5.25 V VM1 still rings at the end of the run, with a 131 ns period growing by 9 % each period at 1 mA |
+| holder_loop_ac (tt, slow, fast) | phase margin of each holder's source side with 0.3 and 1 mA out of its rail | VM1 -3.0 to 10.7 degrees at tt and slow and 30.8 to 38.7 at fast, VM2 19.7 to 31.0 degrees at tt and slow and 38.2 to 41.9 at fast |
 | controller_wakeup_tran (tt, 50 mA) | soft-start: output capacitor current, settling after the release, overshoot | about 50 mA for 0.1 us, then 13 to 23 mA; 1.43 us; 0.83 % |
 | gate_drive_edges (5.25 V, tt, ss, ff) | LX at GB's rise at 196 mA, and through a step from 148 to 250 mA | 0.37, 0.04 and 0.51 V; -0.23 to +0.29 V |
 | gate_drive_edges (5.25 V, tt, ss, ff) | worst pair on forced rising edges, valley 0 to +150 mA | PC drain-source 3.01 to 3.55, 3.61 to 3.93 and 2.52 to 3.13 V |
