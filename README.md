@@ -106,7 +106,7 @@ make test
 
 `make test` runs the sequencer's own cases in Icarus (`make sequencer_cases`, which fails on any failed case) and the pytest tests. `make sim` compiles the sequencer and its testbench-side starting states for ngspice's d_cosim and runs one bench through `signoff sim`, by default steady at the point of function_tt (SIMFLAGS sets others). `make signoff` runs the whole sign-off, the bridge's configuration and then the converter's, which is what CI runs. `make crossed` runs one block testbench of each block at the crossings of transistor corner, supply, temperature and passives that the locked corners leave out, which takes about 8 minutes on two cores; it is not part of CI, and its results are in the design notes ("Crossed corners").
 
-The bridge has its own layout and sign-off. `make layout` writes build/gds/bridge.gds from layout/bridge.py, `make extracted` extracts it with Magic and merges its parallel fingers (build/extracted/bridge_merged.spice), and `signoff run signoff/bridge.toml` then runs DRC, LVS, extraction, the bridge's stack-resistance row and its planted fault. CI runs it ahead of the converter's sign-off. `make layout_png` draws doc/bridge_layout.png with the Python that has the klayout module (PYTHON_EXE).
+The bridge has its own layout and sign-off. `make layout` writes build/gds/bridge.gds from layout/bridge.py, `make extracted` extracts it with Magic and merges its parallel fingers (build/extracted/bridge_merged.spice), and `signoff run signoff/bridge.toml` then runs DRC, LVS, extraction, the bridge's stack-resistance row and its planted fault. CI runs it ahead of the converter's sign-off. Each configuration carries a planted fault that the sign-off applies to a copy of the project and must see fail: in signoff/tavstack.toml the gate of a p cascode in the middle level shifter tied to ground instead of VM1 (tests/faults/level_shift_cascode_rail.patch, caught by stress_powerdown), and in signoff/bridge.toml PB's gate drawn onto X1 instead of VM2 (tests/faults/pb_gate_on_x1.patch, caught by LVS). `make layout_png` draws doc/bridge_layout.png with the Python that has the klayout module (PYTHON_EXE).
 
 The sign-off command `signoff` is a tool that the project needs; it is installed on the machine and is not part of this repository. It runs every bench of signoff/tavstack.toml at the typical, slow and fast corners, with mismatch samples where a row asks for them, and compares each figure with the locked limits in signoff/tavstack.limits.toml. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
