@@ -488,7 +488,7 @@ The regulated runs used KLU and the wake-up the sparse solver. The output and th
 Power-down operating point at tt and 5.0 V
 ------------------------------------------
 
-The wake-up at tt and 5.0 V gave no figure in the clean-clone run, because Newton iteration failed from the power-down nodesets and ngspice reached the operating point by its transient fallback. The fallback's state (VM1 at 1.305 V) is not a DC solution: started from it as a nodeset, Newton iteration converges to VM1 at 1.668 V. The controller's bias core, held off by its power-down clamps, was the missing guess. With its two nodes and the enable inverter's output set to the power-down levels, Newton iteration converges at tt with 5.0 and 5.25 V, at slow with 4.75 and 5.25 V and at fast with 5.25 V, to the same states as before where it did converge (scratch operating points of the wakeup deck, 2026-12-21), and the wake-up at tt and 5.0 V reads 2.17 us and no overshoot (signoff sim of 2026-12-21). powerdown takes the same nodesets. The comparator's NOR was reordered after that run (next entry), and in the clean-clone run of 2026-12-21 on commit 529805a Newton iteration failed again at tt with 5.0 V and at slow with 4.75 V. In a scratch operating point of the tt deck, nodesets on the NOR's two stack nodes, x1 and PWM brought Newton iteration back, but the slow deck was still iterating after 11 minutes, so these nodesets are not in the testbenches and wakeup_settle and wakeup_overshoot stand in signoff/pending.
+The wake-up at tt and 5.0 V gave no figure in the clean-clone run, because Newton iteration failed from the power-down nodesets and ngspice reached the operating point by its transient fallback. The fallback's state (VM1 at 1.305 V) is not a DC solution: started from it as a nodeset, Newton iteration converges to VM1 at 1.668 V. The controller's bias core, held off by its power-down clamps, was the missing guess. With its two nodes and the enable inverter's output set to the power-down levels, Newton iteration converges at tt with 5.0 and 5.25 V, at slow with 4.75 and 5.25 V and at fast with 5.25 V, to the same states as before where it did converge (scratch operating points of the wakeup deck, 2026-12-21), and the wake-up at tt and 5.0 V reads 2.17 us and no overshoot (signoff sim of 2026-12-21). powerdown takes the same nodesets. The comparator's NOR was reordered after that run (next entry), and in the clean-clone runs of 2026-12-21 on commits 529805a and 4f83953 Newton iteration failed again at tt with 5.0 V and at slow with 4.75 V. In a scratch operating point of the tt deck, nodesets on the NOR's two stack nodes, x1 and PWM brought Newton iteration back, but the slow deck was still iterating after 11 minutes, so these nodesets are not in the testbenches and wakeup_settle and wakeup_overshoot stand in signoff/pending.
 
 Reset edge pumping the comparator's NOR
 ---------------------------------------

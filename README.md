@@ -15,53 +15,56 @@ tavstack is a hard-macro synchronous buck converter for SKY130. It makes a 1.8 V
 
 ## Results
 
-The figures below are from the whole `signoff run signoff/tavstack.toml` that `.ci/run` made on a clean clone on 2026-12-21 (commit 3678130), on the schematic (no layout is extracted yet), at the typical (tt, 5.0 V, 27 C), slow (ss, 4.75 V, -40 C, high resistance and capacitance) and fast (ff, 5.25 V, 85 C, low resistance and capacitance) corners. The worst value over the row's points is given with the point that set it. Rows that are not met are listed with their reasons in signoff/pending.
+The figures below are from the whole sign-off that `.ci/run` made on a clean clone on 2026-12-21 (commit 4f83953): `signoff run signoff/bridge.toml` (SIGNOFF PASS) and `signoff run signoff/tavstack.toml` (SIGNOFF OPEN). The converter's rows are judged on the schematic, because the converter's configuration does not yet take the extracted bridge (bridge_in_converter in signoff/pending), at the typical (tt, 5.0 V, 27 C), slow (ss, 4.75 V, -40 C, high resistance and capacitance) and fast (ff, 5.25 V, 85 C, low resistance and capacitance) corners. The worst value over the row's points is given with the point that set it. Rows that are not met are listed with their reasons in signoff/pending.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| function_tt (output, 50 mA) | 1.746 to 1.854 V | 1.788 V | tt, 5.0 V | met |
-| function | 1.746 to 1.854 V | 1.779 to 1.791 V | all corners | met |
-| function_mismatch (5 samples) | 1.746 to 1.854 V | 1.783 V | tt, sample 1 (1.783 to 1.792 V) | met |
-| regulation (5 and 100 mA, 4.75 and 5.25 V) | 1.746 to 1.854 V | 1.774 V | fast, 4.75 V, 100 mA; not measured at slow, 5.25 V, 100 mA | not met |
-| efficiency_100ma | at least 65 % | 66.9 % | fast, 5.0 V (75.4 % at tt) | met |
-| load_step_dip | at most 180 mV | 157 mV | slow (95 mV at tt) | met |
-| load_step_settle | at most 2 us | 0.72 us | slow (0.37 us at tt) | met |
+| function_tt (output, 50 mA) | 1.746 to 1.854 V | 1.785 V | tt, 5.0 V | met |
+| function | 1.746 to 1.854 V | 1.782 to 1.792 V | all corners | met |
+| function_mismatch (5 samples) | 1.746 to 1.854 V | 1.781 V | tt, sample 4 (1.781 to 1.792 V) | met |
+| regulation (5 and 100 mA, 4.75 and 5.25 V) | 1.746 to 1.854 V | 1.787 to 1.802 V | not measured at slow and at fast with 4.75 V and 100 mA | not met |
+| efficiency_100ma | at least 65 % | 66.8 % | fast, 5.0 V (75.3 % at tt) | met |
+| load_step_dip | at most 180 mV | 152 mV | slow (99 mV at tt) | met |
+| load_step_settle | at most 2 us | 0.70 us | slow (0.38 us at tt) | met |
 | idle_current | at most 1.5 mA | 0.92 mA | tt | met |
-| ripple (stretch) | at most 50 mV | 32.5 mV | slow, 4.75 V, 100 mA; not measured at slow, 5.25 V | met where measured |
-| rail_error (the project's own row) | -40 to 40 mV | -28.7 mV | fast, 4.75 V, 100 mA; not measured at slow, 5.25 V, 100 mA | not met |
-| stress_switching_steady | at most 1.98 V | 2.23 V | slow, 5.25 V, 5 mA (2.03 V at tt, 100 mA) | not met |
-| stress_switching_peak | at most 2.2 V | 3.02 V | tt, 5.25 V, 100 mA | not met |
-| stress_mismatch | at most 2.2 V | 3.03 V | tt, sample 4 | not met |
-| stress_load_step | at most 2.2 V | 3.77 V | slow, 4.75 V; not measured at slow, 5.25 V | not met |
+| ripple (stretch) | at most 50 mV | 35.2 mV | slow, 5.25 V, 100 mA; not measured at slow and fast with 4.75 V | met where measured |
+| rail_error (the project's own row) | -40 to 40 mV | -22.8 mV | fast, 5.25 V, 100 mA; not measured at slow and fast with 4.75 V and 100 mA | not met |
+| stress_switching_steady | at most 1.98 V | 2.23 V | slow, 5.25 V, 5 mA (1.89 to 1.91 V at the other points) | not met |
+| stress_switching_peak | at most 2.2 V | 3.48 V | slow, 5.25 V, 100 mA (3.03 V at tt) | not met |
+| stress_mismatch | at most 2.2 V | 3.06 V | tt, sample 4 | not met |
+| stress_load_step | at most 2.2 V | 3.78 V | slow, 4.75 V; not measured at slow, 5.25 V | not met |
 | stress_wakeup | at most 2.2 V | 4.00 V | slow, 5.25 V | not met |
-| stress_sleep | at most 2.2 V | 3.48 V | slow, 5.25 V, 100 mA | not met |
-| stress_powerdown | at most 1.98 V | 1.93 V | fast, 5.25 V | met |
-| wakeup_settle | at most 3 us | 2.51 us | slow; not measured at tt, 5.0 V | not met |
-| wakeup_overshoot | at most 3 % | 0 % | every run measured; not measured at tt, 5.0 V | not met |
-| powerdown_current | at most 30 uA | 26.2 uA | fast, 85 C (17.4 uA at tt, 14.5 uA at slow) | met |
-| loop_phase_margin | at least 45 degrees | 95.2 degrees | fast, crossing at 1.24 MHz (111.0 degrees at 1.49 MHz at tt); not measured at slow | not met |
+| stress_sleep | at most 2.2 V | 3.51 V | slow, 5.25 V, 100 mA | not met |
+| stress_powerdown | at most 1.98 V | 1.94 V | fast, 5.25 V | met |
+| wakeup_settle | at most 3 us | 2.44 us | slow, 5.25 V; not measured at tt with 5.0 V and at slow with 4.75 V | not met |
+| wakeup_overshoot | at most 3 % | 0 % | every run measured; not measured at tt with 5.0 V and at slow with 4.75 V | not met |
+| powerdown_current | at most 30 uA | 26.3 uA | fast, 85 C (17.4 uA at tt, 14.6 uA at slow) | met |
+| loop_phase_margin | at least 45 degrees | 99.8 degrees | fast, crossing at 1.13 MHz (117.8 degrees at 2.03 MHz at tt); not measured at slow | not met |
 | bias_startup | at most 500 ns | 33 ns | slow | met |
-| restart_settle (the project's own row) | at most 3 us | 0.58 us | slow | met |
+| restart_settle (the project's own row) | at most 3 us | 0.55 us | slow | met |
+| p_stack_resistance (signoff/bridge.toml, extracted bridge) | at most 2.5 ohm | 2.27 ohm | slow (2.01 ohm at tt) | met |
 | model_agreement, model_efficiency_20ma | | not built | | not met |
 | sequencer_bench, _reset, _routing, _slack_slow, _slack_fast | | not built | | not met |
 
-Efficiency at tt is 72.2 % at 50 mA and 75.4 % at 100 mA (5.0 V). At 5 mA it is 20 to 29 %, because the fixed gate-drive and holder losses dominate. The domains stay within 29 mV of a third of VIN while switching wherever measured. In the wake-up the bias is enabled 24 ns after EN, the drivers are released at 611 ns and the soft-start at 661 ns, at every corner. The stress rows are set by PC's drain-source on the forced rising edge, for which no remedy works yet (design notes, "Forced rising edge on the revised scheme").
+Efficiency at tt is 71.8 % at 50 mA and 75.3 % at 100 mA (5.0 V). At 5 mA it is 19 to 31 %, because the fixed gate-drive and holder losses dominate. The domains stay within 23 mV of a third of VIN while switching wherever measured. In the wake-up the bias is enabled 24 ns after EN, the drivers are released at 611 ns and the soft-start at 661 ns, at every corner. The stress rows are set by PC's drain-source on the forced rising edge, for which no remedy works yet (design notes, "Forced rising edge on the revised scheme").
 
-The settled-converter testbenches start from the regulated state (benches/regulated.sp) and run on until their windows have settled. A run's minutes below are its wall-clock time with eight runs sharing the eight cores of the machine, in the same whole run, as printed by the testbench (run_minutes) or, where its measurement failed, from the times of its deck and log. The whole run took 496 minutes of user and 5 of system time on one core, 71 minutes on eight.
+The settled-converter testbenches start from the regulated state (benches/regulated.sp) and run on until their windows have settled. A run's minutes below are its wall-clock time with eight runs sharing the eight cores of the machine, in the same whole run, as printed by the testbench (run_minutes) or, where its measurement failed, from the times of its deck and log. The converter's run took 390 minutes of user and 5 of system time on one core, 59 minutes on eight, and the bridge's 6 minutes of one core, 4 minutes on eight (401 in all).
 
 | testbench | simulated | runs | minutes per run | minutes in all |
 |---|---|---|---|---|
-| steady | 0.6 to 1.2 us, until the 20-cycle window has settled | 28 | 4.0 to 10.0 | 186 |
-| wakeup | from power-down until the output has stayed in its band for 0.4 us, 3.4 us at most | 6 | 13.5 to 23.3 | 106 |
-| load_step | 0.4 to 1.5 us, then 1.4 us around the step | 6 | 13.0 to 26.2 | 97 |
-| sleep | 1.0 us, enable falling at 0.4 us | 6 | 6.9 to 8.5 | 48 |
-| loop | 0.4 to 1.5 us, then 1.1 us of tones | 3 | 13.4 to 14.7 | 43 |
-| wakeup_restart | 1.2 to 2.6 us, enable low from 0.4 to 0.6 us | 1 | 19.2 | 19 |
-| powerdown | operating point, then 2 us with the clock running | 6 | 1.1 to 1.3 | 7 |
-| idle | 1.5 us | 1 | 3.3 | 3 |
+| steady | 0.4 to 1.2 us, until the 20-cycle window has settled | 28 | 2.0 to 8.1 | 140 |
+| wakeup | from power-down until the output has stayed in its band for 0.4 us, 3.4 us at most | 6 | 13.1 to 22.2 | 101 |
+| load_step | 0.25 to 1.5 us, then 1.2 us around the step | 6 | 9.0 to 20.0 | 70 |
+| loop | 0.25 to 1.5 us, then 1.1 us of tones | 3 | 8.8 to 12.6 | 31 |
+| sleep | 0.63 to 0.77 us, enable falling at 0.3 us | 6 | 4.0 to 5.9 | 30 |
+| wakeup_restart | 1.55 us, enable low from 0.3 to 0.5 us | 1 | 11.3 | 11 |
+| powerdown | operating point, then 2 us with the clock running | 6 | 1.1 to 1.4 | 7 |
+| idle | 1.5 us | 1 | 2.4 | 2 |
 | bias_start | 1 us, the bias cell alone | 3 | under 0.1 | 0.1 |
+| planted fault (powerdown, stress_powerdown) | as powerdown | 3 | | about 4 |
+| signoff/bridge.toml | DRC, LVS, extraction, stack resistance, planted LVS fault | | | 6 |
 
-The plan allows 150 minutes of one core for the whole sign-off, so that CI fits on two cores; the run above needs more than three times that, and signoff/pending records it.
+The plan allows 150 minutes of one core for the whole sign-off, so that CI fits on two cores; the run above needs 2.7 times that, and signoff/pending records it (cpu_budget).
 
 ## Block testbenches
 
