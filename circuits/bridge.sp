@@ -1,24 +1,26 @@
 .subckt bridge vin vm2 vm1 gnd lx pa_on gm_down na_off gt gm gb x1 x2 y1 y2 gmx
 
 * p stack
+* every stack device in 10 um fingers as drawn: under the sign-off's model selection the hvt bin of 5 um
+* fingers doubles the on-resistance at ff
 * high threshold: at 0.15 um the standard device leaks 28 ua/mm with its gate at its source (ff, 85 c), the hvt device 5 na/mm
 * 7.25 mm: 0.73 ohm at 1.58 v drive, as the 6 mm standard device
-Xpa x1 gt vin vin sky130_fd_pr__pfet_01v8_hvt w=250 l=0.15 nf=50 m=29 ad=36.25 as=37.7 pd=264.5 ps=275.1 nrd=0.00116 nrs=0.00116
+Xpa x1 gt vin vin sky130_fd_pr__pfet_01v8_hvt w=250 l=0.15 nf=25 m=29 ad=37.7 as=37.7 pd=267.5 ps=267.5 nrd=0.00116 nrs=0.00116
 * high threshold as pa: the blocking devices hold every off p device between two rails, so each must leak little
 * 7.25 mm: matches pa
-Xpb x2 vm2 x1 x1 sky130_fd_pr__pfet_01v8_hvt w=250 l=0.15 nf=50 m=29 ad=36.25 as=37.7 pd=264.5 ps=275.1 nrd=0.00116 nrs=0.00116
+Xpb x2 vm2 x1 x1 sky130_fd_pr__pfet_01v8_hvt w=250 l=0.15 nf=25 m=29 ad=37.7 as=37.7 pd=267.5 ps=267.5 nrd=0.00116 nrs=0.00116
 * 9.5 mm: 0.56 ohm at 1.58 v drive
 * the lvt device at 0.35 um lowered the rising-edge drain-source peak by only 0.1 v for 50 % more gate charge, and leaks
 * high threshold as pa; at the edge current it needs about 0.14 v more gate-source than the 8 mm standard device
-Xpc lx gm x2 x2 sky130_fd_pr__pfet_01v8_hvt w=250 l=0.15 nf=50 m=38 ad=36.25 as=37.7 pd=264.5 ps=275.1 nrd=0.00116 nrs=0.00116
+Xpc lx gm x2 x2 sky130_fd_pr__pfet_01v8_hvt w=250 l=0.15 nf=25 m=38 ad=37.7 as=37.7 pd=267.5 ps=267.5 nrd=0.00116 nrs=0.00116
 
 * n stack
 * 4 mm: 0.26 ohm at 1.58 v drive
-Xnc lx gm y2 y2 sky130_fd_pr__nfet_01v8 w=250 l=0.15 nf=50 m=16 ad=36.25 as=37.7 pd=264.5 ps=275.1 nrd=0.00116 nrs=0.00116
+Xnc lx gm y2 y2 sky130_fd_pr__nfet_01v8 w=250 l=0.15 nf=25 m=16 ad=37.7 as=37.7 pd=267.5 ps=267.5 nrd=0.00116 nrs=0.00116
 * 4 mm: matches nc
-Xnb y2 vm1 y1 y1 sky130_fd_pr__nfet_01v8 w=250 l=0.15 nf=50 m=16 ad=36.25 as=37.7 pd=264.5 ps=275.1 nrd=0.00116 nrs=0.00116
+Xnb y2 vm1 y1 y1 sky130_fd_pr__nfet_01v8 w=250 l=0.15 nf=25 m=16 ad=37.7 as=37.7 pd=267.5 ps=267.5 nrd=0.00116 nrs=0.00116
 * 4 mm: matches nc
-Xna y1 gb gnd gnd sky130_fd_pr__nfet_01v8 w=250 l=0.15 nf=50 m=16 ad=36.25 as=37.7 pd=264.5 ps=275.1 nrd=0.00116 nrs=0.00116
+Xna y1 gb gnd gnd sky130_fd_pr__nfet_01v8 w=250 l=0.15 nf=25 m=16 ad=37.7 as=37.7 pd=267.5 ps=267.5 nrd=0.00116 nrs=0.00116
 
 * blocking devices
 * 100 um: recharges x1 to vm2 within a few hundred ps
@@ -41,9 +43,9 @@ Xgtn gt pa_on vm2 vm2 sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 
 * 1.0 v below vm2 for p), so the stage pulls gm only weakly while gm is inside the domain and hard once it
 * passes the rail. gm then follows lx on slow edges, while the gate charge of pc and nc, which carries most of
 * a fast lx step into gm, is absorbed at the rail
-* the pull-up switch is high threshold, two 580 um devices for the drive of 960 um of the standard one, because
+* the pull-up switch is high threshold in 10 um fingers, two 580 um devices for the drive of 960 um of the standard one, because
 * it is off across the middle domain in power-down, where the standard device leaked 7 ua per 480 um (ff, 85 c)
-Xgmp gmy gm_down vm2 vm2 sky130_fd_pr__pfet_01v8_hvt w=580 l=0.15 nf=116 m=2 ad=84.1 as=85.55 pd=613.6 ps=624.2 nrd=0.0005 nrs=0.0005 $ switch
+Xgmp gmy gm_down vm2 vm2 sky130_fd_pr__pfet_01v8_hvt w=580 l=0.15 nf=58 m=2 ad=84.1 as=87 pd=596.8 ps=617.4 nrd=0.0005 nrs=0.0005 $ switch
 Xgmcp gm gmcp gmy gmy sky130_fd_pr__pfet_01v8 w=720 l=0.15 nf=144 m=2 ad=104.4 as=105.85 pd=761.8 ps=772.4 nrd=0.0004028 nrs=0.0004028 $ clamp at vm2, 1.44 mm, since the kit's bins end near 1 mm
 Xgmn gmx gm_down vm1 vm1 sky130_fd_pr__nfet_01v8 w=960 l=0.15 nf=192 ad=139.2 as=140.65 pd=1015.7 ps=1026.3 nrd=0.0003021 nrs=0.0003021 $ switch
 Xgmcn gm gmcn gmx gmx sky130_fd_pr__nfet_01v8 w=960 l=0.15 nf=192 ad=139.2 as=140.65 pd=1015.7 ps=1026.3 nrd=0.0003021 nrs=0.0003021 $ clamp at vm1, wider trades the fast falling edge against gm rising with lx at 5 ma

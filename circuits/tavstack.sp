@@ -35,7 +35,7 @@ xctl vm1 gnd ref vout clk_i bias_en ea_en ss_en pwm controller
 
 * power path
 xgd vin vm2 vm1 gnd pwm drv_en lx top_on mid_up bot_on gate_drive
-xps vin vm2 vm1 gnd lx top_on mid_up bot_on power_stage
+xps vin vm2 vm1 gnd lx top_on mid_up bot_on power_stage wiring=0
 
 * estimated wire loads
 * rails run the height of the macro, the pwm net crosses the controller
