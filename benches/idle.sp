@@ -13,14 +13,11 @@ vsense sense vout 0
 vload vout load 0
 rload load 0 36
 
-* the power-on reset pulses while the transient operating point ramps the rails, and a second pass of that
-* operating point, which ngspice would otherwise start on any change of a cosimulation pin, fails
-.option reltol=3e-3 klu noopalter
+.include powered_down.sp
+.option reltol=3e-3 klu
 
 .control
 set num_threads=1
-* the converter's operating point has more than one solution, so it is reached by a transient from zero
-optran 0 0 0 10n 20u 0
 tran 0.05n 1.5u 0 0.5n
 write idle.raw
 .endc

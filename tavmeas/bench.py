@@ -217,6 +217,8 @@ def load_step(run):
 
 
 def idle(run):
+    # the run starts from the power-down operating point
+    check_operating_point(run.folder)
     start = run.time[-1] - 500e-9
     for name in ("xdut.bias_en", "xdut.ea_en", "xdut.drv_en"):
         level = run.wave(name)[run.time >= start]

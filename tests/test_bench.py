@@ -457,3 +457,40 @@ def test_wakeup_restart_fails_when_the_output_stays_low(tmp_path, capsys):
     folder = restart_folder(tmp_path / "low", returns=True, recovers=False)
     assert bench.main(["bench", "wakeup_restart", folder]) == 1
     assert "inside the 2 % band for only" in capsys.readouterr().err
+
+
+def idle_folder(path, supply_ma=0.9, fallback=False, lx_switches=False):
+    time = np.linspace(0, 1.5e-6, 15001)
+    period = 10e-9
+    lx = np.where((time % period) < 0.3 * period, 5.0, 0.0) if lx_switches else np.zeros_like(time)
+    # the supply current steps from 2 mA to its idle level at 0.8 us, before the 0.5 us window
+    current = np.where(time < 0.8e-6, 2e-3, 1e-3 * supply_ma)
+    enable = np.where(time < 20e-9, 0.0, 1.75)
+    columns = {
+        "time": time, "v(clk)": np.where((time % period) < period / 2, 1.8, 0.0),
+        "i(vsup)": -current, "v(vsup)": np.full_like(time, 5.0), "v(lx)": lx,
+        "v(xdut.vm1)": np.full_like(time, 1.75), "v(xdut.bias_en)": enable, "v(xdut.ea_en)": enable,
+        "v(xdut.drv_en)": enable,
+    }
+    folder = write_run(path, "idle", columns)
+    with open(os.path.join(folder, "run.log"), "w") as handle:
+        handle.write("Note: Transient op started\n" if fallback else "Doing analysis at TEMP = 27.000000\n")
+    return folder
+
+
+def test_idle_known_answer(tmp_path, capsys):
+    assert bench.main(["bench", "idle", idle_folder(tmp_path / "idle", supply_ma=0.9)]) == 0
+    assert figures(capsys.readouterr().out)["supply_current_ma"] == pytest.approx(0.9, rel=1e-3)
+
+
+def test_idle_fails_when_the_bridge_switches(tmp_path, capsys):
+    assert bench.main(["bench", "idle", idle_folder(tmp_path / "idle", lx_switches=True)]) == 1
+    assert "LX switched" in capsys.readouterr().err
+
+
+def test_idle_fails_on_the_transient_fallback_or_a_missing_log(tmp_path, capsys):
+    assert bench.main(["bench", "idle", idle_folder(tmp_path / "fallback", fallback=True)]) == 1
+    assert "transient fallback" in capsys.readouterr().err
+    folder = idle_folder(tmp_path / "nolog")
+    os.remove(os.path.join(folder, "run.log"))
+    assert bench.main(["bench", "idle", folder]) == 1
