@@ -11,12 +11,14 @@
 .nodeset v(xdut.xps.xbridge.gb)={vdd/3} v(lx)=0 v(xdut.xps.xbridge.y1)=0 v(xdut.xps.xbridge.y2)=0
 .nodeset v(xdut.xps.pa_on)={2*vdd/3} v(xdut.xps.gm_down)={2*vdd/3} v(xdut.xps.na_off)=0
 
+* the gate drive's shifters with their inputs low, as the holder enables' shifters above; without them newton
+* iteration failed at tt with 5.0 v and at slow with 4.75 v, and gmin stepping then settled at slow in a second
+* state with vm1 at 3.1 v and the middle domain at 0.8 v
+.nodeset v(xdut.xgd.xshift_mid.a)={2*vdd/3} v(xdut.xgd.xshift_mid.b)={vdd/3} v(xdut.xgd.xshift_top.a)={vdd} v(xdut.xgd.xshift_top.b)={2*vdd/3}
+
 * the controller's bias held off by its power-down clamps; without it newton iteration fails at tt and 5.0 v
 .nodeset v(xdut.xctl.xbias.pb)={vdd/3} v(xdut.xctl.xbias.nb)=0 v(xdut.xctl.xbias.en_b)={vdd/3}
 
 * with every p device of the stack off, newton iteration can take more than the default 100 steps, and the
-* operating point is solved once, because ngspice would otherwise solve it again on any change of a cosimulation pin.
-* nodes between two off switches (the ramp's bottom, the holders' footers) are held only by leakage in power-down,
-* and newton iteration failed on them at tt with 5.0 v and at slow with 4.75 v; 1 tohm from every node to ground
-* settles them and adds about 5 pa a node
-.option itl1=500 noopalter rshunt=1e12
+* operating point is solved once, because ngspice would otherwise solve it again on any change of a cosimulation pin
+.option itl1=500 noopalter
