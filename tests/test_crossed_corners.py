@@ -126,12 +126,13 @@ def test_typical_corner_keeps_nominal_passives():
     assert "parameters_res" not in text and ".param vdd=5.0 enable=1" in text
 
 
-def run_fake_bench(tmp_path, monkeypatch, control):
+def run_fake_bench(tmp_path, monkeypatch, control, settings=crossed.SETTINGS):
     # an empty corner library stands in for the kit's, which takes seconds to load
     library = tmp_path / "sky130.lib.spice"
     library.write_text(".lib tt\n.endl tt\n.lib ss\n.param corner_factor=1\n.endl ss\n")
     blocks = tmp_path / "blocks"
     blocks.mkdir()
+    (blocks / ".spiceinit").write_text("\n".join(settings) + "\n")
     (blocks / "fake.sp").write_text(
         f"fake\n.lib {library} tt\n.param vdd=5.0\n"
         "v1 a 0 {vdd}\nr1 a 0 1k\n.control\nset num_threads=1\n" + control + ".endc\n.end\n")
@@ -158,3 +159,31 @@ def test_run_with_failed_measure_fails(tmp_path, monkeypatch):
     result = run_fake_bench(tmp_path, monkeypatch, control)
     assert result["status"] == "error"
     assert any("measure" in problem for problem in result["problems"])
+
+
+def test_deck_runs_with_the_signoff_settings(tmp_path, monkeypatch):
+    control = "op\nlet i = -1000*i(v1)\necho \"current_ma = $&i\"\n"
+    result = run_fake_bench(tmp_path, monkeypatch, control)
+    assert result["status"] == "pass", result
+    copied = tmp_path / "out" / "ss_cold_high" / "fake" / ".spiceinit"
+    assert copied.read_text().splitlines() == list(crossed.SETTINGS)
+
+
+def test_deck_without_the_signoff_settings_fails(tmp_path, monkeypatch):
+    control = "op\necho \"current_ma = 5.2\"\n"
+    result = run_fake_bench(tmp_path, monkeypatch, control, settings=("set num_threads=1",))
+    assert result["status"] == "error"
+    assert "lacks set ng_nomodcheck" in result["problems"][0]
+
+
+def test_settings_read_from_the_log():
+    assert crossed.settings_read("Note: Compatibility modes selected: hs a\n")
+    assert not crossed.settings_read("Note: No compatibility mode selected!\n")
+    assert not crossed.settings_read("Note: Compatibility modes selected: ps\n")
+
+
+def test_shell_path_resolved_for_the_copy():
+    deck = DECK.replace(".end\n", "shell PYTHONPATH=../.. python3 -m tavmeas.blocks x.sp x.raw\n.end\n")
+    bench = crossed.Bench("test", "vdd", [], pad="vpad")
+    text = crossed.rewrite_deck(deck, bench, HOT_LOW, Path("/work/project/benches/blocks"))
+    assert "shell PYTHONPATH=/work/project python3 -m tavmeas.blocks x.sp x.raw" in text.splitlines()

@@ -4,6 +4,7 @@ import json
 import math
 import os
 import re
+import shutil
 import signal
 import subprocess
 import sys
@@ -18,6 +19,9 @@ ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ROOT / "benches" / "blocks"
 KIT = Path("/opt/pdk/sky130A/libs.tech/combined")
 OUT = ROOT / "build" / "crossed"
+
+# the sign-off's own ngspice settings, read by ngspice from the folder it runs in
+SETTINGS = ("set ng_nomodcheck", "set ngbehavior=hsa", "set num_threads=1")
 
 
 @dataclass(frozen=True)
@@ -196,6 +200,11 @@ def failure_lines(text, tolerated=()):
     return found
 
 
+def settings_read(text):
+    # ngspice names the compatibility modes it took from .spiceinit
+    return re.search(r"compatibility modes selected:.*\bhs\b.*\ba\b", text, re.IGNORECASE) is not None
+
+
 def analysis_temperatures(text):
     return [float(value) for value in re.findall(r"Doing analysis at TEMP = (" + NUMBER + ")", text)]
 
@@ -231,6 +240,7 @@ def rewrite_deck(text, bench, crossing, source_dir):
     lines = []
     lib = re.compile(r"^\.lib\s+(\S*sky130\.lib\.spice)\s+\w+\s*$", re.IGNORECASE)
     include = re.compile(r"^(\.include\s+)(\S+)\s*$", re.IGNORECASE)
+    shell_path = re.compile(r"^(\s*shell\s+PYTHONPATH=)(\S+)(\s.*)$")
     found_lib = False
     found_supply = bench.supply is None
     found_pad = bench.pad is None
@@ -250,6 +260,9 @@ def rewrite_deck(text, bench, crossing, source_dir):
         match = include.match(line)
         if match and not os.path.isabs(match.group(2)):
             line = match.group(1) + str((source_dir / match.group(2)).resolve())
+        match = shell_path.match(line)
+        if match and not os.path.isabs(match.group(2)):
+            line = match.group(1) + str((source_dir / match.group(2)).resolve()) + match.group(3)
         for name, value, flag in ((bench.supply, crossing.vdd, "supply"), (bench.pad, crossing.vio, "pad")):
             if name is None:
                 continue
@@ -271,6 +284,17 @@ def rewrite_deck(text, bench, crossing, source_dir):
     if not found_pad:
         raise ValueError(f"no .param {bench.pad} to rewrite")
     return "\n".join(lines) + "\n"
+
+
+def copy_settings(source_dir, folder):
+    settings = source_dir / ".spiceinit"
+    if not settings.exists():
+        raise ValueError(f"no {settings}")
+    lines = {line.strip() for line in settings.read_text().splitlines()}
+    missing = [line for line in SETTINGS if line not in lines]
+    if missing:
+        raise ValueError(f"{settings} lacks {', '.join(missing)}")
+    shutil.copyfile(settings, folder / ".spiceinit")
 
 
 def run_deck(deck, log, timeout):
@@ -295,6 +319,7 @@ def run_one(name, bench, label, crossing, timeout):
     result = {"crossing": label, "bench": name, "block": bench.block}
     try:
         deck.write_text(rewrite_deck((BLOCKS / f"{name}.sp").read_text(), bench, crossing, BLOCKS))
+        copy_settings(BLOCKS, folder)
     except ValueError as problem:
         result.update(status="error", problems=[str(problem)], checks=[], cpu_s=0.0)
         return result
@@ -307,6 +332,8 @@ def run_one(name, bench, label, crossing, timeout):
     elif returncode != 0:
         problems.append(f"ngspice exit {returncode}")
     problems += failure_lines(text, bench.tolerated)
+    if not settings_read(text):
+        problems.append("ngspice did not report ngbehavior=hsa from .spiceinit")
     temperatures = analysis_temperatures(text)
     if not temperatures or any(abs(value - crossing.temp) > 1e-6 for value in temperatures):
         problems.append(f"analysis temperatures {sorted(set(temperatures))} against {crossing.temp}")
