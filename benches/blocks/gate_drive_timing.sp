@@ -110,203 +110,8 @@ let phase = time - delay - floor((time - delay)/period)*period
 let since = phase - ontime*(phase ge ontime)
 let window = time ge delay
 let steady = window*(since gt 2.5n)
-let xgd_xtiming_xnan1_dg = abs(v(xgd.xtiming.pn)-v(pwm))
-let xgd_xtiming_xnan1_ds = abs(v(xgd.xtiming.pn)-v(xgd.xtiming.nx))
-let xgd_xtiming_xnan1_db = abs(v(xgd.xtiming.pn)-0)
-let xgd_xtiming_xnan1_gs = abs(v(pwm)-v(xgd.xtiming.nx))
-let xgd_xtiming_xnan1_gb = abs(v(pwm)-0)
-let xgd_xtiming_xnan1_sb = abs(v(xgd.xtiming.nx)-0)
-let xgd_xtiming_xnan2_dg = abs(v(xgd.xtiming.nx)-v(drv_en))
-let xgd_xtiming_xnan2_ds = abs(v(xgd.xtiming.nx)-0)
-let xgd_xtiming_xnan2_gs = abs(v(drv_en)-0)
-let xgd_xtiming_xnap1_dg = abs(v(xgd.xtiming.pn)-v(pwm))
-let xgd_xtiming_xnap1_ds = abs(v(xgd.xtiming.pn)-v(vm1))
-let xgd_xtiming_xnap1_gs = abs(v(pwm)-v(vm1))
-let xgd_xtiming_xnap2_dg = abs(v(xgd.xtiming.pn)-v(drv_en))
-let xgd_xtiming_xnap2_ds = abs(v(xgd.xtiming.pn)-v(vm1))
-let xgd_xtiming_xnap2_gs = abs(v(drv_en)-v(vm1))
-let xgd_xtiming_xhsn_dg = abs(v(xgd.hs)-v(xgd.xtiming.pn))
-let xgd_xtiming_xhsn_ds = abs(v(xgd.hs)-0)
-let xgd_xtiming_xhsn_gs = abs(v(xgd.xtiming.pn)-0)
-let xgd_xtiming_xhsp_dg = abs(v(xgd.xtiming.hx)-v(xgd.xtiming.pn))
-let xgd_xtiming_xhsp_ds = abs(v(xgd.xtiming.hx)-v(vm1))
-let xgd_xtiming_xhsp_gs = abs(v(xgd.xtiming.pn)-v(vm1))
-let xgd_xtiming_xhss_dg = abs(v(xgd.hs)-0)
-let xgd_xtiming_xhss_ds = abs(v(xgd.hs)-v(xgd.xtiming.hx))
-let xgd_xtiming_xhss_gs = abs(0-v(xgd.xtiming.hx))
-let xgd_xtiming_xep_dg = abs(v(xgd.xtiming.e)-v(xgd.xtiming.pn))
-let xgd_xtiming_xep_ds = abs(v(xgd.xtiming.e)-v(vm1))
-let xgd_xtiming_xep_gs = abs(v(xgd.xtiming.pn)-v(vm1))
-let xgd_xtiming_xen_dg = abs(v(xgd.xtiming.e)-v(xgd.xtiming.pn))
-let xgd_xtiming_xen_ds = abs(v(xgd.xtiming.e)-v(xgd.xtiming.ex))
-let xgd_xtiming_xen_db = abs(v(xgd.xtiming.e)-0)
-let xgd_xtiming_xen_gs = abs(v(xgd.xtiming.pn)-v(xgd.xtiming.ex))
-let xgd_xtiming_xen_gb = abs(v(xgd.xtiming.pn)-0)
-let xgd_xtiming_xen_sb = abs(v(xgd.xtiming.ex)-0)
-let xgd_xtiming_xes_dg = abs(v(xgd.xtiming.ex)-v(xgd.xtiming.hold))
-let xgd_xtiming_xes_ds = abs(v(xgd.xtiming.ex)-0)
-let xgd_xtiming_xes_gs = abs(v(xgd.xtiming.hold)-0)
-let xgd_xtiming_xbn_dg = abs(v(bot_on)-v(xgd.xtiming.e))
-let xgd_xtiming_xbn_ds = abs(v(bot_on)-0)
-let xgd_xtiming_xbn_gs = abs(v(xgd.xtiming.e)-0)
-let xgd_xtiming_xbp_dg = abs(v(bot_on)-v(xgd.xtiming.e))
-let xgd_xtiming_xbp_ds = abs(v(bot_on)-v(vm1))
-let xgd_xtiming_xbp_gs = abs(v(xgd.xtiming.e)-v(vm1))
-let xgd_xtiming_xwa_dg = abs(v(xgd.xtiming.hold)-v(bot_on))
-let xgd_xtiming_xwa_ds = abs(v(xgd.xtiming.hold)-v(xgd.xtiming.wx))
-let xgd_xtiming_xwa_db = abs(v(xgd.xtiming.hold)-0)
-let xgd_xtiming_xwa_gs = abs(v(bot_on)-v(xgd.xtiming.wx))
-let xgd_xtiming_xwa_gb = abs(v(bot_on)-0)
-let xgd_xtiming_xwa_sb = abs(v(xgd.xtiming.wx)-0)
-let xgd_xtiming_xwb_dg = abs(v(xgd.xtiming.wx)-v(xgd.sense))
-let xgd_xtiming_xwb_ds = abs(v(xgd.xtiming.wx)-0)
-let xgd_xtiming_xwb_gs = abs(v(xgd.sense)-0)
-let xgd_xtiming_xbleed_dg = abs(v(xgd.xtiming.hold)-0)
-let xgd_xtiming_xbleed_ds = abs(v(xgd.xtiming.hold)-v(vm1))
-let xgd_xtiming_xrp_dg = abs(v(xgd.xtiming.ramp)-v(xgd.xtiming.pn))
-let xgd_xtiming_xrp_ds = abs(v(xgd.xtiming.ramp)-v(vm1))
-let xgd_xtiming_xrp_gs = abs(v(xgd.xtiming.pn)-v(vm1))
-let xgd_xtiming_xrn_dg = abs(v(xgd.xtiming.ramp)-v(bot_on))
-let xgd_xtiming_xrn_ds = abs(v(xgd.xtiming.ramp)-0)
-let xgd_xtiming_xrn_gs = abs(v(bot_on)-0)
-let xgd_xtiming_xm1n_dg = abs(v(xgd.xtiming.mx)-v(xgd.shift))
-let xgd_xtiming_xm1n_ds = abs(v(xgd.xtiming.mx)-v(vm1))
-let xgd_xtiming_xm1n_gs = abs(v(xgd.shift)-v(vm1))
-let xgd_xtiming_xm1p_dg = abs(v(xgd.xtiming.m1)-v(xgd.shift))
-let xgd_xtiming_xm1p_ds = abs(v(xgd.xtiming.m1)-v(vm2))
-let xgd_xtiming_xm1p_gs = abs(v(xgd.shift)-v(vm2))
-let xgd_xtiming_xm2n_dg = abs(v(mid_up)-v(xgd.xtiming.m1))
-let xgd_xtiming_xm2n_ds = abs(v(mid_up)-v(vm1))
-let xgd_xtiming_xm2n_gs = abs(v(xgd.xtiming.m1)-v(vm1))
-let xgd_xtiming_xm2p_dg = abs(v(mid_up)-v(xgd.xtiming.m1))
-let xgd_xtiming_xm2p_ds = abs(v(mid_up)-v(vm2))
-let xgd_xtiming_xm2p_gs = abs(v(xgd.xtiming.m1)-v(vm2))
-let xgd_xdetect_xrst_dg = abs(v(xgd.sense)-v(bot_on))
-let xgd_xdetect_xrst_ds = abs(v(xgd.sense)-0)
-let xgd_xdetect_xrst_gs = abs(v(bot_on)-0)
-let xgd_xshift_mid_xinn_dg = abs(v(xgd.xshift_mid.xa)-v(xgd.hs))
-let xgd_xshift_mid_xinn_ds = abs(v(xgd.xshift_mid.xa)-0)
-let xgd_xshift_mid_xinn_gs = abs(v(xgd.hs)-0)
-let xgd_xshift_mid_xinp_dg = abs(v(xgd.xshift_mid.xa)-v(xgd.hs))
-let xgd_xshift_mid_xinp_ds = abs(v(xgd.xshift_mid.xa)-v(vm1))
-let xgd_xshift_mid_xinp_gs = abs(v(xgd.hs)-v(vm1))
-let xgd_xshift_mid_xbufn_dg = abs(v(xgd.xshift_mid.xb)-v(xgd.xshift_mid.xa))
-let xgd_xshift_mid_xbufn_ds = abs(v(xgd.xshift_mid.xb)-0)
-let xgd_xshift_mid_xbufn_gs = abs(v(xgd.xshift_mid.xa)-0)
-let xgd_xshift_mid_xbufp_dg = abs(v(xgd.xshift_mid.xb)-v(xgd.xshift_mid.xa))
-let xgd_xshift_mid_xbufp_ds = abs(v(xgd.xshift_mid.xb)-v(vm1))
-let xgd_xshift_mid_xbufp_gs = abs(v(xgd.xshift_mid.xa)-v(vm1))
-let xgd_xshift_mid_xcna_dg = abs(v(xgd.xshift_mid.za)-v(vm1))
-let xgd_xshift_mid_xcna_ds = abs(v(xgd.xshift_mid.za)-v(xgd.xshift_mid.xa))
-let xgd_xshift_mid_xcna_gs = abs(v(vm1)-v(xgd.xshift_mid.xa))
-let xgd_xshift_mid_xcpa_dg = abs(v(xgd.xshift_mid.za)-v(vm1))
-let xgd_xshift_mid_xcpa_ds = abs(v(xgd.xshift_mid.za)-v(xgd.xshift_mid.a))
-let xgd_xshift_mid_xcpa_gs = abs(v(vm1)-v(xgd.xshift_mid.a))
-let xgd_xshift_mid_xcnb_dg = abs(v(xgd.xshift_mid.zb)-v(vm1))
-let xgd_xshift_mid_xcnb_ds = abs(v(xgd.xshift_mid.zb)-v(xgd.xshift_mid.xb))
-let xgd_xshift_mid_xcnb_gs = abs(v(vm1)-v(xgd.xshift_mid.xb))
-let xgd_xshift_mid_xcpb_dg = abs(v(xgd.xshift_mid.zb)-v(vm1))
-let xgd_xshift_mid_xcpb_ds = abs(v(xgd.xshift_mid.zb)-v(xgd.xshift_mid.b))
-let xgd_xshift_mid_xcpb_gs = abs(v(vm1)-v(xgd.xshift_mid.b))
-let xgd_xshift_mid_xlpa_dg = abs(v(xgd.xshift_mid.a)-v(xgd.xshift_mid.b))
-let xgd_xshift_mid_xlpa_ds = abs(v(xgd.xshift_mid.a)-v(vm2))
-let xgd_xshift_mid_xlpa_gs = abs(v(xgd.xshift_mid.b)-v(vm2))
-let xgd_xshift_mid_xlpb_dg = abs(v(xgd.xshift_mid.b)-v(xgd.xshift_mid.a))
-let xgd_xshift_mid_xlpb_ds = abs(v(xgd.xshift_mid.b)-v(vm2))
-let xgd_xshift_mid_xlpb_gs = abs(v(xgd.xshift_mid.a)-v(vm2))
-let xgd_xshift_mid_xlna_dg = abs(v(xgd.xshift_mid.a)-v(xgd.xshift_mid.b))
-let xgd_xshift_mid_xlna_ds = abs(v(xgd.xshift_mid.a)-v(vm1))
-let xgd_xshift_mid_xlna_gs = abs(v(xgd.xshift_mid.b)-v(vm1))
-let xgd_xshift_mid_xlnb_dg = abs(v(xgd.xshift_mid.b)-v(xgd.xshift_mid.a))
-let xgd_xshift_mid_xlnb_ds = abs(v(xgd.xshift_mid.b)-v(vm1))
-let xgd_xshift_mid_xlnb_gs = abs(v(xgd.xshift_mid.a)-v(vm1))
-let xgd_xshift_mid_xoutn_dg = abs(v(xgd.shift)-v(xgd.xshift_mid.a))
-let xgd_xshift_mid_xoutn_ds = abs(v(xgd.shift)-v(vm1))
-let xgd_xshift_mid_xoutn_gs = abs(v(xgd.xshift_mid.a)-v(vm1))
-let xgd_xshift_mid_xoutp_dg = abs(v(xgd.shift)-v(xgd.xshift_mid.a))
-let xgd_xshift_mid_xoutp_ds = abs(v(xgd.shift)-v(vm2))
-let xgd_xshift_mid_xoutp_gs = abs(v(xgd.xshift_mid.a)-v(vm2))
-let xgd_xshift_top_xinn_dg = abs(v(xgd.xshift_top.xa)-v(xgd.shift))
-let xgd_xshift_top_xinn_ds = abs(v(xgd.xshift_top.xa)-v(vm1))
-let xgd_xshift_top_xinn_gs = abs(v(xgd.shift)-v(vm1))
-let xgd_xshift_top_xinp_dg = abs(v(xgd.xshift_top.xa)-v(xgd.shift))
-let xgd_xshift_top_xinp_ds = abs(v(xgd.xshift_top.xa)-v(vm2))
-let xgd_xshift_top_xinp_gs = abs(v(xgd.shift)-v(vm2))
-let xgd_xshift_top_xbufn_dg = abs(v(xgd.xshift_top.xb)-v(xgd.xshift_top.xa))
-let xgd_xshift_top_xbufn_ds = abs(v(xgd.xshift_top.xb)-v(vm1))
-let xgd_xshift_top_xbufn_gs = abs(v(xgd.xshift_top.xa)-v(vm1))
-let xgd_xshift_top_xbufp_dg = abs(v(xgd.xshift_top.xb)-v(xgd.xshift_top.xa))
-let xgd_xshift_top_xbufp_ds = abs(v(xgd.xshift_top.xb)-v(vm2))
-let xgd_xshift_top_xbufp_gs = abs(v(xgd.xshift_top.xa)-v(vm2))
-let xgd_xshift_top_xcna_dg = abs(v(xgd.xshift_top.za)-v(vm2))
-let xgd_xshift_top_xcna_ds = abs(v(xgd.xshift_top.za)-v(xgd.xshift_top.xa))
-let xgd_xshift_top_xcna_gs = abs(v(vm2)-v(xgd.xshift_top.xa))
-let xgd_xshift_top_xcpa_dg = abs(v(xgd.xshift_top.za)-v(vm2))
-let xgd_xshift_top_xcpa_ds = abs(v(xgd.xshift_top.za)-v(xgd.xshift_top.a))
-let xgd_xshift_top_xcpa_gs = abs(v(vm2)-v(xgd.xshift_top.a))
-let xgd_xshift_top_xcnb_dg = abs(v(xgd.xshift_top.zb)-v(vm2))
-let xgd_xshift_top_xcnb_ds = abs(v(xgd.xshift_top.zb)-v(xgd.xshift_top.xb))
-let xgd_xshift_top_xcnb_gs = abs(v(vm2)-v(xgd.xshift_top.xb))
-let xgd_xshift_top_xcpb_dg = abs(v(xgd.xshift_top.zb)-v(vm2))
-let xgd_xshift_top_xcpb_ds = abs(v(xgd.xshift_top.zb)-v(xgd.xshift_top.b))
-let xgd_xshift_top_xcpb_gs = abs(v(vm2)-v(xgd.xshift_top.b))
-let xgd_xshift_top_xlpa_dg = abs(v(xgd.xshift_top.a)-v(xgd.xshift_top.b))
-let xgd_xshift_top_xlpa_ds = abs(v(xgd.xshift_top.a)-v(vin))
-let xgd_xshift_top_xlpa_gs = abs(v(xgd.xshift_top.b)-v(vin))
-let xgd_xshift_top_xlpb_dg = abs(v(xgd.xshift_top.b)-v(xgd.xshift_top.a))
-let xgd_xshift_top_xlpb_ds = abs(v(xgd.xshift_top.b)-v(vin))
-let xgd_xshift_top_xlpb_gs = abs(v(xgd.xshift_top.a)-v(vin))
-let xgd_xshift_top_xlna_dg = abs(v(xgd.xshift_top.a)-v(xgd.xshift_top.b))
-let xgd_xshift_top_xlna_ds = abs(v(xgd.xshift_top.a)-v(vm2))
-let xgd_xshift_top_xlna_gs = abs(v(xgd.xshift_top.b)-v(vm2))
-let xgd_xshift_top_xlnb_dg = abs(v(xgd.xshift_top.b)-v(xgd.xshift_top.a))
-let xgd_xshift_top_xlnb_ds = abs(v(xgd.xshift_top.b)-v(vm2))
-let xgd_xshift_top_xlnb_gs = abs(v(xgd.xshift_top.a)-v(vm2))
-let xgd_xshift_top_xoutn_dg = abs(v(top_on)-v(xgd.xshift_top.a))
-let xgd_xshift_top_xoutn_ds = abs(v(top_on)-v(vm2))
-let xgd_xshift_top_xoutn_gs = abs(v(xgd.xshift_top.a)-v(vm2))
-let xgd_xshift_top_xoutp_dg = abs(v(top_on)-v(xgd.xshift_top.a))
-let xgd_xshift_top_xoutp_ds = abs(v(top_on)-v(vin))
-let xgd_xshift_top_xoutp_gs = abs(v(xgd.xshift_top.a)-v(vin))
-set xgd_pairs = ( xgd_xtiming_xnan1_dg xgd_xtiming_xnan1_ds xgd_xtiming_xnan1_db xgd_xtiming_xnan1_gs xgd_xtiming_xnan1_gb xgd_xtiming_xnan1_sb xgd_xtiming_xnan2_dg xgd_xtiming_xnan2_ds )
-set xgd_pairs = ( $xgd_pairs xgd_xtiming_xnan2_gs xgd_xtiming_xnap1_dg xgd_xtiming_xnap1_ds xgd_xtiming_xnap1_gs xgd_xtiming_xnap2_dg xgd_xtiming_xnap2_ds xgd_xtiming_xnap2_gs xgd_xtiming_xhsn_dg )
-set xgd_pairs = ( $xgd_pairs xgd_xtiming_xhsn_ds xgd_xtiming_xhsn_gs xgd_xtiming_xhsp_dg xgd_xtiming_xhsp_ds xgd_xtiming_xhsp_gs xgd_xtiming_xhss_dg xgd_xtiming_xhss_ds xgd_xtiming_xhss_gs )
-set xgd_pairs = ( $xgd_pairs xgd_xtiming_xep_dg xgd_xtiming_xep_ds xgd_xtiming_xep_gs xgd_xtiming_xen_dg xgd_xtiming_xen_ds xgd_xtiming_xen_db xgd_xtiming_xen_gs xgd_xtiming_xen_gb )
-set xgd_pairs = ( $xgd_pairs xgd_xtiming_xen_sb xgd_xtiming_xes_dg xgd_xtiming_xes_ds xgd_xtiming_xes_gs xgd_xtiming_xbn_dg xgd_xtiming_xbn_ds xgd_xtiming_xbn_gs xgd_xtiming_xbp_dg )
-set xgd_pairs = ( $xgd_pairs xgd_xtiming_xbp_ds xgd_xtiming_xbp_gs xgd_xtiming_xwa_dg xgd_xtiming_xwa_ds xgd_xtiming_xwa_db xgd_xtiming_xwa_gs xgd_xtiming_xwa_gb xgd_xtiming_xwa_sb )
-set xgd_pairs = ( $xgd_pairs xgd_xtiming_xwb_dg xgd_xtiming_xwb_ds xgd_xtiming_xwb_gs xgd_xtiming_xbleed_dg xgd_xtiming_xbleed_ds xgd_xtiming_xrp_dg xgd_xtiming_xrp_ds xgd_xtiming_xrp_gs )
-set xgd_pairs = ( $xgd_pairs xgd_xtiming_xrn_dg xgd_xtiming_xrn_ds xgd_xtiming_xrn_gs xgd_xtiming_xm1n_dg xgd_xtiming_xm1n_ds xgd_xtiming_xm1n_gs xgd_xtiming_xm1p_dg xgd_xtiming_xm1p_ds )
-set xgd_pairs = ( $xgd_pairs xgd_xtiming_xm1p_gs xgd_xtiming_xm2n_dg xgd_xtiming_xm2n_ds xgd_xtiming_xm2n_gs xgd_xtiming_xm2p_dg xgd_xtiming_xm2p_ds xgd_xtiming_xm2p_gs xgd_xdetect_xrst_dg )
-set xgd_pairs = ( $xgd_pairs xgd_xdetect_xrst_ds xgd_xdetect_xrst_gs xgd_xshift_mid_xinn_dg xgd_xshift_mid_xinn_ds xgd_xshift_mid_xinn_gs xgd_xshift_mid_xinp_dg xgd_xshift_mid_xinp_ds xgd_xshift_mid_xinp_gs )
-set xgd_pairs = ( $xgd_pairs xgd_xshift_mid_xbufn_dg xgd_xshift_mid_xbufn_ds xgd_xshift_mid_xbufn_gs xgd_xshift_mid_xbufp_dg xgd_xshift_mid_xbufp_ds xgd_xshift_mid_xbufp_gs xgd_xshift_mid_xcna_dg xgd_xshift_mid_xcna_ds )
-set xgd_pairs = ( $xgd_pairs xgd_xshift_mid_xcna_gs xgd_xshift_mid_xcpa_dg xgd_xshift_mid_xcpa_ds xgd_xshift_mid_xcpa_gs xgd_xshift_mid_xcnb_dg xgd_xshift_mid_xcnb_ds xgd_xshift_mid_xcnb_gs xgd_xshift_mid_xcpb_dg )
-set xgd_pairs = ( $xgd_pairs xgd_xshift_mid_xcpb_ds xgd_xshift_mid_xcpb_gs xgd_xshift_mid_xlpa_dg xgd_xshift_mid_xlpa_ds xgd_xshift_mid_xlpa_gs xgd_xshift_mid_xlpb_dg xgd_xshift_mid_xlpb_ds xgd_xshift_mid_xlpb_gs )
-set xgd_pairs = ( $xgd_pairs xgd_xshift_mid_xlna_dg xgd_xshift_mid_xlna_ds xgd_xshift_mid_xlna_gs xgd_xshift_mid_xlnb_dg xgd_xshift_mid_xlnb_ds xgd_xshift_mid_xlnb_gs xgd_xshift_mid_xoutn_dg xgd_xshift_mid_xoutn_ds )
-set xgd_pairs = ( $xgd_pairs xgd_xshift_mid_xoutn_gs xgd_xshift_mid_xoutp_dg xgd_xshift_mid_xoutp_ds xgd_xshift_mid_xoutp_gs xgd_xshift_top_xinn_dg xgd_xshift_top_xinn_ds xgd_xshift_top_xinn_gs xgd_xshift_top_xinp_dg )
-set xgd_pairs = ( $xgd_pairs xgd_xshift_top_xinp_ds xgd_xshift_top_xinp_gs xgd_xshift_top_xbufn_dg xgd_xshift_top_xbufn_ds xgd_xshift_top_xbufn_gs xgd_xshift_top_xbufp_dg xgd_xshift_top_xbufp_ds xgd_xshift_top_xbufp_gs )
-set xgd_pairs = ( $xgd_pairs xgd_xshift_top_xcna_dg xgd_xshift_top_xcna_ds xgd_xshift_top_xcna_gs xgd_xshift_top_xcpa_dg xgd_xshift_top_xcpa_ds xgd_xshift_top_xcpa_gs xgd_xshift_top_xcnb_dg xgd_xshift_top_xcnb_ds )
-set xgd_pairs = ( $xgd_pairs xgd_xshift_top_xcnb_gs xgd_xshift_top_xcpb_dg xgd_xshift_top_xcpb_ds xgd_xshift_top_xcpb_gs xgd_xshift_top_xlpa_dg xgd_xshift_top_xlpa_ds xgd_xshift_top_xlpa_gs xgd_xshift_top_xlpb_dg )
-set xgd_pairs = ( $xgd_pairs xgd_xshift_top_xlpb_ds xgd_xshift_top_xlpb_gs xgd_xshift_top_xlna_dg xgd_xshift_top_xlna_ds xgd_xshift_top_xlna_gs xgd_xshift_top_xlnb_dg xgd_xshift_top_xlnb_ds xgd_xshift_top_xlnb_gs )
-set xgd_pairs = ( $xgd_pairs xgd_xshift_top_xoutn_dg xgd_xshift_top_xoutn_ds xgd_xshift_top_xoutn_gs xgd_xshift_top_xoutp_dg xgd_xshift_top_xoutp_ds xgd_xshift_top_xoutp_gs )
-let peak = 0
-let held = 0
-set peak_pair = none
-set held_pair = none
-foreach pair $xgd_pairs
-  let value = vecmax($pair*window)
-  if value > peak
-    let peak = value
-    set peak_pair = $pair
-  end
-  let value = vecmax($pair*steady)
-  if value > held
-    let held = value
-    set held_pair = $pair
-  end
-end
-echo "gate_drive_peak_v = $&peak"
-echo "gate_drive_steady_v = $&held"
-echo "peak at $peak_pair, steady at $held_pair"
+write gate_drive_timing.raw all
+shell PYTHONPATH=../.. python3 -m tavmeas.blocks gate_drive_timing.sp gate_drive_timing.raw --name gate_drive --mask window --steady steady
 
 rusage totalcputime
 rusage time

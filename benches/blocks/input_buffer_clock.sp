@@ -29,44 +29,7 @@ let iavg = -supply_avg*1e6
 echo "current_vm1_ua = $&iavg"
 
 * terminal pairs, in above vm1 included
-let r1 = abs(v(in))
-let r2 = abs(v(in) - v(vm1))
-let r3 = abs(v(in) - v(xdut.mid))
-let r4 = abs(v(xdut.mid) - v(vm1))
-let r5 = abs(v(out) - v(vm1))
-let r6 = abs(v(xdut.mid))
-let r7 = abs(v(out))
-let r8 = abs(v(vm1))
-meas tran m1 max r1
-meas tran m2 max r2
-meas tran m3 max r3
-meas tran m4 max r4
-meas tran m5 max r5
-meas tran m6 max r6
-meas tran m7 max r7
-meas tran m8 max r8
-let worst = m1
-if m2 > worst
-  let worst = m2
-end
-if m3 > worst
-  let worst = m3
-end
-if m4 > worst
-  let worst = m4
-end
-if m5 > worst
-  let worst = m5
-end
-if m6 > worst
-  let worst = m6
-end
-if m7 > worst
-  let worst = m7
-end
-if m8 > worst
-  let worst = m8
-end
-echo "stress_peak_v = $&worst"
+write input_buffer_clock.raw all
+shell PYTHONPATH=../.. python3 -m tavmeas.blocks input_buffer_clock.sp input_buffer_clock.raw --name stress
 .endc
 .end

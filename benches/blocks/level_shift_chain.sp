@@ -94,117 +94,7 @@ echo "vm1_high_na = $&vm1_high_na"
 let phase = time - floor(time/(period/2))*(period/2)
 let window = time ge 1n
 let steady = window*(phase gt 60n)
-let xmid_fast_xinn_dg = abs(v(in)-v(xmid_fast.xa))
-let xmid_fast_xinn_ds = abs(v(xmid_fast.xa))
-let xmid_fast_xinn_gs = abs(v(in))
-let xmid_fast_xinp_ds = abs(v(vm1)-v(xmid_fast.xa))
-let xmid_fast_xinp_gs = abs(v(in)-v(vm1))
-let xmid_fast_xbufn_dg = abs(v(xmid_fast.xa)-v(xmid_fast.xb))
-let xmid_fast_xbufn_ds = abs(v(xmid_fast.xb))
-let xmid_fast_xbufp_ds = abs(v(vm1)-v(xmid_fast.xb))
-let xmid_fast_xcna_dg = abs(v(vm1)-v(xmid_fast.za))
-let xmid_fast_xcna_ds = abs(v(xmid_fast.xa)-v(xmid_fast.za))
-let xmid_fast_xcpa_ds = abs(v(xmid_fast.a)-v(xmid_fast.za))
-let xmid_fast_xcpa_gs = abs(v(vm1)-v(xmid_fast.a))
-let xmid_fast_xcnb_dg = abs(v(vm1)-v(xmid_fast.zb))
-let xmid_fast_xcnb_ds = abs(v(xmid_fast.xb)-v(xmid_fast.zb))
-let xmid_fast_xcpb_ds = abs(v(xmid_fast.b)-v(xmid_fast.zb))
-let xmid_fast_xcpb_gs = abs(v(vm1)-v(xmid_fast.b))
-let xmid_fast_xlpa_dg = abs(v(xmid_fast.a)-v(xmid_fast.b))
-let xmid_fast_xlpa_ds = abs(v(vm2)-v(xmid_fast.a))
-let xmid_fast_xlpa_gs = abs(v(vm2)-v(xmid_fast.b))
-let xmid_fast_xoutn_dg = abs(v(mid_fast)-v(xmid_fast.a))
-let xmid_fast_xoutn_ds = abs(v(mid_fast)-v(vm1))
-let xmid_fast_xoutp_ds = abs(v(mid_fast)-v(vm2))
-let xtop_fast_xinn_dg = abs(v(mid_fast)-v(xtop_fast.xa))
-let xtop_fast_xinn_ds = abs(v(vm1)-v(xtop_fast.xa))
-let xtop_fast_xinp_ds = abs(v(vm2)-v(xtop_fast.xa))
-let xtop_fast_xbufn_dg = abs(v(xtop_fast.xa)-v(xtop_fast.xb))
-let xtop_fast_xbufn_ds = abs(v(vm1)-v(xtop_fast.xb))
-let xtop_fast_xbufp_ds = abs(v(vm2)-v(xtop_fast.xb))
-let xtop_fast_xcna_dg = abs(v(vm2)-v(xtop_fast.za))
-let xtop_fast_xcna_ds = abs(v(xtop_fast.xa)-v(xtop_fast.za))
-let xtop_fast_xcpa_ds = abs(v(xtop_fast.a)-v(xtop_fast.za))
-let xtop_fast_xcpa_gs = abs(v(vm2)-v(xtop_fast.a))
-let xtop_fast_xcnb_dg = abs(v(vm2)-v(xtop_fast.zb))
-let xtop_fast_xcnb_ds = abs(v(xtop_fast.xb)-v(xtop_fast.zb))
-let xtop_fast_xcpb_ds = abs(v(xtop_fast.b)-v(xtop_fast.zb))
-let xtop_fast_xcpb_gs = abs(v(vm2)-v(xtop_fast.b))
-let xtop_fast_xlpa_dg = abs(v(xtop_fast.a)-v(xtop_fast.b))
-let xtop_fast_xlpa_ds = abs(v(vin)-v(xtop_fast.a))
-let xtop_fast_xlpa_gs = abs(v(vin)-v(xtop_fast.b))
-let xtop_fast_xoutn_dg = abs(v(top_fast)-v(xtop_fast.a))
-let xtop_fast_xoutn_ds = abs(v(top_fast)-v(vm2))
-let xtop_fast_xoutp_ds = abs(v(top_fast)-v(vin))
-let xmid_slow_xinn_dg = abs(v(in)-v(xmid_slow.xa))
-let xmid_slow_xinn_ds = abs(v(xmid_slow.xa))
-let xmid_slow_xinp_ds = abs(v(vm1)-v(xmid_slow.xa))
-let xmid_slow_xbufn_dg = abs(v(xmid_slow.xa)-v(xmid_slow.xb))
-let xmid_slow_xbufn_ds = abs(v(xmid_slow.xb))
-let xmid_slow_xbufp_ds = abs(v(vm1)-v(xmid_slow.xb))
-let xmid_slow_xcna_dg = abs(v(vm1)-v(xmid_slow.za))
-let xmid_slow_xcna_ds = abs(v(xmid_slow.xa)-v(xmid_slow.za))
-let xmid_slow_xcpa_ds = abs(v(xmid_slow.a)-v(xmid_slow.za))
-let xmid_slow_xcpa_gs = abs(v(vm1)-v(xmid_slow.a))
-let xmid_slow_xcnb_dg = abs(v(vm1)-v(xmid_slow.zb))
-let xmid_slow_xcnb_ds = abs(v(xmid_slow.xb)-v(xmid_slow.zb))
-let xmid_slow_xcpb_ds = abs(v(xmid_slow.b)-v(xmid_slow.zb))
-let xmid_slow_xcpb_gs = abs(v(vm1)-v(xmid_slow.b))
-let xmid_slow_xlpa_dg = abs(v(xmid_slow.a)-v(xmid_slow.b))
-let xmid_slow_xlpa_ds = abs(v(vm2)-v(xmid_slow.a))
-let xmid_slow_xlpa_gs = abs(v(vm2)-v(xmid_slow.b))
-let xmid_slow_xoutn_dg = abs(v(mid_slow)-v(xmid_slow.a))
-let xmid_slow_xoutn_ds = abs(v(mid_slow)-v(vm1))
-let xmid_slow_xoutp_ds = abs(v(mid_slow)-v(vm2))
-let xtop_slow_xinn_dg = abs(v(mid_slow)-v(xtop_slow.xa))
-let xtop_slow_xinn_ds = abs(v(vm1)-v(xtop_slow.xa))
-let xtop_slow_xinp_ds = abs(v(vm2)-v(xtop_slow.xa))
-let xtop_slow_xbufn_dg = abs(v(xtop_slow.xa)-v(xtop_slow.xb))
-let xtop_slow_xbufn_ds = abs(v(vm1)-v(xtop_slow.xb))
-let xtop_slow_xbufp_ds = abs(v(vm2)-v(xtop_slow.xb))
-let xtop_slow_xcna_dg = abs(v(vm2)-v(xtop_slow.za))
-let xtop_slow_xcna_ds = abs(v(xtop_slow.xa)-v(xtop_slow.za))
-let xtop_slow_xcpa_ds = abs(v(xtop_slow.a)-v(xtop_slow.za))
-let xtop_slow_xcpa_gs = abs(v(vm2)-v(xtop_slow.a))
-let xtop_slow_xcnb_dg = abs(v(vm2)-v(xtop_slow.zb))
-let xtop_slow_xcnb_ds = abs(v(xtop_slow.xb)-v(xtop_slow.zb))
-let xtop_slow_xcpb_ds = abs(v(xtop_slow.b)-v(xtop_slow.zb))
-let xtop_slow_xcpb_gs = abs(v(vm2)-v(xtop_slow.b))
-let xtop_slow_xlpa_dg = abs(v(xtop_slow.a)-v(xtop_slow.b))
-let xtop_slow_xlpa_ds = abs(v(vin)-v(xtop_slow.a))
-let xtop_slow_xlpa_gs = abs(v(vin)-v(xtop_slow.b))
-let xtop_slow_xoutn_dg = abs(v(top_slow)-v(xtop_slow.a))
-let xtop_slow_xoutn_ds = abs(v(top_slow)-v(vm2))
-let xtop_slow_xoutp_ds = abs(v(top_slow)-v(vin))
-set xmid_pairs = ( xmid_fast_xinn_dg xmid_fast_xinn_ds xmid_fast_xinn_gs xmid_fast_xinp_ds xmid_fast_xinp_gs xmid_fast_xbufn_dg xmid_fast_xbufn_ds xmid_fast_xbufp_ds )
-set xmid_pairs = ( $xmid_pairs xmid_fast_xcna_dg xmid_fast_xcna_ds xmid_fast_xcpa_ds xmid_fast_xcpa_gs xmid_fast_xcnb_dg xmid_fast_xcnb_ds xmid_fast_xcpb_ds xmid_fast_xcpb_gs )
-set xmid_pairs = ( $xmid_pairs xmid_fast_xlpa_dg xmid_fast_xlpa_ds xmid_fast_xlpa_gs xmid_fast_xoutn_dg xmid_fast_xoutn_ds xmid_fast_xoutp_ds xmid_slow_xinn_dg xmid_slow_xinn_ds )
-set xmid_pairs = ( $xmid_pairs xmid_slow_xinp_ds xmid_slow_xbufn_dg xmid_slow_xbufn_ds xmid_slow_xbufp_ds xmid_slow_xcna_dg xmid_slow_xcna_ds xmid_slow_xcpa_ds xmid_slow_xcpa_gs )
-set xmid_pairs = ( $xmid_pairs xmid_slow_xcnb_dg xmid_slow_xcnb_ds xmid_slow_xcpb_ds xmid_slow_xcpb_gs xmid_slow_xlpa_dg xmid_slow_xlpa_ds xmid_slow_xlpa_gs xmid_slow_xoutn_dg )
-set xmid_pairs = ( $xmid_pairs xmid_slow_xoutn_ds xmid_slow_xoutp_ds )
-set xtop_pairs = ( xtop_fast_xinn_dg xtop_fast_xinn_ds xtop_fast_xinp_ds xtop_fast_xbufn_dg xtop_fast_xbufn_ds xtop_fast_xbufp_ds xtop_fast_xcna_dg xtop_fast_xcna_ds )
-set xtop_pairs = ( $xtop_pairs xtop_fast_xcpa_ds xtop_fast_xcpa_gs xtop_fast_xcnb_dg xtop_fast_xcnb_ds xtop_fast_xcpb_ds xtop_fast_xcpb_gs xtop_fast_xlpa_dg xtop_fast_xlpa_ds )
-set xtop_pairs = ( $xtop_pairs xtop_fast_xlpa_gs xtop_fast_xoutn_dg xtop_fast_xoutn_ds xtop_fast_xoutp_ds xtop_slow_xinn_dg xtop_slow_xinn_ds xtop_slow_xinp_ds xtop_slow_xbufn_dg )
-set xtop_pairs = ( $xtop_pairs xtop_slow_xbufn_ds xtop_slow_xbufp_ds xtop_slow_xcna_dg xtop_slow_xcna_ds xtop_slow_xcpa_ds xtop_slow_xcpa_gs xtop_slow_xcnb_dg xtop_slow_xcnb_ds )
-set xtop_pairs = ( $xtop_pairs xtop_slow_xcpb_ds xtop_slow_xcpb_gs xtop_slow_xlpa_dg xtop_slow_xlpa_ds xtop_slow_xlpa_gs xtop_slow_xoutn_dg xtop_slow_xoutn_ds xtop_slow_xoutp_ds )
-let peak = 0
-let held = 0
-set peak_pair = none
-set held_pair = none
-foreach pair $xmid_pairs $xtop_pairs
-  let value = vecmax($pair*window)
-  if value > peak
-    let peak = value
-    set peak_pair = $pair
-  end
-  let value = vecmax($pair*steady)
-  if value > held
-    let held = value
-    set held_pair = $pair
-  end
-end
-echo "shifter_peak_v = $&peak"
-echo "shifter_steady_v = $&held"
-echo "peak at $peak_pair, steady at $held_pair"
+write level_shift_chain.raw all
+shell PYTHONPATH=../.. python3 -m tavmeas.blocks level_shift_chain.sp level_shift_chain.raw --name shifter --mask window --steady steady
 .endc
 .end

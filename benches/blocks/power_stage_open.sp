@@ -63,6 +63,8 @@ Iload vout 0 {iload}
 .save i(vvin) i(vvm1) i(vvm2) i(vsense)
 .save v(xps.xbridge.gt) v(xps.xbridge.gm) v(xps.xbridge.gb)
 .save v(xps.xbridge.x1) v(xps.xbridge.x2) v(xps.xbridge.y1) v(xps.xbridge.y2)
+.save v(xps.pa_on) v(xps.gm_down) v(xps.na_off) v(xps.xbridge.gmx) v(xps.xbridge.gmy)
+.save v(xps.xbridge.gmcn) v(xps.xbridge.gmcp) v(xps.xbridge.gsense) v(xps.xbridge.glow) v(xps.xbridge.ghold)
 .save @m.xps.xbridge.xgtp.msky130_fd_pr__pfet_01v8[id]
 .save @m.xps.xbridge.xgmp.msky130_fd_pr__pfet_01v8[id]
 .save @m.xps.xbridge.xgbp.msky130_fd_pr__pfet_01v8[id]
@@ -159,58 +161,10 @@ let n_stack_ohm = -vn/in
 echo "p_stack_ohm = $&p_stack_ohm"
 echo "n_stack_ohm = $&n_stack_ohm"
 
-* peak voltage across every terminal pair
-let top = v(vin)
-let gate_t = v(xps.xbridge.gt)
-let gate_m = v(xps.xbridge.gm)
-let gate_b = v(xps.xbridge.gb)
-let x1 = v(xps.xbridge.x1)
-let x2 = v(xps.xbridge.x2)
-let y1 = v(xps.xbridge.y1)
-let y2 = v(xps.xbridge.y2)
-let switch = v(lx)
-let rail1 = v(vm1)
-let rail2 = v(vm2)
-let pa_gs = abs(gate_t-top)
-let pa_ds = abs(x1-top)
-let pa_gd = abs(gate_t-x1)
-let pb_gs = abs(rail2-x1)
-let pb_ds = abs(x2-x1)
-let pb_gd = abs(rail2-x2)
-let pc_gs = abs(gate_m-x2)
-let pc_ds = abs(switch-x2)
-let pc_gd = abs(gate_m-switch)
-let nc_gs = abs(gate_m-y2)
-let nc_ds = abs(switch-y2)
-let nc_gd = abs(gate_m-switch)
-let nb_gs = abs(rail1-y1)
-let nb_ds = abs(y2-y1)
-let nb_gd = abs(rail1-y2)
-let na_gs = abs(gate_b)
-let na_ds = abs(y1)
-let na_gd = abs(gate_b-y1)
-let np1_gs = abs(gate_t-rail2)
-let np1_ds = abs(x1-rail2)
-let np1_gd = abs(gate_t-x1)
-let np2_gs = abs(rail2-gate_m)
-let np2_ds = abs(x2-gate_m)
-let np2_gd = abs(rail2-x2)
-let pn1_gs = abs(gate_b-rail1)
-let pn1_ds = abs(y1-rail1)
-let pn1_gd = abs(gate_b-y1)
-let pn2_gs = abs(rail1-gate_m)
-let pn2_ds = abs(y2-gate_m)
-let pn2_gd = abs(rail1-y2)
+* peak voltage across every terminal pair of the bridge
 let window = (time ge from) * (time le to)
-let peak_v = 0
-foreach pair pa_gs pa_ds pa_gd pb_gs pb_ds pb_gd pc_gs pc_ds pc_gd nc_gs nc_ds nc_gd nb_gs nb_ds nb_gd na_gs na_ds na_gd np1_gs np1_ds np1_gd np2_gs np2_ds np2_gd pn1_gs pn1_ds pn1_gd pn2_gs pn2_ds pn2_gd
-  let pk = vecmax($pair*window)
-  echo "peak_{$pair}_v = $&pk"
-  if pk > peak_v
-    let peak_v = pk
-  end
-end
-echo "peak_v = $&peak_v"
+write power_stage_open.raw all
+shell PYTHONPATH=../.. python3 -m tavmeas.blocks power_stage_open.sp power_stage_open.raw --plain --under xps.xbridge. --mask window --each
 
 .endc
 .end
