@@ -15,11 +15,11 @@ SETTINGS = ("set ng_nomodcheck", "set ngbehavior=hsa", "set num_threads=1")
 
 # process, temperature and supply of the locked corners
 CORNERS = {"tt": ("tt", 27, 5.0), "slow": ("ss", -40, 4.75), "fast": ("ff", 85, 5.25)}
-FINGERS = (1.0, 2.0, 3.0, 5.0, 7.0, 10.0)
+FINGERS = (1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 10.0)
 WIDE = 20.0
 DRAIN = 0.05
 # a device counts as in a bad bin when its own finger reads this much above the best finger tried
-STEP = 1.25
+STEP = 1.1
 
 DEVICE = re.compile(r"^\s*(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet\S*)\s+(.*)$", re.IGNORECASE)
 
@@ -103,6 +103,30 @@ def trials_for(devices):
     return trials
 
 
+def read_currents(log, count):
+    if "compatibility modes selected: hs a" not in log.lower():
+        raise RuntimeError("ngspice did not take ngbehavior=hsa")
+    currents = {}
+    for index, value in re.findall(r"^i\(vd(\d+)\)\s*=\s*(\S+)", log, re.MULTILINE | re.IGNORECASE):
+        currents[int(index)] = abs(float(value))
+    if sorted(currents) != list(range(count)):
+        raise RuntimeError(f"{len(currents)} drain currents printed for {count} devices")
+    for index, current in currents.items():
+        if not math.isfinite(current) or current <= 0:
+            raise RuntimeError(f"no drain current in device {index}")
+    return [currents[index] for index in range(count)]
+
+
+def resistance(device, finger, current):
+    # ten fingers simulated, the device's whole width wanted
+    return DRAIN / current * (10 * finger) / device.total
+
+
+def step(row, own):
+    """The own finger's on-resistance over the best of the fingers tried."""
+    return row[own] / min(row.values())
+
+
 def run(devices, corner):
     folder = OUT / corner
     folder.mkdir(parents=True, exist_ok=True)
@@ -112,19 +136,13 @@ def run(devices, corner):
     result = subprocess.run(["ngspice", "-b", "bins.sp"], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / "bins.log").write_text(log)
-    if "compatibility modes selected: hs a" not in log.lower():
-        raise RuntimeError(f"{corner}: ngspice did not take ngbehavior=hsa")
-    currents = {}
-    for index, value in re.findall(r"^i\(vd(\d+)\)\s*=\s*(\S+)", log, re.MULTILINE | re.IGNORECASE):
-        currents[int(index)] = abs(float(value))
-    if len(currents) != len(trials):
-        raise RuntimeError(f"{corner}: {len(currents)} currents for {len(trials)} devices, see {folder / 'bins.log'}")
+    try:
+        currents = read_currents(log, len(trials))
+    except RuntimeError as error:
+        raise RuntimeError(f"{corner}: {error}, see {folder / 'bins.log'}") from error
     table = {}
-    for index, (device, finger) in enumerate(trials):
-        if not math.isfinite(currents[index]) or currents[index] <= 0:
-            raise RuntimeError(f"{corner}: no drain current in {device.label} at {finger} um fingers")
-        # ten fingers simulated, the device's whole width wanted
-        table[(device.label, finger)] = DRAIN / currents[index] * (10 * finger) / device.total
+    for (device, finger), current in zip(trials, currents):
+        table.setdefault(device.label, {})[finger] = resistance(device, finger, current)
     return table
 
 
@@ -143,14 +161,12 @@ def main(argv=None):
     flagged = []
     for device in devices:
         for corner in corners:
-            table = tables[corner]
-            own = table[(device.label, device.finger)]
-            best = min(table[(device.label, finger)] for finger in FINGERS)
-            ratio = own / best
+            row = tables[corner][device.label]
+            ratio = step(row, device.finger)
             mark = " bad" if ratio > STEP else ""
-            cells = " ".join(f"{table[(device.label, finger)]:7.4g}" for finger in FINGERS)
+            cells = " ".join(f"{row[finger]:7.4g}" for finger in FINGERS)
             print(f"{device.label:24} {device.model[14:]:10} {device.length:5g} {device.total:7g} "
-                  f"{device.finger:5g}  {corner:6}  {cells}  {own:8.4g}  {ratio:4.2f}{mark}")
+                  f"{device.finger:5g}  {corner:6}  {cells}  {row[device.finger]:8.4g}  {ratio:4.2f}{mark}")
             if mark:
                 flagged.append((device.label, corner, ratio))
     for label, corner, ratio in flagged:
