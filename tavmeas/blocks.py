@@ -7,8 +7,8 @@ import sys
 
 import numpy as np
 
-from .netlist import NetlistError, flatten
-from .raw import RawError, read_raw, signal
+from .netlist import flatten
+from .raw import read_raw, signal
 from .stress import PAIRS, worst_pair
 
 # gate to drain is gd in the figures that the benches have always printed
@@ -134,7 +134,7 @@ def main(argv=None):
             for device, pair, value in peaks:
                 if value > args.over:
                     print(f"over {args.over:g} V: {device} ({pair}) {value:.4f}")
-    except (StressError, NetlistError, RawError, OSError) as error:
+    except (ValueError, OSError) as error:
         print(f"error: {prefix}peak_v not measured: {error}", file=sys.stderr)
         return 1
     return 0

@@ -143,3 +143,10 @@ def test_missing_include_or_empty_window_fails(tmp_path):
     assert blocks.main([deck, raw, "--window", "6e-9", "7e-9"]) == 1
     assert blocks.main([deck, raw, "--window", "3e-9", "1e-9"]) == 1
     assert blocks.main([deck, raw, "--steady", "absent"]) == 1
+
+
+def test_steady_mask_without_samples_fails(tmp_path, capsys):
+    nodes = dict(NODES, quiet=[0, 0, 0, 0, 0])
+    deck, raw = bench(tmp_path, FORWARD, nodes)
+    assert blocks.main([deck, raw, "--steady", "quiet"]) == 1
+    assert "holds no sample" in capsys.readouterr().err

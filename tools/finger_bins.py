@@ -83,7 +83,7 @@ def instance(index, device, finger, gate):
             f"vg{index} g{index} 0 {bias}\n")
 
 
-def deck(devices, corner, trials):
+def deck(corner, trials):
     process, temperature, supply = CORNERS[corner]
     gate = supply / 3
     lines = [f"finger width against model bin at {corner}", f".lib {LIBRARY} {process}", f".temp {temperature}"]
@@ -132,7 +132,7 @@ def run(devices, corner):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("\n".join(SETTINGS) + "\n")
     trials = trials_for(devices)
-    (folder / "bins.sp").write_text(deck(devices, corner, trials))
+    (folder / "bins.sp").write_text(deck(corner, trials))
     result = subprocess.run(["ngspice", "-b", "bins.sp"], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / "bins.log").write_text(log)
