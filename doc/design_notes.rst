@@ -499,7 +499,7 @@ Gate drive switching ahead of the gates
 ---------------------------------------
 
 With the NOR mended, the steady figure at tt, 5.25 V and 100 mA read 1.99 V across the top level shifter's cascode (xgd.xshift_top.xcnb), 0.3 ns before GT rose: while the shifter flips, its cascode node lags its source by 0.3 V for about 0.1 ns. The steady window counted the edge only from the bridge gates' transitions, but the gate drive switches up to 1 ns earlier, so PWM's transitions now mark the start of each edge as well, with a measurement test of a cascode excursion between PWM and GT.
-=======
+
 Bridge layout
 -------------
 
@@ -553,7 +553,7 @@ The first extraction wrote every finger as its own instance, 8,504 devices with 
 Kit model bins at 5 um
 ----------------------
 
-With 5 um fingers the extracted P stack read 3.6 Ohm at fast against 1.92 Ohm in the schematic. At ff and 85 C the kit's pfet_01v8_hvt reads 1.43 Ohm for 7.25 mm drawn as 5 um instances and 0.63 Ohm as 7 um or wider ones, against 0.68 Ohm at tt, while the schematic's w=250 nf=50 instance reads 0.70 Ohm (single-device runs, 2026-12-21). nfet_01v8 reads 13 % high at 5 um at ff. The stacks and GMP are therefore drawn with 10 um fingers, which keeps the schematic's total widths, and the extracted stacks now agree with the schematic within 1 %. The schematic still writes them as 5 um fingers (nf=50).
+With 5 um fingers the extracted P stack read 3.6 Ohm at fast against 1.92 Ohm in the schematic. At ff and 85 C the kit's pfet_01v8_hvt reads 1.43 Ohm for 7.25 mm drawn as 5 um instances and 0.63 Ohm as 7 um or wider ones, against 0.68 Ohm at tt, while the schematic's w=250 nf=50 instance reads 0.70 Ohm (single-device runs, 2026-12-21). nfet_01v8 reads 13 % high at 5 um at ff. The stacks and GMP are therefore drawn with 10 um fingers, which keeps the schematic's total widths, and the extracted stacks now agree with the schematic within 1 %. The schematic first kept 5 um fingers (nf=50), which read 3.80 Ohm for the P stack at fast. It now writes the drawing's 10 um fingers (next entries).
 
 Off-grid contacts
 -----------------
@@ -564,7 +564,7 @@ Latch-up distance in wide rows
 ------------------------------
 
 Rows of 145 fingers of 10 um left the middle of PA and PB more than 15 um from their ring, which Magic's LU.3 rule refuses (818 places). Rows are now at most 50 fingers (22 um) wide, so PA and PB have 25 rows of 29.
-=======
+
 Rail holders ringing at low source-follower current
 ---------------------------------------------------
 
@@ -603,3 +603,56 @@ The converter's steady run at slow, 5.25 V and 100 mA (signoff sim with no sampl
 The source side still has only 12 to 21 degrees at 0.3 mA out of VM1 at tt and slow, and the sink side of the VM2 holder 14.3 degrees with 1 mA into VM2 at tt. A larger step needs a gate conductance that does not fall with the follower's current, which the mirror drive can give only with a standing follower current or with a slow path through the gate's whole swing. The remedies still open are an amplifier bias that falls with the follower's current, so that the loop's crossing falls with the gate pole, and a gate held near its threshold at zero load, so that a zero network has only a small swing to follow.
 
 The two-finger diode did not hold in the rest of the converter, so the holders keep the one-finger diode, and the ringing stays open (holder_ringing in signoff/pending). With it, steady at fast, 4.75 V and 100 mA read a rail error of -50.5 mV against -28.7 mV before, outside the project's 40 mV, because the halved mirror ratio needs twice the amplifier current, and so more error, for the same follower current. steady at slow, 4.75 V and 100 mA no longer settled (the output moved 10.9 mV across the window at 1.2 us), and loop at slow found no crossing between its tones (signoff sim of each, 2026-12-21).
+
+Converter on the extracted bridge
+---------------------------------
+
+The converter's configuration now simulates the bridge from its drawing: signoff/tavstack.toml gives the cell its layout, and the merged extraction (make extracted) stands in for Magic's netlist. The power stage's estimated wiring and well loads are dropped in the converter (wiring=0 on its power stage), because the extraction holds them. Block testbenches that use the schematic bridge keep them, now taken from the extraction: every coupling of 0.1 pF or more as drawn, and the rest of each net to ground, which brings every bridge port and the guard and GM stage nets within 10 % of the extracted total (X1 5.7 pF, X2 6.4 pF, LX 4.7 pF, Y1 and Y2 3.3 pF, against 0.2 pF on X1 and X2 before). The estimate for NA's well to the deep n-well (1.2 pF) was wrong, because NA is drawn in the substrate, and is gone.
+
+The first converter run on the drawn bridge (steady, tt, 5.0 V, 100 mA, 2026-12-21) started without nodesets on the bridge's nets and without any wait in ngspice's transient operating point, settled at its first check at 0.4 us, and took 1.4 minutes. It read 72.8 % and 1.786 V, with a rail error of -22.7 mV and LX at -0.28 V when GB rose. The earlier trial that cost 52 % more and read 67.1 % had the estimated loads on top of the extracted ones and the schematic's 5 um fingers beside the drawing's 10 um ones.
+
+Schematic fingers as drawn
+--------------------------
+
+Under the sign-off's ngspice settings the kit picks a model bin by finger width. tools/finger_bins.py reads the on-resistance of every device of 20 um or more at |VDS| = 50 mV and |VGS| = VIN/3, in its own finger and in fingers of 1 to 10 um, at tt, slow and fast (2026-12-21). At fast the 5 um bin of pfet_01v8_hvt reads 1.93 times the best finger (1.173 against 0.608 Ohm for PA's 7.25 mm), and the 5 um bin of nfet_01v8 reads 1.15 times that of 4 um fingers. tt and slow show no step above 2 %. The bridge schematic now writes PA, PB, PC, NA, NB, NC and the GM pull-up in the drawing's 10 um fingers. The bridge's blocking devices, output stages and guard are drawn in 5 um fingers and stay so, 15 % high at fast. In the holders, the 1 mm footer sits in that bin too, and the source follower's 0.5 um fingers read 1.26 to 1.35 times the best finger at every corner.
+
+Power-down operating point at every corner
+------------------------------------------
+
+wakeup at tt with 5.0 V and at slow with 4.75 V had no DC starting point. A deck that stops after the operating point reproduces both in 9 to 15 s. The missing guesses were the latch nodes of the gate drive's two level shifters, which hold their state only through their DC branches. With the same nodesets as the holder enables' shifters (input low), Newton iteration converges at both points without gmin or source stepping (scratch operating points, 2026-12-21). Without them, gmin stepping at slow settled in a second DC state with VM1 at 3.1 V and the middle and top domains at 0.8 V each, in which the collapsed middle domain makes the VM1 holder's enable read high and the enabled holder keeps the domain collapsed. A 2 ms transient operating point of the same deck settles near the intended state (VM1 1.595 V, VM2 3.091 V), which the nodesets now reach directly. Two other remedies were tried first. Nodesets on the ramp's bottom node alone mended tt but not slow. A 1 TOhm shunt from every node (rshunt) made Newton iteration or gmin stepping converge at both points, but at slow it reached the second state, and the wake-up then started with VM1 at 2.5 V and did not settle within 3.4 us. The nodesets are now in one include, benches/powered_down.sp, for powerdown, wakeup and idle.
+
+The idle testbench grounds REF. With REF at 0 V no nodeset set was found that brings Newton iteration to the power-down state, and gmin stepping reached one with VM1 at 3.5 V. The board's reference is therefore up at the operating point and falls to 0 V at 5 ns, before EN rises, which leaves the power-down state unchanged. The idle testbench now starts from the DC solution and refuses ngspice's transient fallback like the others. It reads 0.665 mA at tt (signoff sim, 2026-12-21), against 0.92 mA from the transient operating point of the earlier runs. wakeup reads 2.16 us with no overshoot at tt and 5.0 V and 2.49 us with no overshoot at slow and 4.75 V (signoff sim of each, 2026-12-21).
+
+Where the power goes at 100 mA
+------------------------------
+
+The losses below come from one steady run at tt, 5.0 V and 100 mA on the extracted bridge, from the regulated state, with the channel current of every MOSFET saved (2026-12-21, 0.6 us, the last 20 cycles). Each device's loss is the average of |VDS ID| over the window, and the window is split into the rising edge (1 ns before to 0.5 ns after LX crosses VIN/2), the falling edge (0.5 ns either side) and the rest. The run reads 243.1 mW in and 174.4 mW out (71.8 %). The MOSFETs account for 65.6 mW of the 68.6 mW lost, and the inductor, the capacitors' series resistance, the supply resistance and the resistors for the rest.
+
+=====================================  =======  ==========================================
+part                                   mW       note
+=====================================  =======  ==========================================
+P stack, rising edge                   18.9     PC 10.2, PB 5.1, PA 3.5; the forced edge
+VM1 holder                             11.4     net domain current at a domain's drop
+P and N stacks, conduction             11.2     P 6.8, N 4.4
+bridge output stages and guard         9.1      GB 3.5, GT 2.5, GM 2.5, guard 0.6
+VM2 holder                             4.9
+P and N stacks, falling edge           4.6
+blocking devices                       2.7      PN1 1.9
+drivers ahead of the bridge            1.6
+controller                             1.0
+sequencer, gate drive logic, clock     0.1
+=====================================  =======  ==========================================
+
+The rising edge, the holders and conduction are of similar size. The edge windows also hold about 15 % of each cycle's conduction, so the edge figures are high by about 1 mW.
+
+Block testbenches without the sign-off's settings
+-------------------------------------------------
+
+The block testbenches ran by hand and in the crossed corners without `ng_nomodcheck` and `ngbehavior=hsa`. The PWM comparator's testbench then stopped at ff on the BSIM4 check of nfet_01v8_lvt at w=4 l=0.15 nf=2, and so did the controller's wake-up testbench, which holds the comparator, and the kit chose its model bins by total width instead of finger width. The settings now sit in benches/blocks/.spiceinit, and tools/crossed_corners.py copies it beside each copied deck and fails a run whose log does not show the compatibility mode. The comparator now gives figures at every ff crossing (0.60 to 0.91 ns), and the controller's wake-up passes at ff, 85 C, 4.75 V and at ff, -40 C, 5.25 V (make crossed, 2026-12-21).
+
+The block testbenches also read their terminal-pair stress with the measurement package (python3 -m tavmeas.blocks) from the raw file they write, in place of about 1,100 hand-written lines of one `let` a pair. Each changed testbench printed the same figures both ways at tt (level_shift_chain, gate_drive_timing, gate_drive_power_stage, gate_drive_edges, power_stage_open and input_buffer_clock, 2026-12-21), and `make crossed` gave the same statuses and figures in all 72 runs.
+
+Level shifter latch at sf
+-------------------------
+
+At the skew corner sf (27 C, 5.0 V) the DC branch of a level shifter could not pull the high latch node below the latch's trip point, because the fast latch PMOS held it at 2.32 V, so the operating point settled with the middle output high and the input low. The first input edge then kicked the low node 0.9 V below VM1 (2.60 V drain-source on xlpa), and the contested node stayed 2.30 V from the branch node. The latch PMOS are now 2 um long, and the branch wins from the operating point: 1.96 V peak and 1.67 V steady at sf, with every crossing passing (level_shift_chain, 2026-12-21). The top output's fall slows from 186 to 281 ps at tt. The same failure remains at sf, -40 C, 5.25 V (2.61 V peak, 2.33 V steady), where the cascode PMOS of the DC branch has too little gate drive. Wider branch devices (2.66 V) and both changes together (2.70 V) did not mend it, and it stands in signoff/pending.

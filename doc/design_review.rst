@@ -216,3 +216,75 @@ A second review of the revised plan, by reading alone, gave six more cases.
      - major
      - `make crossed` runs each block's shortest testbench at six crossings and at sf and fs; each failure stands in signoff/pending.
      - make crossed (design notes, "Crossed corners")
+
+The fourth landing, with the bridge drawn, was reviewed again by reading the bridge, the gate drive, the holders and the notes' attempts, tracing the efficiency block by block, running two of the pending list's claims again and driving the landed bridge's devices with ideal gate laws. A reviewer who had only the specification, that study and the circuits then read the revised forced-edge law. Findings 44 to 48 concern that law, which is built after the rest of the specification, so their fixes are the plan until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 37
+     - Under the sign-off's ngspice settings the kit picks a model bin by finger width. The schematic's P stack in 5 um fingers read 3.80 Ohm at fast against 1.9 to 2.0 Ohm drawn in 10 um fingers, and most of the schematic's 66.8 % at fast, 5.0 V and 100 mA came from it.
+     - major
+     - The bridge schematic writes the drawing's 10 um fingers. Every device of 20 um or more is checked at tt, slow and fast in its own finger and in 1 to 10 um fingers.
+     - tools/finger_bins.py; stack_resistance in signoff/bridge.toml; steady at fast, 5.0 V and 100 mA (efficiency_100ma)
+   * - 38
+     - Block testbenches ran without ng_nomodcheck and ngbehavior=hsa. The comparator's testbench stopped at ff on the BSIM4 check, so nine crossed-corner rows read no figure, and the model bins followed total width.
+     - major
+     - benches/blocks/.spiceinit carries the sign-off's settings, and the crossed-corner script copies it and checks the log for it.
+     - make crossed
+   * - 39
+     - The schematic lacked the drawn bridge's loads: 5.7 pF on X1, 6.4 pF on X2, 4.7 pF on LX and 3.3 pF on Y1 and Y2 in the extraction, against 0.2 pF on X1 and X2 in the estimates.
+     - major
+     - The power stage's estimates are taken from the extraction, within 10 % on every bridge port, and are dropped where the converter simulates the extraction.
+     - the gate drive's block testbenches; every converter row on the extracted bridge
+   * - 40
+     - The converter's rows simulated the schematic bridge, while efficiency and stress are specified on the extracted one.
+     - blocker for release
+     - signoff/tavstack.toml gives the bridge its layout and the merged extraction.
+     - every converter row
+   * - 41
+     - At 100 mA the bridge draws about 6.4 mA net from VM1 and returns about 4.4 mA to VM2, beyond the holders' 5 mA, and the two holders lose about 16 mW.
+     - major
+     - The rail error is judged on the extracted bridge, and the loss is split block by block in the design notes. Balancing the domains' net currents is the remaining lever.
+     - steady (rail_error, efficiency_100ma); design notes, "Where the power goes at 100 mA"
+   * - 42
+     - The power stage acts as 3.4 to 4.1 ohm of source resistance at 50 mA, against 0.84 ohm in the loop's plan, so the LC's peak that the compensation relied on is gone and the loop crosses at 1.1 to 2 MHz.
+     - major
+     - The AC testbench takes the measured source resistance, and the network is chosen for 7 to 8 MHz against it. The loop bench's tones reach 12 MHz.
+     - loop (loop_phase_margin); load_step; benches/blocks/error_amp_loop_ac.sp
+   * - 43
+     - With NP2's gate at VM2 no gate law keeps a forced rising edge within 2.2 V at 5.25 V, because NP2's gate-source bounds GM to about 0.45 V below VM1.
+     - blocker
+     - NP2's gate on PB's gate, and kicks of PB's gate and GM carried back by LX, after the plan's second revision. Not built yet.
+     - the stress rows (signoff/pending)
+   * - 44
+     - A GM kick to 1.2 V below VM1 overstresses the landed GM stage's clamps and forward-biases its switch's drain junction.
+     - blocker
+     - Separate drives for GM's two switches, the clamps' gates moved during the kick, and a sink in the bottom domain under a cascode. Not built yet.
+     - the edge testbench with the GM stage's devices in its stress check
+   * - 45
+     - Fixed kicks on edges that the inductor commutates leave GM 1.2 V below where it should track (2.51 to 2.99 V in an earlier attempt).
+     - major
+     - Kicks that follow LX from the moment they land, timed from the top phase. Not built yet.
+     - the edge testbench down to -150 mA; sleep at 5 mA
+   * - 46
+     - A 50 ps skew between the two kicks puts 2.25 V on NP2, and a PB gate released before GM on a slow edge about 2.95 V.
+     - major
+     - Both kicks from one node through capacitors sized to their loads, released by one signal. Not built yet.
+     - the edge testbench with the kicks 50 ps apart in both orders
+   * - 47
+     - On a narrow pulse the top phase ends before LX moves, the kicks stay, and PA holds about 2.2 V in a steady interval.
+     - major
+     - Release at the earlier of LX passing its threshold and the top phase's end. Not built yet.
+     - the edge testbench with the comparator's minimum pulse; wakeup
+   * - 48
+     - The rails' 40 mV of error adds one for one to PA's and PC's drain-source on the edge, and no kick size tried passes at tt with it.
+     - major
+     - Kicks sized per corner from the P devices' gate-source, with rails 40 mV off in both directions in the edge testbench. Not built yet.
+     - the edge testbench with offset rails
