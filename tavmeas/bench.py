@@ -109,12 +109,30 @@ def note(text):
     print(f"note: {text}")
 
 
-def print_stress(prefix, peak, steady):
+def edge_context(run, moment):
+    """Where a sample sits against LX's nearest edge, and the inductor current there."""
+    vin = float(np.median(run.wave("vin")))
+    inductor = float(np.interp(moment, run.time, run.wave("i(lout)")))
+    lx = run.wave("lx")
+    edges = [(abs(edge - moment), edge, "rising") for edge in crossings(run.time, lx, 0.5 * vin, +1)]
+    edges += [(abs(edge - moment), edge, "falling") for edge in crossings(run.time, lx, 0.5 * vin, -1)]
+    if not edges:
+        return f"LX does not cross VIN/2 in the run, inductor current {1e3 * inductor:.1f} mA"
+    _, edge, direction = min(edges)
+    offset = (moment - edge) * 1e9
+    side = "after" if offset >= 0 else "before"
+    return (f"{abs(offset):.2f} ns {side} LX's {direction} edge at {edge * 1e9:.3f} ns, "
+            f"inductor current {1e3 * inductor:.1f} mA")
+
+
+def print_stress(run, prefix, peak, steady):
     emit(f"{prefix}stress_peak_v", peak.volts)
-    note(f"{prefix}stress_peak_v set by {peak.device} ({peak.pair}) at {peak.time * 1e9:.3f} ns")
+    note(f"{prefix}stress_peak_v set by {peak.device} ({peak.pair}) at {peak.time * 1e9:.3f} ns, "
+         f"{edge_context(run, peak.time)}")
     if steady is not None:
         emit(f"{prefix}stress_steady_v", steady.volts)
-        note(f"{prefix}stress_steady_v set by {steady.device} ({steady.pair}) at {steady.time * 1e9:.3f} ns")
+        note(f"{prefix}stress_steady_v set by {steady.device} ({steady.pair}) at {steady.time * 1e9:.3f} ns, "
+             f"{edge_context(run, steady.time)}")
 
 
 def domain_waves(run):
@@ -182,7 +200,7 @@ def steady(run):
     emit("lx_min_v", float(lx[(run.time >= start) & (run.time <= stop)].min()))
     emit("lx_at_gb_rise_v", gb_rise_lx(run, start, stop))
     peak, quiet = run.stress(start, stop, run.edge_events(start, stop))
-    print_stress("", peak, quiet)
+    print_stress(run, "", peak, quiet)
 
 
 def load_step(run):
@@ -213,7 +231,7 @@ def load_step(run):
     emit("lx_min_v", float(lx[run.time >= step_up - 100e-9].min()))
     emit("lx_at_gb_rise_worst_v", gb_rise_lx(run, step_up - 100e-9, run.time[-1]))
     peak, _ = run.stress(step_up - 100e-9, run.time[-1], None)
-    print_stress("", peak, None)
+    print_stress(run, "", peak, None)
 
 
 def idle(run):
@@ -255,7 +273,7 @@ def wakeup(run):
             raise MeasureError(f"{name} never rises")
         emit(f"{name}_ns", (rises[0] - enable) * 1e9)
     peak, _ = run.stress(run.time[0], run.time[-1], None)
-    print_stress("", peak, None)
+    print_stress(run, "", peak, None)
 
 
 def wakeup_restart(run):
@@ -276,7 +294,7 @@ def wakeup_restart(run):
         raise MeasureError("ss_en never rises after EN returns")
     emit("ss_en_ns", (rises[0] - returned) * 1e9)
     peak, _ = run.stress(disable, run.time[-1], None)
-    print_stress("", peak, None)
+    print_stress(run, "", peak, None)
 
 
 def sleep(run):
@@ -296,7 +314,7 @@ def sleep(run):
     emit("lx_min_v", float(run.wave("lx")[after].min()))
     emit("lx_max_v", float(run.wave("lx")[after].max()))
     peak, _ = run.stress(disable, run.time[-1], None)
-    print_stress("", peak, None)
+    print_stress(run, "", peak, None)
 
 
 def check_operating_point(folder):

@@ -38,7 +38,7 @@ def steady_folder(tmp_path, supply_current, vout_drift=0.0, vm1=1.667, vm2=3.333
         "v(lx)": lx, "v(xdut.vm1)": np.full_like(time, vm1), "v(xdut.vm2)": np.full_like(time, vm2), "v(xdut.gb)": gb,
         "v(xdut.xps.xbridge.gb)": gb, "v(xdut.xps.xbridge.gm)": np.where(lx > 0, vm2, vm1),
         "v(xdut.xps.xbridge.gt)": np.where(lx > 0, vm2, 5.0), "v(xdut.pwm)": np.where(lx > 0, vm1, 0.0),
-        "v(vin)": np.full_like(time, 5.0),
+        "v(vin)": np.full_like(time, 5.0), "i(lout)": np.full_like(time, 0.1),
     }
     return write_run(tmp_path, "steady", columns)
 
@@ -114,7 +114,7 @@ def forced_edge_folder(tmp_path, gates=True, pwm=True):
         "time": time, "v(clk)": np.where(phase < period / 2, 1.8, 0.0), "v(vout)": np.full_like(time, 1.8),
         "i(vload)": np.full_like(time, 0.1), "v(vsup)": np.full_like(time, 5.0), "i(vsup)": np.full_like(time, -0.05),
         "v(vin)": np.full_like(time, 5.0), "v(xdut.vm1)": np.full_like(time, 5 / 3),
-        "v(xdut.vm2)": np.full_like(time, 10 / 3), "v(lx)": lx,
+        "v(xdut.vm2)": np.full_like(time, 10 / 3), "v(lx)": lx, "i(lout)": np.full_like(time, 0.1),
         "v(xdut.x2)": np.where(lx > 0, lx, np.where(forced, 2.7, 5 / 3)),
         "v(xdut.gm)": np.where(lx > 0, 10 / 3, 5 / 3),
         "v(xdut.zb)": np.where((phase >= 2.6e-9) & (phase < 3.0e-9), 1.9 + 5 / 3, 5 / 3),
@@ -184,7 +184,7 @@ def converter_folder(path, bench_name, time, columns):
         "v(vin)": np.full_like(time, 5.0), "v(xdut.vm1)": np.full_like(time, 1.667),
         "v(xdut.vm2)": np.full_like(time, 3.333), "v(lx)": np.where((time % period) < 0.36 * period, 5.0, 0.0),
         "v(xdut.xps.xbridge.gb)": np.where((time % period) > 0.4 * period, 1.667, 0.0),
-        "v(xdut.gb)": np.full_like(time, 1.667),
+        "v(xdut.gb)": np.full_like(time, 1.667), "i(lout)": np.full_like(time, 0.05),
     }
     base.update(columns)
     return write_run(path, bench_name, base)
@@ -494,3 +494,29 @@ def test_idle_fails_on_the_transient_fallback_or_a_missing_log(tmp_path, capsys)
     folder = idle_folder(tmp_path / "nolog")
     os.remove(os.path.join(folder, "run.log"))
     assert bench.main(["bench", "idle", folder]) == 1
+
+
+def edge_run(tmp_path, with_inductor=True):
+    """LX rises at 1 ns and falls at 5 ns; the inductor current ramps from 0 to 100 mA over 10 ns."""
+    time = np.linspace(0, 10e-9, 10001)
+    columns = {"time": time, "v(vin)": np.full_like(time, 5.0),
+               "v(lx)": 5.0 * np.clip((time - 0.95e-9) / 0.1e-9, 0, 1) * np.clip((5.05e-9 - time) / 0.1e-9, 0, 1)}
+    if with_inductor:
+        columns["i(lout)"] = 1e7 * time
+    return bench.Run(write_run(tmp_path, "steady", columns), "steady")
+
+
+def test_edge_context_names_the_nearest_edge_and_the_current(tmp_path):
+    run = edge_run(tmp_path)
+    after_rise = bench.edge_context(run, 1.3e-9)
+    assert "0.30 ns after LX's rising edge at 1.000 ns" in after_rise
+    assert "inductor current 13.0 mA" in after_rise
+    before_fall = bench.edge_context(run, 4.6e-9)
+    assert "0.40 ns before LX's falling edge at 5.000 ns" in before_fall
+    assert "inductor current 46.0 mA" in before_fall
+
+
+def test_edge_context_fails_without_the_inductor_current(tmp_path):
+    run = edge_run(tmp_path, with_inductor=False)
+    with pytest.raises(ValueError, match="i\\(lout\\)"):
+        bench.edge_context(run, 1.3e-9)
