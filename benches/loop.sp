@@ -1,4 +1,4 @@
-loop: loop gain from five tones injected between the output and the sense pin, from the regulated state
+loop: loop gain from six tones injected between the output and the sense pin, from the regulated state
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/tavstack.sp
 .param vdd=5.0 iload=0.05 vio=1.8 vref=0.9 refon=1
@@ -13,11 +13,13 @@ ren en_source en 1k
 vload vout load 0
 rload load 0 {1.8/iload}
 
-* five tones of 8 mv from the time held by tstart, which the control block sets once the loops have settled
+* six tones of 8 mv, 2 to 12 mhz, from the time held by tstart, which the control block sets once the loops have settled
 * tstart starts a second out
 vtstart tstart 0 1
-binj sense vout v = (time > v(tstart)) * 8m * (sin(6.2832e6 * (time - v(tstart))) + sin(6.2832e6 * 2 * (time - v(tstart)))
-+ + sin(6.2832e6 * 3 * (time - v(tstart))) + sin(6.2832e6 * 4 * (time - v(tstart))) + sin(6.2832e6 * 6 * (time - v(tstart))))
+.param wtone={6.2832*2e6}
+binj sense vout v = (time > v(tstart)) * 8m * (sin({wtone} * (time - v(tstart))) + sin({2*wtone} * (time - v(tstart)))
++ + sin({3*wtone} * (time - v(tstart))) + sin({4*wtone} * (time - v(tstart))) + sin({5*wtone} * (time - v(tstart)))
++ + sin({6*wtone} * (time - v(tstart))))
 
 .option reltol=3e-3 klu
 
@@ -55,23 +57,24 @@ while stop_at < 1.501u
   resume
 end
 
-* the window opens 0.1 us after the tones start, once their own transient has died away, and holds 1 us,
+* the window opens 0.1 us after the tones start, once their own transient has died away, and holds 0.5 us,
 * which is a whole number of periods of every tone and of the clock
 let tone_at = stop_at + 4n
 alter vtstart dc = $&tone_at
 let window_at = tone_at + 0.1u
-let end_at = window_at + 1u
+let end_at = window_at + 0.5u
 delete all
 stop when time > $&end_at
 resume
 write loop.raw
 echo "loop_tone_start = $&tone_at" > markers.txt
 echo "loop_window_start = $&window_at" >> markers.txt
-echo "tone1 = 1e6" >> markers.txt
-echo "tone2 = 2e6" >> markers.txt
-echo "tone3 = 3e6" >> markers.txt
-echo "tone4 = 4e6" >> markers.txt
-echo "tone5 = 6e6" >> markers.txt
+echo "tone1 = 2e6" >> markers.txt
+echo "tone2 = 4e6" >> markers.txt
+echo "tone3 = 6e6" >> markers.txt
+echo "tone4 = 8e6" >> markers.txt
+echo "tone5 = 10e6" >> markers.txt
+echo "tone6 = 12e6" >> markers.txt
 unlet area drift moved e0 e1 e2 e3 i0 i1 i2 i3 stop_at tone_at window_at end_at
 .endc
 .end

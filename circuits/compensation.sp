@@ -7,17 +7,20 @@ Xr1c r1b vfb gnd sky130_fd_pr__res_high_po w=0.69 l=69.66
 Xrb vfb gnd gnd sky130_fd_pr__res_high_po w=0.69 l=69.66
 
 * second zero and first pole
-* 0.64 pf: zero at 2.5 mhz with the 100k input
-Xc3 vout n3 sky130_fd_pr__cap_mim_m3_1 w=17.84 l=17.84
-* 6.25k: pole at 40 mhz
-Xr3 n3 vfb gnd sky130_fd_pr__res_high_po w=0.69 l=12.15
+* 0.28 pf: zero at 5 mhz with the 100k input
+Xc3 vout n3 sky130_fd_pr__cap_mim_m3_1 w=11.65 l=11.65
+* 14.3k: pole at 40 mhz
+Xr3 n3 vfb gnd sky130_fd_pr__res_high_po w=0.69 l=29.22
 
 * integrator, first zero and second pole
-* 4.75 pf: sets the crossover near 8 mhz
-Xc2 vfb n2 sky130_fd_pr__cap_mim_m3_1 w=48.73 l=48.73
-* 13.4k: zero at 2.5 mhz
-Xr2 n2 vea gnd sky130_fd_pr__res_high_po w=0.69 l=27.33
-* 0.2 pf: pole at 60 mhz
-Xc1 vfb vea sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95
+* The power stage's 3.4 to 5 ohm of source resistance damps the lc to a q near 0.5, so its double pole at
+* 5.1 mhz acts as two real poles. Both zeros sit on it and the loop falls at 20 db a decade through the
+* crossover, which then moves with the ramp's slope by no more than the slope itself moves.
+* 0.7 pf: crossover at 7 to 8 mhz at tt and 50 ma
+Xc2 vfb n2 sky130_fd_pr__cap_mim_m3_1 w=18.56 l=18.56
+* 45.5k: zero at 5 mhz
+Xr2 n2 vea gnd sky130_fd_pr__res_high_po w=0.69 l=95.43
+* 58 ff: pole at 60 mhz
+Xc1 vfb vea sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25
 
 .ends compensation

@@ -1,15 +1,18 @@
-error amplifier on its type-III network, behavioural modulator and off-chip lc in place of the power stage
+error amplifier on its type-iii network, behavioural modulator with the power stage's source resistance and off-chip lc
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../circuits/error_amp.sp
 .include ../../circuits/compensation.sp
 
 .param vdd=5.0
 .param vm1v={vdd/3}
-.param vrampbot=0.3
-.param rampv=1.0
-.param dmax=0.85
-.param rbridge=0.84
-.param iload=0.1
+.param tper=10n
+.param iload=0.05
+.param rsource=3.75
+
+* ramp from 0.17 of vm1, its slope following 1/RC of the corner's res_high_po and mim as in the converter
+.param vrampbot={0.17*vm1v}
+.param slope={0.124e9*325/sw_sky130_fd_pr__res_high_po_rs*2e-15/sw_cap_mim_ca}
+.csparam slope_cs={slope}
 
 vsup vm1 0 {vm1v}
 vref vss 0 0.45
@@ -21,15 +24,19 @@ xcomp sense vfb vea 0 compensation
 * comparator inputs and wiring, estimated
 cvea vea 0 40f
 
-* pwm modulator, duty (vea - bottom) times dmax over the ramp, 2 ns of comparator, shifter and driver delay
-bmod m0 0 v = {2*vdd*dmax/rampv}*(v(vea)-{vrampbot})
-rsrc m0 m1 50
+* pwm modulator: lx's cycle average is vdd times the on-time over the period, the on-time being the
+* amplifier's height above the ramp floor over the slope; 2 ns of comparator, shifter and driver delay
+bmod m0 0 v = {2*vdd/(slope*tper)}*(v(vea)-{vrampbot})
+rmod m0 m1 50
 tdly m1 0 m2 0 z0=50 td=2n
 rterm m2 0 50
 blx lx 0 v = v(m2)
 
-* bridge on-resistance, inductor, output capacitor and load
-rb lx l1 {rbridge}
+* power stage as a source resistance, then the inductor, output capacitor and load
+* The converter's stage reads 3.4 to 4.1 ohm between the duty and lx's cycle average at 50 mA and 3.5 to 5 ohm
+* at 100 mA (loop at tt, 5.0 V, 2026-12-21): about 1.4 ohm of stack conduction and 2 ohm from the edges' timing.
+* It damps the lc far more than the bridge's on-resistance alone, so each load is run at both ends of its range.
+rsrc lx l1 {rsource}
 ll l1 l2 60n
 rdcr l2 vo 0.042
 co vo c1 16n
@@ -52,12 +59,12 @@ xzb zb_vout zb_vfb zb_vea 0 compensation
 .save v(vea) v(vfb) v(vo) v(sense) v(za_vea) v(zb_vout) i(vsup)
 .control
 set num_threads=1
+let slope_v_per_ns = slope_cs*1e-9
+echo "slope_v_per_ns = $&slope_v_per_ns"
 op
 let vea_dc = v(vea)
-let vo_dc = v(vo)
 let ea_ua = -i(vsup)*1e6
 echo "vea_dc_v = $&vea_dc"
-echo "vout_dc_v = $&vo_dc"
 echo "amp_current_ua = $&ea_ua"
 ac dec 50 10 1g
 
@@ -78,6 +85,12 @@ let fz1 = 1/(2*pi*r2*c2)/1e6
 let fz2 = 1/(2*pi*(r1+r3)*cin3)/1e6
 let fp1 = 1/(2*pi*r3*cin3)/1e6
 let fp2 = (c1+c2)/(2*pi*r2*c1*c2)/1e6
+let c1_ff = c1*1e15
+let c2_pf = c2*1e12
+let r2_kohm = r2/1e3
+echo "c1_ff = $&c1_ff"
+echo "c2_pf = $&c2_pf"
+echo "r2_kohm = $&r2_kohm"
 echo "zero1_mhz = $&fz1"
 echo "zero2_mhz = $&fz2"
 echo "pole1_mhz = $&fp1"
@@ -91,19 +104,33 @@ echo "amp_dc_gain_db = $&amp_dc_db"
 meas ac a10 find amp_db at=10e6
 let gbw_mhz = 10*10^(a10/20)
 echo "amp_gbw_mhz = $&gbw_mhz"
-let amp_ph = 180/pi*cph(amp)
-meas ac ph10 find amp_ph at=10e6
-echo "amp_phase_10mhz_deg = $&ph10"
 
-* converter loop
-let loop = -v(vo)/v(sense)
-let loop_db = db(loop)
-let loop_ph = 180/pi*cph(loop)
-meas ac fc when loop_db=0 fall=last
-meas ac ph_c find loop_ph at=fc
-let fc_mhz = fc/1e6
-let pm = 180 + ph_c
-echo "crossover_mhz = $&fc_mhz"
-echo "phase_margin_deg = $&pm"
+* converter loop at each load and each end of its source resistance
+foreach load_ma 50 100
+  if $load_ma eq 50
+    set sources = ( 3.4 4.1 )
+  else
+    set sources = ( 3.5 5.0 )
+  end
+  foreach rs $sources
+    let rl = 1.8e3/$load_ma
+    alter rload = $&rl
+    alter rsrc = $rs
+    op
+    let vo_dc = v(vo)
+    let vea_dc = v(vea)
+    echo "case at $load_ma mA and $rs ohm, vout $&vo_dc V, vea $&vea_dc V"
+    ac dec 50 100k 100meg
+    let loop = -v(vo)/v(sense)
+    let loop_db = db(loop)
+    let loop_ph = 180/pi*cph(loop)
+    meas ac fc when loop_db=0 fall=last
+    meas ac ph_c find loop_ph at=fc
+    let fc_mhz = fc/1e6
+    let pm = 180 + ph_c
+    echo "crossover_mhz = $&fc_mhz"
+    echo "phase_margin_deg = $&pm"
+  end
+end
 .endc
 .end
