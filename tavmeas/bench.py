@@ -13,7 +13,7 @@ import numpy as np
 from .netlist import flatten, read_deck
 from .raw import read_raw, signal
 from .stress import settled_mask, transition_times, worst_pair
-from .waves import (MeasureError, average, crossings, efficiency_percent, overshoot_percent,
+from .waves import (MeasureError, average, crossings, efficiency_percent, moving_average, overshoot_percent,
                     peak_to_peak, phase_margin, settling_time)
 from .waves import drift_under_tones
 from .waves import tones as fit_tones
@@ -339,11 +339,16 @@ def loop(run):
     before_edges = edges[edges <= tone_start][-2 * SETTLE_CYCLES - 1:]
     check_settled(run, before_edges)
     print_window_start(run, before_edges)
+    # Every wave is fitted by its cycle averages, because a ripple left in is not orthogonal to the fit's straight
+    # line, which passes it on to the tones (20 mV of it moved a known loop by 0.6 dB).
+    period = run.period()
+
     # the tones move the output and, through the domain currents, the rails, so the rails are checked in the window
     # by their drift once the tones are taken out
     stop_whole = start + round((stop - start) * min(tones)) / min(tones)
     for name in ("xdut.vm1", "xdut.vm2"):
-        drift = drift_under_tones(run.time, run.wave(name), tones, start, min(stop_whole, stop))
+        drift = drift_under_tones(*_cycle_average(run, name, period, start, min(stop_whole, stop)), tones, start,
+                                  min(stop_whole, stop))
         emit(f"window_drift_{name.split('.')[-1]}_mv", 1e3 * drift)
         if abs(drift) > RAIL_DRIFT:
             raise MeasureError(f"{name} drifted {1e3 * drift:.1f} mV across the window with the tones taken out")
@@ -351,8 +356,9 @@ def loop(run):
     stop = start + round((stop - start) * min(tones)) / min(tones)
     if stop > run.time[-1] + 1e-12:
         raise MeasureError(f"the run ends {1e9 * (stop - run.time[-1]):.2f} ns before the last whole period of the tones")
-    returned = fit_tones(run.time, run.wave("vout"), tones, start, stop)
-    injected = fit_tones(run.time, run.wave("sense"), tones, start, stop)
+    # the output and the injection pass the same average, which leaves their ratio as it was
+    returned = fit_tones(*_cycle_average(run, "vout", period, start, stop), tones, start, stop)
+    injected = fit_tones(*_cycle_average(run, "sense", period, start, stop), tones, start, stop)
     gains = []
     for frequency, back, sent in zip(tones, returned, injected):
         gains.append(-back / sent)
@@ -361,6 +367,11 @@ def loop(run):
     crossover, margin = phase_margin(tones, gains)
     emit("crossover_mhz", crossover / 1e6)
     emit("phase_margin_deg", margin)
+
+
+def _cycle_average(run, name, period, start, stop):
+    """A wave's average over the clock period ending at each point from start to stop."""
+    return moving_average(run.time, run.wave(name), period, start - period, stop, period / 40)
 
 
 def _marker(run, name):

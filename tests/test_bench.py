@@ -280,23 +280,34 @@ def test_wakeup_fails_when_the_run_ends_soon_after_the_band_is_reached(tmp_path,
     assert "inside the 2 % band for only" in capsys.readouterr().err
 
 
-def loop_folder(path, markers=True):
-    """Tones from 0.5 us, with loop gain T = (8 MHz / f) exp(-j (90 + 30 f / 8 MHz) degrees), so 60 degrees at 8 MHz."""
+DECK_TONES = (2e6, 4e6, 6e6, 8e6, 10e6, 12e6)
+
+
+def loop_folder(path, markers=True, tones=DECK_TONES, crossover=8e6, margin=60.0):
+    """Tones from 0.5 us, with loop gain T = (fc / f) exp(-j (90 + (90 - margin) f / fc) degrees).
+
+    The output and VM2 also carry a switching ripple at 100 MHz, and the output drifts by 2 mV once the tones have
+    started.
+    """
     time = np.linspace(0, 1.1e-6, 44001)
     start = 0.5e-6
     on = time > start
-    sense = np.full_like(time, 1.8)
-    vout = np.full_like(time, 1.8)
-    for frequency in (4e6, 6e6, 8e6, 10e6, 12e6):
-        gain = (8e6 / frequency) * np.exp(-1j * np.radians(90 + 30 * frequency / 8e6))
+    ripple = np.sin(2 * np.pi * 100e6 * time)
+    vout = 1.8 + 0.02 * ripple + on * 2e-3 * (time - start) / 0.6e-6
+    injection = np.zeros_like(time)
+    for frequency in tones:
+        gain = (crossover / frequency) * np.exp(-1j * np.radians(90 + (90 - margin) * frequency / crossover))
         phasor = -1j * 8e-3 * np.exp(1j * 2 * np.pi * frequency * (time - start))
-        sense += on * np.real(phasor)
-        vout += on * np.real(-gain * phasor)
-    folder = converter_folder(path, "loop", time, {"v(vout)": vout, "v(sense)": sense, "i(vload)": np.full_like(time, 0.05)})
+        injection += on * np.real(phasor)
+        # with sense = vout + injection, T = -vout / sense gives vout = -T / (1 + T) times the injection
+        vout += on * np.real(-gain / (1 + gain) * phasor)
+    columns = {"v(vout)": vout, "v(sense)": vout + injection, "i(vload)": np.full_like(time, 0.05),
+               "v(xdut.vm2)": 3.333 + 0.05 * ripple}
+    folder = converter_folder(path, "loop", time, columns)
     if markers:
         with open(os.path.join(folder, "markers.txt"), "w") as handle:
             handle.write("loop_tone_start = 5e-07\nloop_window_start = 6e-07\n")
-            handle.write("".join(f"tone{index} = {frequency:g}\n" for index, frequency in enumerate((4e6, 6e6, 8e6, 10e6, 12e6), 1)))
+            handle.write("".join(f"tone{index} = {frequency:g}\n" for index, frequency in enumerate(tones, 1)))
     return folder
 
 
@@ -307,7 +318,26 @@ def test_loop_known_answers(tmp_path, capsys, monkeypatch):
     values = figures(capsys.readouterr().out)
     assert values["crossover_mhz"] == pytest.approx(8.0, rel=0.01)
     assert values["phase_margin_deg"] == pytest.approx(60.0, abs=0.5)
-    assert values["loop_gain_db_4mhz"] == pytest.approx(20 * np.log10(2), abs=0.05)
+    assert values["loop_gain_db_2mhz"] == pytest.approx(20 * np.log10(4), abs=0.05)
+    assert values["loop_phase_deg_4mhz"] == pytest.approx(-105.0, abs=0.5)
+    assert values["loop_gain_db_12mhz"] == pytest.approx(20 * np.log10(8 / 12), abs=0.05)
+
+
+def test_loop_crossing_between_tones(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(bench, "gb_rise_lx", lambda run, start, stop: 0.0)
+    folder = loop_folder(tmp_path / "loop", crossover=5e6, margin=70.0)
+    assert bench.main(["bench", "loop", folder]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["crossover_mhz"] == pytest.approx(5.0, rel=0.01)
+    # the phase is interpolated on the logarithm of frequency between 4 and 6 MHz
+    assert values["phase_margin_deg"] == pytest.approx(70.0, abs=0.5)
+
+
+def test_loop_fails_when_the_window_is_short_of_a_whole_period(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(bench, "gb_rise_lx", lambda run, start, stop: 0.0)
+    folder = loop_folder(tmp_path / "odd", tones=(2e6, 3e6, 6e6, 8e6, 10e6, 12e6))
+    assert bench.main(["bench", "loop", folder]) == 1
+    assert "whole number of periods" in capsys.readouterr().err
 
 
 def test_loop_fails_without_its_markers(tmp_path, capsys, monkeypatch):
