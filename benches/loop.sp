@@ -13,11 +13,13 @@ ren en_source en 1k
 vload vout load 0
 rload load 0 {1.8/iload}
 
-* six tones of 8 mv, 2 to 12 mhz, from the time held by tstart, which the control block sets once the loops have settled
+* six tones of 16 mv, 2 to 12 mhz, from the time held by tstart, which the control block sets once the loops have settled
+* At 8 mv a tone's response on the output was only 4 to 10 mv, against 0.5 to 1.7 mv that the ringing rails at slow
+* leave at the same frequencies with no tones, and the margin read 57 degrees there against 72 at 16 mv.
 * tstart starts a second out
 vtstart tstart 0 1
 .param wtone={6.2832*2e6}
-binj sense vout v = (time > v(tstart)) * 8m * (sin({wtone} * (time - v(tstart))) + sin({2*wtone} * (time - v(tstart)))
+binj sense vout v = (time > v(tstart)) * 16m * (sin({wtone} * (time - v(tstart))) + sin({2*wtone} * (time - v(tstart)))
 + + sin({3*wtone} * (time - v(tstart))) + sin({4*wtone} * (time - v(tstart))) + sin({5*wtone} * (time - v(tstart)))
 + + sin({6*wtone} * (time - v(tstart))))
 

@@ -33,9 +33,10 @@ rterm m2 0 50
 blx lx 0 v = v(m2)
 
 * power stage as a source resistance, then the inductor, output capacitor and load
-* The converter's stage reads 3.4 to 4.1 ohm between the duty and lx's cycle average at 50 mA and 3.5 to 5 ohm
-* at 100 mA (loop at tt, 5.0 V, 2026-12-21): about 1.4 ohm of stack conduction and 2 ohm from the edges' timing.
-* It damps the lc far more than the bridge's on-resistance alone, so each load is run at both ends of its range.
+* The converter's stage reads 3.4 to 5.0 ohm between the duty and lx's cycle average at tt, 4.1 to 5.5 ohm at fast
+* and 5.8 to 7.0 ohm at slow with 50 mA, and 3.5 to 5 ohm at tt with 100 mA (loop, 2026-12-21): about 1.4 ohm of
+* stack conduction at tt, the rest from the edges' timing. It damps the lc far more than the bridge's on-resistance
+* alone, so each load is run across its whole range.
 rsrc lx l1 {rsource}
 ll l1 l2 60n
 rdcr l2 vo 0.042
@@ -108,7 +109,7 @@ echo "amp_gbw_mhz = $&gbw_mhz"
 * converter loop at each load and each end of its source resistance
 foreach load_ma 50 100
   if $load_ma eq 50
-    set sources = ( 3.4 4.1 )
+    set sources = ( 3.4 5.0 7.0 )
   else
     set sources = ( 3.5 5.0 )
   end
