@@ -283,7 +283,7 @@ def test_wakeup_fails_when_the_run_ends_soon_after_the_band_is_reached(tmp_path,
 DECK_TONES = (2e6, 4e6, 6e6, 8e6, 10e6, 12e6)
 
 
-def loop_folder(path, markers=True, tones=DECK_TONES, crossover=8e6, margin=60.0):
+def loop_folder(path, markers=True, tones=DECK_TONES, crossover=8e6, margin=60.0, clock=True):
     """Tones from 0.5 us, with loop gain T = (fc / f) exp(-j (90 + (90 - margin) f / fc) degrees).
 
     The output and VM2 also carry a switching ripple at 100 MHz, and the output drifts by 2 mV once the tones have
@@ -303,6 +303,8 @@ def loop_folder(path, markers=True, tones=DECK_TONES, crossover=8e6, margin=60.0
         vout += on * np.real(-gain / (1 + gain) * phasor)
     columns = {"v(vout)": vout, "v(sense)": vout + injection, "i(vload)": np.full_like(time, 0.05),
                "v(xdut.vm2)": 3.333 + 0.05 * ripple}
+    if not clock:
+        columns["v(clk)"] = np.zeros_like(time)
     folder = converter_folder(path, "loop", time, columns)
     if markers:
         with open(os.path.join(folder, "markers.txt"), "w") as handle:
@@ -338,6 +340,13 @@ def test_loop_fails_when_the_window_is_short_of_a_whole_period(tmp_path, capsys,
     folder = loop_folder(tmp_path / "odd", tones=(2e6, 3e6, 6e6, 8e6, 10e6, 12e6))
     assert bench.main(["bench", "loop", folder]) == 1
     assert "whole number of periods" in capsys.readouterr().err
+
+
+def test_loop_fails_without_a_clock(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(bench, "gb_rise_lx", lambda run, start, stop: 0.0)
+    folder = loop_folder(tmp_path / "stopped", clock=False)
+    assert bench.main(["bench", "loop", folder]) == 1
+    assert "clock does not run" in capsys.readouterr().err
 
 
 def test_loop_fails_without_its_markers(tmp_path, capsys, monkeypatch):
