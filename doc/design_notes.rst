@@ -656,3 +656,20 @@ Level shifter latch at sf
 -------------------------
 
 At the skew corner sf (27 C, 5.0 V) the DC branch of a level shifter could not pull the high latch node below the latch's trip point, because the fast latch PMOS held it at 2.32 V, so the operating point settled with the middle output high and the input low. The first input edge then kicked the low node 0.9 V below VM1 (2.60 V drain-source on xlpa), and the contested node stayed 2.30 V from the branch node. The latch PMOS are now 2 um long, and the branch wins from the operating point: 1.96 V peak and 1.67 V steady at sf, with every crossing passing (level_shift_chain, 2026-12-21). The top output's fall slows from 186 to 281 ps at tt. The same failure remains at sf, -40 C, 5.25 V (2.61 V peak, 2.33 V steady), where the cascode PMOS of the DC branch has too little gate drive. Wider branch devices (2.66 V) and both changes together (2.70 V) did not mend it, and it stands in signoff/pending.
+
+Loop crossing low on the damped filter
+--------------------------------------
+
+The power stage acts as a source resistance between the duty and LX's cycle average. It reads 3.4 to 5.0 Ohm at tt, 4.1 to 5.5 Ohm at fast and 5.8 to 7.0 Ohm at slow with 50 mA (scratch copies of the loop testbench with 16 mV tones, 2026-12-21), about 1.4 Ohm of stack conduction and the rest from edge timing that moves with the inductor current. That damps the LC to a Q of 0.3 to 0.6, where the plan counted on 1.8, so the filter acts as two real poles near 5 MHz. With the network's zeros at 2.5 MHz the loop was almost flat from 1.5 to 10 MHz and crossed at 1.1 to 2 MHz in the converter. On the AC testbench with the stage's resistance in series, a network with 7.5 dB more mid-band gain (C2 2.3 pF) crossed anywhere from 2.3 MHz at fast to 13.4 MHz at slow, because a flat response puts the crossing wherever the gain happens to cross. Both zeros now sit on the filter's pole at 5 MHz (C2 0.7 pF, R2 45.5 kOhm, C3 0.28 pF, R3 14.3 kOhm, C1 58 fF, poles kept at 40 and 60 MHz), so the loop falls at about 20 dB a decade through its crossover. The AC testbench (benches/blocks/error_amp_loop_ac.sp) now takes the modulator's gain from the corner's ramp slope and puts the measured source resistance in series with the LC. At tt it reads 8.30 MHz and 65.2 degrees with 3.4 Ohm and 5.84 MHz and 77.2 degrees with 5.0 Ohm, and at every crossing of make crossed at least 49.5 degrees (ff with high resistance and capacitance, 12.9 MHz). The lighter load of the 45.5 kOhm R2 also lifts the amplifier's gain-bandwidth into the network from about 67 MHz to 204 to 275 MHz.
+
+On the switching converter the loop testbench reads 7.33 MHz and 71.3 degrees at tt, 5.53 MHz and 68.8 degrees at fast and 3.92 MHz and 71.6 degrees at slow with 50 mA, and 7.17 MHz and 73.9 degrees at tt with 100 mA (signoff sim of each, 2026-12-21). load_step reads 61 mV and 0.08 us at tt and 80 mV and 0.18 us at slow with 4.75 V, against 99 mV and 0.38 us and 152 mV and 0.70 us before. At slow the stage's 5.8 to 7.0 Ohm leaves the crossing below 5 MHz. A C2 of 0.6 pF would add about 1.3 dB there but left 39.2 degrees at ff with high resistance and capacitance on the AC testbench, and 0.56 pF 35.0 degrees, so the network stays as it is and the slow crossing stands in signoff/pending.
+
+Switching ripple in the loop fit
+--------------------------------
+
+The loop measurement fitted the tones together with an offset and a straight line to the raw waves. A 100 MHz ripple is orthogonal to every tone over whole periods but not to the line, and the line passes it on to the tones, the lowest most. 20 mV of ripple moved a known loop by 0.6 dB, and on the converter at slow a raw fit of LX with no tones read 373 mV at 2 MHz, against 3 mV from cycle averages. Each wave is now averaged over one clock period before the fit. The output and the injection pass the same average, so their ratio is unchanged. The sense-to-amplifier stage that read more gain and less lag at 1 to 2 MHz than the AC testbench was fitted the same raw way from the amplifier's output, which also carries switching ripple. At slow a raw fit of that stage read 0.85 dB and -35 degrees at 2 MHz, against 0.04 dB and -24 degrees from cycle averages, so the ripple is the likely cause, though the earlier 1 MHz runs were not kept to show it. The tones now run from 2 to 12 MHz in steps of 2 MHz over a 0.5 us window, which halves the run.
+
+Loop tones under the rails' ringing at slow
+-------------------------------------------
+
+With 8 mV tones the output's response at slow was 4 to 10 mV, and a run of the same deck without tones carried 0.5 to 1.7 mV at the tone frequencies from the rails' ringing (VM2 7 to 8 mV at 4 and 6 MHz). The margin then read 57.4 degrees at 3.46 MHz. The tones are now 16 mV. At slow they read 71.6 degrees at 3.92 MHz, and they moved tt and fast by less than 0.3 MHz and 2.5 degrees (loop, 2026-12-21).
