@@ -12,10 +12,8 @@ rdcr lout_dcr vout 42m
 cout vout cout_esr 16n
 rcout cout_esr 0 110m
 
-* reference through 1 kohm, grounded from 5 ns by refon=0
-* the operating point is always solved with the reference up: with REF at 0 newton iteration found no
-* power-down state at tt, and the one that gmin stepping reached held VM1 at 3.5 v
-vref ref_source 0 pwl(0 {vref} 5n {vref} 5.2n {vref*refon})
+* reference through 1 kohm, grounded by refon=0
+vref ref_source 0 {vref*refon}
 rref ref_source ref 1k
 
 * 100 mhz clock through 50 ohm with 200 ps edges

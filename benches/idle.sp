@@ -1,7 +1,7 @@
-idle: enabled at zero duty with REF grounded, current from the supply
+idle: enabled at zero duty with the output sense held above regulation, current from the supply
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/tavstack.sp
-.param vdd=5.0 vio=1.8 vref=0.9 refon=0
+.param vdd=5.0 vio=1.8 vref=0.9 refon=1
 
 * 100 ps clock-to-output ahead of the bridges' edge; much less and the cosimulation reports time reversals
 .model sequencer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_off.vvp"] delay=100p
@@ -9,7 +9,9 @@ idle: enabled at zero duty with REF grounded, current from the supply
 
 ven en_source 0 pwl(0 0 10n 0 10.2n {vio})
 ren en_source en 1k
-vsense sense vout 0
+* the sense pin 0.2 v above regulation, so the amplifier holds the duty at zero whatever its offset. with REF
+* grounded instead, the amplifier's output rose to the ramp floor once released and the bridge switched
+vsense sense 0 2.0
 vload vout load 0
 rload load 0 36
 

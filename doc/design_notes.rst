@@ -621,7 +621,7 @@ Power-down operating point at every corner
 
 wakeup at tt with 5.0 V and at slow with 4.75 V had no DC starting point. A deck that stops after the operating point reproduces both in 9 to 15 s. The missing guesses were the latch nodes of the gate drive's two level shifters, which hold their state only through their DC branches. With the same nodesets as the holder enables' shifters (input low), Newton iteration converges at both points without gmin or source stepping (scratch operating points, 2026-12-21). Without them, gmin stepping at slow settled in a second DC state with VM1 at 3.1 V and the middle and top domains at 0.8 V each, in which the collapsed middle domain makes the VM1 holder's enable read high and the enabled holder keeps the domain collapsed. A 2 ms transient operating point of the same deck settles near the intended state (VM1 1.595 V, VM2 3.091 V), which the nodesets now reach directly. Two other remedies were tried first. Nodesets on the ramp's bottom node alone mended tt but not slow. A 1 TOhm shunt from every node (rshunt) made Newton iteration or gmin stepping converge at both points, but at slow it reached the second state, and the wake-up then started with VM1 at 2.5 V and did not settle within 3.4 us. The nodesets are now in one include, benches/powered_down.sp, for powerdown, wakeup and idle.
 
-The idle testbench grounds REF. With REF at 0 V no nodeset set was found that brings Newton iteration to the power-down state, and gmin stepping reached one with VM1 at 3.5 V. The board's reference is therefore up at the operating point and falls to 0 V at 5 ns, before EN rises, which leaves the power-down state unchanged. The idle testbench now starts from the DC solution and refuses ngspice's transient fallback like the others. It reads 0.665 mA at tt (signoff sim, 2026-12-21), against 0.92 mA from the transient operating point of the earlier runs. wakeup reads 2.16 us with no overshoot at tt and 5.0 V and 2.49 us with no overshoot at slow and 4.75 V (signoff sim of each, 2026-12-21).
+The idle testbench grounded REF to hold the duty at zero. With REF at 0 V no nodeset set was found that brings Newton iteration to the power-down state, and gmin stepping reached one with VM1 at 3.5 V. With the faster network of the next entries, the amplifier's output also rose to the ramp floor once released, and the bridge switched 11 times in the last 0.5 us (idle at tt in a whole sign-off run, 2026-12-21). REF now stays at 0.9 V, and the sense pin is held at 2.0 V, above regulation, so the amplifier holds the duty at zero whatever its offset while the controller runs at its own operating point, ramp current included. The idle testbench starts from the DC solution and refuses ngspice's transient fallback like the others. It reads 0.720 mA at tt (signoff sim, 2026-12-21), against 0.92 mA from the transient operating point and grounded REF of the earlier runs. wakeup reads 2.16 us with no overshoot at tt and 5.0 V and 2.49 us with no overshoot at slow and 4.75 V (signoff sim of each, 2026-12-21).
 
 Where the power goes at 100 mA
 ------------------------------
