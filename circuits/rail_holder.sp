@@ -12,22 +12,23 @@ Xuppb up_pbias up_pbias hi hi sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 a
 
 * source amplifier, folded cascode
 * the rail is this amplifier's own ground, so the lvt pair works with its gates at the bottom of the domain
-Xuptail up_tail up_pbias hi hi sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.01812 nrs=0.01812 $ 4x, 40 ua
+Xuptail up_tail up_pbias hi hi sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0.00906 nrs=0.00906 $ 8x, 80 ua
 Xupina up_fold_a refn up_tail hi sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0.003625 nrs=0.003625 $ weak inversion at 20 ua
 Xupinb up_fold_b mid up_tail hi sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0.003625 nrs=0.003625 $ as xupina
-Xupska up_fold_a up_nbias mid mid sky130_fd_pr__nfet_01v8 w=18 l=1 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16 nrd=0.01611 nrs=0.01611 $ 4.5x, above the whole tail
-Xupskb up_fold_b up_nbias mid mid sky130_fd_pr__nfet_01v8 w=18 l=1 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16 nrd=0.01611 nrs=0.01611 $ as xupska
+Xupska up_fold_a up_nbias mid mid sky130_fd_pr__nfet_01v8 w=36 l=1 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74 nrd=0.00806 nrs=0.00806 $ 9x, above the whole tail
+Xupskb up_fold_b up_nbias mid mid sky130_fd_pr__nfet_01v8 w=36 l=1 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74 nrd=0.00806 nrs=0.00806 $ as xupska
 Xupcga up_mirror up_cascode up_fold_a mid sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 $ long enough to hold the fold nodes level
 Xupcgb gn up_cascode up_fold_b mid sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 $ as xupcga
 Xupmd up_mirror up_mirror hi hi sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.01812 nrs=0.01812 $ 2 um: gn swings 0.6 v against the diode
 Xupmo gn up_mirror hi hi sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.01812 nrs=0.01812 $ as xupmd
 
 * source follower
-* the amplifier's output current lands in a diode that is one finger of the follower,
-* so the follower carries 1300 to 1700 times that current whatever its gate voltage
-Xdrive gn gn mid mid sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
-* 400 um in 0.5 um fingers: 5 ma at about 0.8 v
-Xsrc hi gn mid mid sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=800 ad=58 as=58.145 pd=632 ps=633.58 nrd=0.000725 nrs=0.000725
+* the amplifier's output current lands in a diode of the follower's finger width, so the follower's current follows it
+* the gate pole is the diode's transconductance over the follower's gate capacitance and falls with the current,
+* so the follower is kept small and the diode 0.25 um long, which passes more than a 0.15 um finger and lowers the ratio
+Xdrive gn gn mid mid sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+* 200 um in 0.5 um fingers: 7 ma with the gate 0.6 v below the domain top at slow
+Xsrc hi gn mid mid sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=400 ad=29 as=29.145 pd=316 ps=317.58 nrd=0.00145 nrs=0.00145
 
 * source side off
 Xupinvp up_off en_up hi hi sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
@@ -44,21 +45,21 @@ Xdnnb down_nbias down_nbias lo lo sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 a
 * sink amplifier, current-mirror ota
 * the folded cascode's output stops a threshold short of the rail, where a fast-corner pfet still passes milliamperes,
 * so this side mirrors its loads and pulls gp all the way to the rail
-Xdntail down_tail down_nbias lo lo sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd=0.009062 nrs=0.009062 $ 8x, 80 ua
+Xdntail down_tail down_nbias lo lo sky130_fd_pr__nfet_01v8 w=48 l=1 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 nrd=0.00604 nrs=0.00604 $ 12x, 120 ua
 Xdnina down_load_a refp down_tail lo sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 $ long, so its vgs leaves 0.3 v of drain room under the loads
 Xdninb down_load_b mid down_tail lo sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 $ as xdnina
 Xdnloa down_load_a down_load_a mid mid sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16 nrd=0.003625 nrs=0.003625 $ weak inversion, leaves the pair its drop
 Xdnlob down_load_b down_load_b mid mid sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16 nrd=0.003625 nrs=0.003625 $ as xdnloa
 Xdnma gp down_load_a mid mid sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16 nrd=0.003625 nrs=0.003625 $ 1:1
 Xdnmb down_mirror down_load_b mid mid sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16 nrd=0.003625 nrs=0.003625 $ 1:1
-Xdnmd down_mirror down_mirror lo lo sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 $ 2 um: gp swings 0.8 v against the diode
-Xdnmo gp down_mirror lo lo sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 $ as xdnmd
+Xdnmd down_mirror down_mirror lo lo sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.01812 nrs=0.01812 $ 16/1: the 8/2 mirror left gp no room at 7 ma and slow
+Xdnmo gp down_mirror lo lo sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.01812 nrs=0.01812 $ as xdnmd
 
 * sink follower
 * regular vt: the lvt follower passed 0.1 ma with gp 0.2 v from the rail
 Xdp gp gp mid mid sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 nrd=0.232 nrs=0.232 $ one finger of xsnk
-* 400 um in 1.25 um fingers: 5 ma at about 0.85 v, small enough for the gp pole to clear the loop at the fast corner
-Xsnk foot gp mid mid sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=320 ad=58 as=58.3625 pd=492.8 ps=494.34 nrd=0.000725 nrs=0.000725
+* 300 um in 1.25 um fingers: small enough for the gp pole to clear the loop at 1 ma, large enough for 7 ma within gp's swing
+Xsnk foot gp mid mid sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=240 ad=43.5 as=43.8625 pd=369.6 ps=371.14 nrd=0.000967 nrs=0.000967
 * 1 mm footer: the follower leaks tens of microamperes at vgs 0 at the fast corner
 Xfoot foot en_dn lo lo sky130_fd_pr__nfet_01v8 w=1000 l=0.15 nf=200 ad=145 as=146.45 pd=1058 ps=1068.58 nrd=0.00029 nrs=0.00029
 

@@ -38,7 +38,7 @@ set num_threads=1
 * crossing and phase margin per holder and load; a negative load leaves the rail through the source follower
 * newton iteration found states with a rail collapsed under load, so every point starts from the transient operating point
 foreach hold 1 2
-  foreach load -4m -1m -0.3m 0 0.3m 1m 4m
+  foreach load -7m -4m -1m -0.3m 0 0.3m 1m 4m 7m
     if $hold = 1
       alterparam drive1=1
       alterparam drive2=0
@@ -62,10 +62,12 @@ foreach hold 1 2
     let gain_db = db(loop)
     let phase = 180/pi*cph(loop)
     echo "holder $hold, load $load"
+    let low_gain_db = gain_db[0]
+    print low_gain_db
     meas ac crossing when gain_db=0 fall=1
     meas ac phase_at find phase at=crossing
     let margin = 180+phase_at
-    print gain_db[0] margin
+    print margin
   end
 end
 .endc

@@ -26,9 +26,9 @@ ren_mid1 en_mid1_s en_mid1 1k
 ven_bot en_bot_s 0 {enable*vdd/3}
 ren_bot en_bot_s en_bot 1k
 
-* 5 ma into and out of vm2, then vm1, 1.5 us each
-iload2 0 vm2 pwl(0 0 1.5u 0 1.51u 5m 3u 5m 3.01u -5m 4.5u -5m 4.51u 0)
-iload1 0 vm1 pwl(0 0 6u 0 6.01u 5m 7.5u 5m 7.51u -5m 9u -5m 9.01u 0)
+* 7 ma into and out of vm2, then vm1, 1.5 us each
+iload2 0 vm2 pwl(0 0 1.5u 0 1.51u 7m 3u 7m 3.01u -7m 4.5u -7m 4.51u 0)
+iload1 0 vm1 pwl(0 0 6u 0 6.01u 7m 7.5u 7m 7.51u -7m 9u -7m 9.01u 0)
 
 .control
 set num_threads=1
