@@ -28,9 +28,10 @@ vdrive2p hold2p ref2p dc 0 ac {drive2}
 vdrive1n hold1n ref1n dc 0 ac {drive1}
 vdrive1p hold1p ref1p dc 0 ac {drive1}
 
-* domain loads, switched in once the domain is up so that the transient operating point starts the holders first
-bload1 0 vm1 i = {load1}*min(max((v(vm1)-1)*5, 0), 1)
-bload2 0 vm2 i = {load2}*min(max((v(vm2)-v(vm1)-1)*5, 0), 1)
+* domain loads, switched in once the rail's domain and the domain above are up, so that the transient operating point starts the holders first
+* with the domain above still starved, 4 ma out of vm1 at tt held both rails low
+bload1 0 vm1 i = {load1}*min(max((v(vm1)-1)*5, 0), 1)*min(max((v(vm2)-v(vm1)-1)*5, 0), 1)
+bload2 0 vm2 i = {load2}*min(max((v(vm2)-v(vm1)-1)*5, 0), 1)*min(max((v(vin)-v(vm2)-1)*5, 0), 1)
 
 .control
 set num_threads=1
