@@ -12,11 +12,11 @@ Xuppb up_pbias up_pbias hi hi sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 a
 
 * source amplifier, folded cascode
 * the rail is this amplifier's own ground, so the lvt pair works with its gates at the bottom of the domain
-Xuptail up_tail up_pbias hi hi sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0.00906 nrs=0.00906 $ 8x, 80 ua
+Xuptail up_tail up_pbias hi hi sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 nrd=0.00604 nrs=0.00604 $ 12x, 120 ua: the diode needs up to 35 ua at 7 ma
 Xupina up_fold_a refn up_tail hi sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0.003625 nrs=0.003625 $ weak inversion at 20 ua
 Xupinb up_fold_b mid up_tail hi sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0.003625 nrs=0.003625 $ as xupina
-Xupska up_fold_a up_nbias mid mid sky130_fd_pr__nfet_01v8 w=36 l=1 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74 nrd=0.00806 nrs=0.00806 $ 9x, above the whole tail
-Xupskb up_fold_b up_nbias mid mid sky130_fd_pr__nfet_01v8 w=36 l=1 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74 nrd=0.00806 nrs=0.00806 $ as xupska
+Xupska up_fold_a up_nbias mid mid sky130_fd_pr__nfet_01v8 w=52 l=1 nf=4 ad=7.54 as=11.31 pd=53.16 ps=79.74 nrd=0.00558 nrs=0.00558 $ 13x, above the whole tail
+Xupskb up_fold_b up_nbias mid mid sky130_fd_pr__nfet_01v8 w=52 l=1 nf=4 ad=7.54 as=11.31 pd=53.16 ps=79.74 nrd=0.00558 nrs=0.00558 $ as xupska
 Xupcga up_mirror up_cascode up_fold_a mid sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 $ long enough to hold the fold nodes level
 Xupcgb gn up_cascode up_fold_b mid sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 $ as xupcga
 Xupmd up_mirror up_mirror hi hi sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.01812 nrs=0.01812 $ 2 um: gn swings 0.6 v against the diode
@@ -27,8 +27,8 @@ Xupmo gn up_mirror hi hi sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.
 * the gate pole is the diode's transconductance over the follower's gate capacitance and falls with the current,
 * so the follower is kept small and the diode 0.25 um long, which passes more than a 0.15 um finger and lowers the ratio
 Xdrive gn gn mid mid sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
-* 200 um in 0.5 um fingers: 7 ma with the gate 0.6 v below the domain top at slow
-Xsrc hi gn mid mid sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=400 ad=29 as=29.145 pd=316 ps=317.58 nrd=0.00145 nrs=0.00145
+* 140 um in 0.5 um fingers: 7 ma within the gate's swing at slow
+Xsrc hi gn mid mid sky130_fd_pr__nfet_01v8 w=140 l=0.15 nf=280 ad=20.3 as=20.445 pd=221.2 ps=222.78 nrd=0.00207 nrs=0.00207
 
 * source side off
 Xupinvp up_off en_up hi hi sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
