@@ -17,8 +17,8 @@ Xupina up_fold_a refn up_tail hi sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=8 ad
 Xupinb up_fold_b mid up_tail hi sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0.003625 nrs=0.003625 $ as xupina
 Xupska up_fold_a up_nbias mid mid sky130_fd_pr__nfet_01v8 w=52 l=1 nf=4 ad=7.54 as=11.31 pd=53.16 ps=79.74 nrd=0.00558 nrs=0.00558 $ 13x, above the whole tail
 Xupskb up_fold_b up_nbias mid mid sky130_fd_pr__nfet_01v8 w=52 l=1 nf=4 ad=7.54 as=11.31 pd=53.16 ps=79.74 nrd=0.00558 nrs=0.00558 $ as xupska
-Xupcga up_mirror up_cascode up_fold_a mid sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 $ long enough to hold the fold nodes level
-Xupcgb gn up_cascode up_fold_b mid sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 $ as xupcga
+Xupcga up_mirror up_cascode up_fold_a mid sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.0181 nrs=0.0181 $ long enough to hold the fold nodes level, wide enough to leave the sinks 0.2 v at 7 ma
+Xupcgb gn up_cascode up_fold_b mid sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.0181 nrs=0.0181 $ as xupcga
 Xupmd up_mirror up_mirror hi hi sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.01812 nrs=0.01812 $ 2 um: gn swings 0.6 v against the diode
 Xupmo gn up_mirror hi hi sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.01812 nrs=0.01812 $ as xupmd
 
@@ -58,8 +58,8 @@ Xdnmo gp down_mirror lo lo sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64
 * sink follower
 * regular vt: the lvt follower passed 0.1 ma with gp 0.2 v from the rail
 Xdp gp gp mid mid sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 nrd=0.232 nrs=0.232 $ one finger of xsnk
-* 300 um in 1.25 um fingers: small enough for the gp pole to clear the loop at 1 ma, large enough for 7 ma within gp's swing
-Xsnk foot gp mid mid sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=240 ad=43.5 as=43.8625 pd=369.6 ps=371.14 nrd=0.000967 nrs=0.000967
+* 270 um in 1.25 um fingers: small enough for the gp pole to clear the loop at 1 ma into the rail
+Xsnk foot gp mid mid sky130_fd_pr__pfet_01v8 w=270 l=0.15 nf=216 ad=39.15 as=39.5125 pd=332.64 ps=334.18 nrd=0.00107 nrs=0.00107
 * 1 mm footer: the follower leaks tens of microamperes at vgs 0 at the fast corner
 Xfoot foot en_dn lo lo sky130_fd_pr__nfet_01v8 w=1000 l=0.15 nf=200 ad=145 as=146.45 pd=1058 ps=1068.58 nrd=0.00029 nrs=0.00029
 

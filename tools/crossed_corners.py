@@ -78,7 +78,7 @@ STRESS_STEADY = 1.98
 BENCHES = {
     "ladder_holder_load": Bench(
         "ladder and rail holders", "vdd",
-        [Check(name, -40, 40, "rail error row, +-40 mV with 5 mA into or out of a rail")
+        [Check(name, -40, 40, "rail error row, +-40 mV with 7 mA into or out of a rail")
          for name in ("top_mv", "middle_mv", "bottom_mv")],
         shown=("iin_ua",)),
     "controller_wakeup_tran": Bench(
