@@ -12,8 +12,8 @@ Xuppb up_pbias up_pbias hi hi sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 a
 
 * source amplifier, folded cascode
 * the rail is this amplifier's own ground, so the lvt pair works with its gates at the bottom of the domain
-Xuptail up_tail up_pbias hi hi sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 nrd=0.00604 nrs=0.00604 $ 12x, 120 ua: the diode needs up to 35 ua at 7 ma
-Xupina up_fold_a refn up_tail hi sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0.003625 nrs=0.003625 $ weak inversion at 20 ua
+Xuptail up_tail up_pbias hi hi sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 nrd=0.00604 nrs=0.00604 $ 12x, 120 ua: the diode takes about 20 ua at 7 ma
+Xupina up_fold_a refn up_tail hi sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0.003625 nrs=0.003625 $ weak inversion at 60 ua
 Xupinb up_fold_b mid up_tail hi sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0.003625 nrs=0.003625 $ as xupina
 Xupska up_fold_a up_nbias mid mid sky130_fd_pr__nfet_01v8 w=52 l=1 nf=4 ad=7.54 as=11.31 pd=53.16 ps=79.74 nrd=0.00558 nrs=0.00558 $ 13x, above the whole tail
 Xupskb up_fold_b up_nbias mid mid sky130_fd_pr__nfet_01v8 w=52 l=1 nf=4 ad=7.54 as=11.31 pd=53.16 ps=79.74 nrd=0.00558 nrs=0.00558 $ as xupska
