@@ -12,11 +12,11 @@ Xuppb up_pbias up_pbias hi hi sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 a
 
 * source amplifier, folded cascode
 * the rail is this amplifier's own ground, so the lvt pair works with its gates at the bottom of the domain
-Xuptail up_tail up_pbias hi hi sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 nrd=0.00604 nrs=0.00604 $ 12x, 120 ua: the diode takes about 20 ua at 7 ma
-Xupina up_fold_a refn up_tail hi sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0.003625 nrs=0.003625 $ weak inversion at 60 ua
+Xuptail up_tail up_pbias hi hi sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 nrd=0.00453 nrs=0.00453 $ 16x, 160 ua: the diode takes about 20 ua at 7 ma
+Xupina up_fold_a refn up_tail hi sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0.003625 nrs=0.003625 $ weak inversion at 80 ua
 Xupinb up_fold_b mid up_tail hi sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0.003625 nrs=0.003625 $ as xupina
-Xupska up_fold_a up_nbias mid mid sky130_fd_pr__nfet_01v8 w=52 l=1 nf=4 ad=7.54 as=11.31 pd=53.16 ps=79.74 nrd=0.00558 nrs=0.00558 $ 13x, above the whole tail
-Xupskb up_fold_b up_nbias mid mid sky130_fd_pr__nfet_01v8 w=52 l=1 nf=4 ad=7.54 as=11.31 pd=53.16 ps=79.74 nrd=0.00558 nrs=0.00558 $ as xupska
+Xupska up_fold_a up_nbias mid mid sky130_fd_pr__nfet_01v8 w=68 l=1 nf=4 ad=9.86 as=14.79 pd=69.16 ps=103.74 nrd=0.00426 nrs=0.00426 $ 17x, above the whole tail
+Xupskb up_fold_b up_nbias mid mid sky130_fd_pr__nfet_01v8 w=68 l=1 nf=4 ad=9.86 as=14.79 pd=69.16 ps=103.74 nrd=0.00426 nrs=0.00426 $ as xupska
 Xupcga up_mirror up_cascode up_fold_a mid sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.0181 nrs=0.0181 $ long enough to hold the fold nodes level, wide enough to leave the sinks 0.2 v at 7 ma
 Xupcgb gn up_cascode up_fold_b mid sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.0181 nrs=0.0181 $ as xupcga
 Xupmd up_mirror up_mirror hi hi sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.01812 nrs=0.01812 $ 2 um: gn swings 0.6 v against the diode
