@@ -28,9 +28,10 @@ vdrive2p hold2p ref2p dc 0 ac {drive2}
 vdrive1n hold1n ref1n dc 0 ac {drive1}
 vdrive1p hold1p ref1p dc 0 ac {drive1}
 
-* domain loads, switched in once the domain is up so that the transient operating point starts the holders first
-bload1 0 vm1 i = {load1}*min(max((v(vm1)-1)*5, 0), 1)
-bload2 0 vm2 i = {load2}*min(max((v(vm2)-v(vm1)-1)*5, 0), 1)
+* domain loads, switched in once the rail's domain and the domain above are up, so that the transient operating point starts the holders first
+* with the domain above still starved, 4 ma out of vm1 at tt held both rails low
+bload1 0 vm1 i = {load1}*min(max((v(vm1)-1)*5, 0), 1)*min(max((v(vm2)-v(vm1)-1)*5, 0), 1)
+bload2 0 vm2 i = {load2}*min(max((v(vm2)-v(vm1)-1)*5, 0), 1)*min(max((v(vin)-v(vm2)-1)*5, 0), 1)
 
 .control
 set num_threads=1
@@ -38,7 +39,7 @@ set num_threads=1
 * crossing and phase margin per holder and load; a negative load leaves the rail through the source follower
 * newton iteration found states with a rail collapsed under load, so every point starts from the transient operating point
 foreach hold 1 2
-  foreach load -4m -1m -0.3m 0 0.3m 1m 4m
+  foreach load -7m -4m -1m -0.3m 0 0.3m 1m 4m 7m
     if $hold = 1
       alterparam drive1=1
       alterparam drive2=0
@@ -62,10 +63,12 @@ foreach hold 1 2
     let gain_db = db(loop)
     let phase = 180/pi*cph(loop)
     echo "holder $hold, load $load"
+    let low_gain_db = gain_db[0]
+    print low_gain_db
     meas ac crossing when gain_db=0 fall=1
     meas ac phase_at find phase at=crossing
     let margin = 180+phase_at
-    print gain_db[0] margin
+    print margin
   end
 end
 .endc
