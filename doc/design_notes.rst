@@ -673,3 +673,12 @@ Loop tones under the rails' ringing at slow
 -------------------------------------------
 
 With 8 mV tones the output's response at slow was 4 to 10 mV, and a run of the same deck without tones carried 0.5 to 1.7 mV at the tone frequencies from the rails' ringing (VM2 7 to 8 mV at 4 and 6 MHz). The margin then read 57.4 degrees at 3.46 MHz. The tones are now 16 mV. At slow they read 71.6 degrees at 3.92 MHz, and they moved tt and fast by less than 0.3 MHz and 2.5 degrees (loop, 2026-12-21).
+
+Rail holders with margin over their whole current range
+-------------------------------------------------------
+
+The follower's gate pole is the diode's transconductance over the follower's gate capacitance, so it falls with the follower's current, while the loop's crossing is set by the amplifier's transconductance times the mirror ratio and does not fall. Both the ratio and the gate capacitance grow with the follower's width, so the gate pole rises with the square of a width reduction. The source follower is now 140 um with a 0.25 um long diode, and the sink follower 270 um, with the amplifier currents raised to make up the loop gain (source tail 160 uA, fold sinks 170 uA, fold cascodes 16 um, sink tail 120 uA, sink output mirror 16/1). At tt the mirror ratio is about 336 on the source side and 322 on the sink side. holder_loop_ac now steps each rail's load from 7 mA out to 7 mA in, switched in once its own domain and the one above are up, because at tt with 4 and 7 mA out of VM1 the transient operating point otherwise settled with the middle domain's amplifiers starved. The lowest margin over every load is 48.9 degrees at tt (1 mA into VM2), 66.2 degrees at slow and 4.75 V, 58.8 degrees at slow and 5.25 V and 54.5 degrees at fast, and the lowest on a source side 61.4 degrees, against 2.6 degrees at tt before (holder_loop_ac, 2026-12-21). holder_step shows no growing ringing at any of the four points, and every step is back within 2 mV within 301 ns except VM1 from 1 to 0.3 mA out at slow and 5.25 V (650 ns), a smooth rise across the dead band. In the converter at slow, 4.75 V and 100 mA the rails moved 0.2 mV across the steady window, against a ringing of about 10 mV with a period near 0.1 us before, and the loop testbench at slow no longer loses its figure to VM2 (1.0 mV across the window).
+
+Two faults were met on the way. A weak-inversion sink pair (80/0.5) left itself 0.08 V between drain and source at ss, -40 C and 7 mA, because its gates sit at the top of the domain, so the long pair is kept, and the 8/2 output mirror left gp only 0.35 V above the domain's bottom at 7 mA, so it is now 16/1. With 130 uA folds the fold nodes sat 0.14 to 0.19 V above the rail at ff, 85 C and 4.75 V, and the wider fold cascodes moved VM1's error with 7 mA out of it from 46.9 to 40.8 mV.
+
+The price is in the sink side's error and in current. ladder_holder_load now steps 7 mA into and out of each rail. Every case with current out of a rail stays within 40 mV, but 7 mA into a rail leaves -40.8 and -49.7 mV at tt, -58.5 and -64.9 mV at slow and 4.75 V, -45.4 and -53.9 mV at slow and 5.25 V and -40.1 mV at fast (into VM2 and into VM1), against -32.6 to -51.3 mV before. The holders draw 591 uA from VIN at tt and 982 uA at fast with no load, against 274 and 752 uA before. Three other sink sides were tried (a weak-inversion pair at 120 uA with a 400 um follower, 13.7 degrees at tt; the same with larger loads and mirror and a two-finger diode at 180 uA, 22.5 degrees at tt; the same with 320/1 loads and a 220 um follower, 45.2 degrees at tt but 37.2 degrees at fast and -52.7 mV at slow), and none is kept. At fast the followers still conduct against each other, because at zero load VM2 sits 16.6 mV below the sink's tap but the sink amplifier's output stops 0.28 V below the rail, so the sink follower passes 250 uA. A 32/2 output mirror (998 uA) and 160/2 loads (826 uA, but 18.1 and 22.2 degrees) did not mend it, and cascoded mirrors were not tried, because gp needs its swing down to 0.35 V above the domain's bottom at slow.
