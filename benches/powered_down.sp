@@ -16,8 +16,8 @@
 * state with vm1 at 3.1 v and the middle domain at 0.8 v
 .nodeset v(xdut.xgd.xshift_mid.a)={2*vdd/3} v(xdut.xgd.xshift_mid.b)={vdd/3} v(xdut.xgd.xshift_top.a)={vdd} v(xdut.xgd.xshift_top.b)={2*vdd/3}
 
-* the sequencer's output inverters with every enable low; the cosimulated logic's outputs read undefined until its
-* first event, and without these newton iteration failed at tt with 5.25 v once the holders were resized
+* the sequencer's output inverters with every enable low; without them newton iteration failed at tt with 5.25 v
+* once the holders were resized
 .nodeset v(xdut.xseq.clk_en_n)={vdd/3} v(xdut.xseq.bias_n)={vdd/3} v(xdut.xseq.ea_n)={vdd/3} v(xdut.xseq.drv_n)={vdd/3}
 .nodeset v(xdut.xseq.ss_n)={vdd/3} v(xdut.xseq.pgood_n)={vdd/3} v(xdut.xseq.load)={vdd/3}
 
