@@ -456,6 +456,8 @@ Near their limits, though passing, are the middle domain's error of -38.4 mV at 
 
 The kit's skew corners sf and fs were run once at 27 C and 5.0 V (`python3 tools/crossed_corners.py --crossing sf --crossing fs`, 2026-12-21), although no locked corner asks for them. At sf the holder-enable path of the level shifters starts with its top output high and stays at 4.99 V with the input low until the first falling input edge, and the shifters reach 2.60 V peak and 2.30 V steady across a PMOS drain and source. The gate drive's top shifter peaks at 2.44 V there. At fs the wake-up overshoots by 13.3 %. The comparator's delays at sf and fs match tt's, and every other block passed. These rows are in signoff/pending as well.
 
+The crossings were run again with the sign-off's ngspice settings, after the loop network, the holders and the level shifters had changed (`make crossed` and `python3 tools/crossed_corners.py --crossing sf --crossing fs` of 2026-12-21 on the circuits of commit 1330329, the crossings' 72 runs in 4.2 minutes on two cores). The comparator now gives figures at the ff crossings (0.60 to 0.91 ns) and still misses the plan's 0.6 ns at every crossing (0.86 to 1.14 ns at the ss ones). The controller's wake-up passes at ff with 4.75 V and at ff with -40 C, and overshoots by 5.11 % at ff with high resistance and capacitance and by 15.35 % at fs. The reset releases at 0.681 and 0.686 V at the two ff crossings at 85 C. The level shifters and the gate drive pass at sf and every other crossing. The holders' load testbench now steps 7 mA into each rail and reads -42.6 to -63.8 mV at every crossing. Every other block passes. These failures stand in signoff/pending.
+
 Sign-off cost, second pass
 --------------------------
 

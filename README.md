@@ -15,88 +15,88 @@ tavstack is a hard-macro synchronous buck converter for SKY130. It makes a 1.8 V
 
 ## Results
 
-The figures below are from the whole sign-off that `.ci/run` made on a clean clone on 2026-12-21 (commit 4f83953): `signoff run signoff/bridge.toml` (SIGNOFF PASS) and `signoff run signoff/tavstack.toml` (SIGNOFF OPEN). The converter's rows are judged on the schematic, because the converter's configuration does not yet take the extracted bridge (bridge_in_converter in signoff/pending), at the typical (tt, 5.0 V, 27 C), slow (ss, 4.75 V, -40 C, high resistance and capacitance) and fast (ff, 5.25 V, 85 C, low resistance and capacitance) corners. The worst value over the row's points is given with the point that set it. Rows that are not met are listed with their reasons in signoff/pending.
+The figures below are from the whole sign-off of the converter, `signoff run signoff/tavstack.toml`, run on commit 1330329 on 2026-12-21, which ended SIGNOFF FAIL only because five pending rows had become met; the pending list was then brought up to date. Every converter row is judged with the bridge extracted from its drawing (Magic's netlist with its fingers merged) and every other block as its schematic, at the typical (tt, 5.0 V, 27 C), slow (ss, 4.75 V, -40 C, high resistance and capacitance) and fast (ff, 5.25 V, 85 C, low resistance and capacitance) corners. The bridge's own row is judged on the extraction by `signoff run signoff/bridge.toml`. The worst value over the row's points is given with the point that set it. Rows that are not met are listed with their figures and reasons in signoff/pending.
 
-| row | limit | worst figure | where | status |
-|---|---|---|---|---|
-| function_tt (output, 50 mA) | 1.746 to 1.854 V | 1.785 V | tt, 5.0 V | met |
-| function | 1.746 to 1.854 V | 1.782 to 1.792 V | all corners | met |
-| function_mismatch (5 samples) | 1.746 to 1.854 V | 1.781 V | tt, sample 4 (1.781 to 1.792 V) | met |
-| regulation (5 and 100 mA, 4.75 and 5.25 V) | 1.746 to 1.854 V | 1.787 to 1.802 V | not measured at slow and at fast with 4.75 V and 100 mA | not met |
-| efficiency_100ma | at least 65 % | 66.8 % | fast, 5.0 V (75.3 % at tt) | met |
-| load_step_dip | at most 180 mV | 152 mV | slow (99 mV at tt) | met |
-| load_step_settle | at most 2 us | 0.70 us | slow (0.38 us at tt) | met |
-| idle_current | at most 1.5 mA | 0.92 mA | tt | met |
-| ripple (stretch) | at most 50 mV | 35.2 mV | slow, 5.25 V, 100 mA; not measured at slow and fast with 4.75 V | met where measured |
-| rail_error (the project's own row) | -40 to 40 mV | -22.8 mV | fast, 5.25 V, 100 mA; not measured at slow and fast with 4.75 V and 100 mA | not met |
-| stress_switching_steady | at most 1.98 V | 2.23 V | slow, 5.25 V, 5 mA (1.89 to 1.91 V at the other points) | not met |
-| stress_switching_peak | at most 2.2 V | 3.48 V | slow, 5.25 V, 100 mA (3.03 V at tt) | not met |
-| stress_mismatch | at most 2.2 V | 3.06 V | tt, sample 4 | not met |
-| stress_load_step | at most 2.2 V | 3.78 V | slow, 4.75 V; not measured at slow, 5.25 V | not met |
-| stress_wakeup | at most 2.2 V | 4.00 V | slow, 5.25 V | not met |
-| stress_sleep | at most 2.2 V | 3.51 V | slow, 5.25 V, 100 mA | not met |
-| stress_powerdown | at most 1.98 V | 1.94 V | fast, 5.25 V | met |
-| wakeup_settle | at most 3 us | 2.44 us | slow, 5.25 V; not measured at tt with 5.0 V and at slow with 4.75 V | not met |
-| wakeup_overshoot | at most 3 % | 0 % | every run measured; not measured at tt with 5.0 V and at slow with 4.75 V | not met |
-| powerdown_current | at most 30 uA | 26.3 uA | fast, 85 C (17.4 uA at tt, 14.6 uA at slow) | met |
-| loop_phase_margin | at least 45 degrees | 99.8 degrees | fast, crossing at 1.13 MHz (117.8 degrees at 2.03 MHz at tt); not measured at slow | not met |
-| bias_startup | at most 500 ns | 33 ns | slow | met |
-| restart_settle (the project's own row) | at most 3 us | 0.55 us | slow | met |
-| p_stack_resistance (signoff/bridge.toml, extracted bridge) | at most 2.5 ohm | 2.27 ohm | slow (2.01 ohm at tt) | met |
-| model_agreement, model_efficiency_20ma | | not built | | not met |
-| sequencer_bench, _reset, _routing, _slack_slow, _slack_fast | | not built | | not met |
+| row | limit | worst figure | where | netlist | status |
+|---|---|---|---|---|---|
+| function_tt (output, 50 mA) | 1.746 to 1.854 V | 1.790 V | tt, 5.0 V | extracted bridge | met |
+| function | 1.746 to 1.854 V | 1.7897 V | tt (1.7897 to 1.7904 V at every corner) | extracted bridge | met |
+| function_mismatch (5 samples) | 1.746 to 1.854 V | 1.785 V | tt, sample 1 (1.785 to 1.790 V) | extracted bridge | met |
+| regulation (5 and 100 mA, 4.75 and 5.25 V) | 1.746 to 1.854 V | 1.786 to 1.802 V | fast, 4.75 V, 100 mA and fast, 5.25 V, 5 mA | extracted bridge | met |
+| efficiency_100ma | at least 65 % | 71.3 % | slow, 5.0 V (72.5 % at tt, 72.7 % at fast) | extracted bridge | met |
+| load_step_dip | at most 180 mV | 93.5 mV | slow (68.9 mV at tt) | extracted bridge | met |
+| load_step_settle | at most 2 us | 0.21 us | slow (0.09 us at tt) | extracted bridge | met |
+| idle_current | at most 1.5 mA | 0.772 mA | tt | extracted bridge | met |
+| ripple (stretch) | at most 50 mV | 29.1 mV | slow, 5.25 V, 100 mA | extracted bridge | met |
+| rail_error (the project's own row) | -40 to 40 mV | -33.4 mV | fast, 4.75 V, 100 mA | extracted bridge | met |
+| stress_switching_steady | at most 1.98 V | 1.990 V | slow, 5.25 V, 5 mA (1.889 to 1.976 V at the other points) | extracted bridge | not met |
+| stress_switching_peak | at most 2.2 V | 3.278 V | slow, 5.25 V, 100 mA (2.920 V at tt) | extracted bridge | not met |
+| stress_mismatch | at most 2.2 V | 2.940 V | tt, sample 3 | extracted bridge | not met |
+| stress_load_step | at most 2.2 V | 3.394 V | slow, 5.25 V | extracted bridge | not met |
+| stress_wakeup | at most 2.2 V | 3.830 V | slow, 5.25 V | extracted bridge | not met |
+| stress_sleep | at most 2.2 V | 3.259 V | slow, 5.25 V, 100 mA | extracted bridge | not met |
+| stress_powerdown | at most 1.98 V | 1.926 V | tt, 5.25 V | extracted bridge | met |
+| wakeup_settle | at most 3 us | 2.40 us | slow (2.08 us at tt) | extracted bridge | met |
+| wakeup_overshoot | at most 3 % | 2.32 % | fast (0 % at tt and slow) | extracted bridge | met |
+| powerdown_current | at most 30 uA | 28.7 uA | fast, 85 C (17.8 uA at tt, 14.6 uA at slow) | extracted bridge | met |
+| loop_phase_margin | at least 45 degrees | 60.1 degrees | fast, crossing at 7.28 MHz (77.9 degrees at 6.12 MHz at tt, 81.1 at 3.64 MHz at slow) | extracted bridge | met |
+| bias_startup | at most 500 ns | 33 ns | slow | schematic (bias cell alone) | met |
+| restart_settle (the project's own row) | at most 3 us | 0.44 us | slow | extracted bridge | met |
+| p_stack_resistance (signoff/bridge.toml) | at most 2.5 ohm | see the bridge's run | | extracted bridge | met |
+| model_agreement, model_efficiency_20ma | | not built | | | not met |
+| sequencer_bench, _reset, _routing, _slack_slow, _slack_fast | | not built | | | not met |
 
-Efficiency at tt is 71.8 % at 50 mA and 75.3 % at 100 mA (5.0 V). At 5 mA it is 19 to 31 %, because the fixed gate-drive and holder losses dominate. The domains stay within 23 mV of a third of VIN while switching wherever measured. In the wake-up the bias is enabled 24 ns after EN, the drivers are released at 611 ns and the soft-start at 661 ns, at every corner. The stress rows are set by PC's drain-source on the forced rising edge, for which no remedy works yet (design notes, "Forced rising edge on the revised scheme").
+At tt, 5.0 V and 100 mA the converter loses 68.6 mW for 174.4 mW out, and the design notes ("Where the power goes at 100 mA") split it block by block: the P stack's forced rising edge about 19 mW, the two rail holders 16 mW, conduction 11 mW and the bridge's output stages 9 mW. The domains stay within 34 mV of a third of VIN while switching at every point. In the wake-up the bias is enabled 24 ns after EN, the drivers are released at 611 ns and the soft-start at 661 ns, at every corner. The stress rows are set by PC's drain-source on the forced rising edge, for which the gate law of the plan's second revision is not built yet (design notes, "Forced rising edge on the revised scheme").
 
-The settled-converter testbenches start from the regulated state (benches/regulated.sp) and run on until their windows have settled. A run's minutes below are its wall-clock time with eight runs sharing the eight cores of the machine, in the same whole run, as printed by the testbench (run_minutes) or, where its measurement failed, from the times of its deck and log. The converter's run took 390 minutes of user and 5 of system time on one core, 59 minutes on eight, and the bridge's 6 minutes of one core, 4 minutes on eight (401 in all).
+The settled-converter testbenches start from the regulated state (benches/regulated.sp) and run on until their windows have settled, and powerdown, wakeup and idle start from the DC power-down state (benches/powered_down.sp). A run's minutes below are its wall-clock time with eight runs sharing the eight cores of the machine, in the same whole run, as printed by the testbench (run_minutes). The converter's run took 72.7 minutes of user and 2.1 of system time on one core, 13.1 minutes on eight.
 
 | testbench | simulated | runs | minutes per run | minutes in all |
 |---|---|---|---|---|
-| steady | 0.4 to 1.2 us, until the 20-cycle window has settled | 28 | 2.0 to 8.1 | 140 |
-| wakeup | from power-down until the output has stayed in its band for 0.4 us, 3.4 us at most | 6 | 13.1 to 22.2 | 101 |
-| load_step | 0.25 to 1.5 us, then 1.2 us around the step | 6 | 9.0 to 20.0 | 70 |
-| loop | 0.25 to 1.5 us, then 1.1 us of tones | 3 | 8.8 to 12.6 | 31 |
-| sleep | 0.63 to 0.77 us, enable falling at 0.3 us | 6 | 4.0 to 5.9 | 30 |
-| wakeup_restart | 1.55 us, enable low from 0.3 to 0.5 us | 1 | 11.3 | 11 |
-| powerdown | operating point, then 2 us with the clock running | 6 | 1.1 to 1.4 | 7 |
-| idle | 1.5 us | 1 | 2.4 | 2 |
+| wakeup | from power-down until the output has stayed in its band for 0.4 us: 2.35 to 2.85 us | 6 | 2.4 to 4.0 | 19.3 |
+| steady | 0.4 to 0.6 us, until the 20-cycle window has settled | 28 | 0.45 to 1.05 | 18.5 |
+| load_step | 0.25 to 0.41 us, then 1.2 us around the step | 6 | 2.1 to 3.3 | 16.9 |
+| sleep | 0.63 to 0.77 us, enable falling at 0.3 us | 6 | 0.85 to 1.96 | 8.1 |
+| loop | 0.25 us, then 0.6 us of tones | 3 | 1.3 to 1.5 | 4.2 |
+| wakeup_restart | 1.35 us, enable low from 0.3 to 0.5 us | 1 | 1.9 | 1.9 |
+| powerdown | operating point, then 2 us with the clock running | 6 | 0.22 to 0.33 | 1.5 |
+| idle | 1.5 us | 1 | 0.74 | 0.7 |
 | bias_start | 1 us, the bias cell alone | 3 | under 0.1 | 0.1 |
-| planted fault (powerdown, stress_powerdown) | as powerdown | 3 | | about 4 |
-| signoff/bridge.toml | DRC, LVS, extraction, stack resistance, planted LVS fault | | | 6 |
+| planted fault (powerdown, stress_powerdown) | as powerdown | 3 | | about 1.5 |
 
-The plan allows 150 minutes of one core for the whole sign-off, so that CI fits on two cores; the run above needs 2.7 times that, and signoff/pending records it (cpu_budget).
+The plan allows 300 minutes of one core for the whole sign-off with the extracted bridge, so that CI takes about 45 minutes on eight cores.
 
 ## Block testbenches
 
-The block testbenches in benches/blocks/ are plain ngspice decks run by hand while designing. The figures below come from runs at tt, 27 C and VIN 5.0 V (5.25 V where marked) on 2026-12-20, and for the rail holders, the soft-start, the gate drive's edges, the P devices, the reset and the clock gate on 2026-12-21; they are schematic figures and are not part of the sign-off. In the holder rows, slow is ss at -40 C with high resistance and capacitance at 4.75 and 5.25 V, and fast is ff at 85 C with low resistance and capacitance at 5.25 V. The gate-drive rows before these edge rows describe the gate drive as it was on 2026-12-20, before GB's release became predictive.
+The block testbenches in benches/blocks/ are plain ngspice decks run by hand while designing, with the sign-off's ngspice settings from benches/blocks/.spiceinit. Those that check device stress read it from their raw file with `python3 -m tavmeas.blocks`. The figures below are schematic figures and are not part of the sign-off. They come from runs at tt, 27 C and VIN 5.0 V (5.25 V where marked) on 2026-12-20, and on 2026-12-21 for the rail holders, the loop network, the soft-start, the gate drive's edges, the P devices, the reset and the clock gate. In the holder rows, slow is ss at -40 C with high resistance and capacitance at 4.75 and 5.25 V, and fast is ff at 85 C with low resistance and capacitance at 5.25 V. The gate-drive rows before the edge rows describe the gate drive as it was on 2026-12-20, before GB's release became predictive, with the bridge's earlier wire estimates.
 
 | testbench | figure | value |
 |---|---|---|
-| error_amp_loop_ac | zeros of the type-III network | 2.49 and 2.30 MHz (plan 2.5 and 2.5) |
-| error_amp_loop_ac | poles of the network | 39.2 and 60.4 MHz (plan 40 and 60) |
-| error_amp_loop_ac | amplifier DC gain, supply current | 58.0 dB, 234 uA |
-| error_amp_loop_ac | crossover and phase margin with 2 ns of loop delay | 7.97 MHz, 61.8 degrees |
+| error_amp_loop_ac | zeros of the type-III network | 4.97 and 4.91 MHz, on the damped filter's pole near 5 MHz |
+| error_amp_loop_ac | poles of the network | 39.9 and 61.4 MHz (plan 40 and 60) |
+| error_amp_loop_ac | amplifier DC gain, supply current, gain-bandwidth into the network | 59.3 dB, 232 uA, 234 MHz |
+| error_amp_loop_ac | crossover and phase margin with the power stage as 3.4 and 5.0 ohm at 50 mA | 8.30 MHz and 65.2 degrees, 5.84 MHz and 77.2 degrees |
 | error_amp_cm_sweep | amplifier gain at 0, 0.3 and 0.6 V of common mode | 59.1, 58.7 and 57.7 dB |
 | controller_ramp | ramp bottom, top, reset time, maximum duty | 0.296 V, 1.289 V, 1.56 ns, 84.4 % |
 | controller_comparator_delay | delay at 20 mV of overdrive, 0.4 V and 1.2 V of common mode | 0.80 / 0.90 ns and 0.61 / 0.64 ns (rise / fall) |
 | gate_drive_power_stage (5.25 V) | stage efficiency at 100 mA and 5 mA, with the VM1 and VM2 power counted | 78.8 % and 33.4 % |
 | gate_drive_power_stage (5.25 V) | rising and falling dead time at 100 mA | 0.285 ns and 0.50 ns |
 | gate_drive_rest (5.25 V) | gate levels with drv_en low | GT 5.25 V, GM 1.75 V, GB 1.75 V, LX 0 V |
-| level_shift_chain (5.25 V) | delay of the middle and top shifters, rise / fall | 126 / 206 ps and 137 / 177 ps |
+| level_shift_chain (5.0 V) | fall of the top output, with the latch PMOS at 2 um | 281 ps |
 | input_buffer_clock | delay, rise / fall, into 50 fF | 163 / 181 ps |
-| ladder_holder_load (tt, slow, fast) | domain error for -5, 0 and +5 mA into each rail | within 40 mV, worst -39.5 mV (middle domain, 5 mA into VM1, slow) |
-| ladder_holder_load (tt, fast) | current from VIN with the holders enabled and disabled | 273 and 15.2 uA at tt, 968 and 20.3 uA at fast |
-| holder_step (tt, slow, fast) | 4 mA steps of domain current with 10 ns edges: peak against the settled level, last time outside 2 mV | 12 to 35 mV, 149 to 563 ns |
-| holder_step (tt, slow, fast) | steps between 0.3 and 1 mA out of each rail: last time outside 2 mV | 52 to 253 ns; at slow and 5.25 V VM1 still rings at the end of the run, with a 131 ns period growing by 9 % each period at 1 mA |
-| holder_loop_ac (tt, slow, fast) | phase margin of each holder's source side with 0.3 and 1 mA out of its rail | VM1 -3.0 to 10.7 degrees at tt and slow and 30.8 to 38.7 at fast, VM2 19.7 to 31.0 degrees at tt and slow and 38.2 to 41.9 at fast |
-| controller_wakeup_tran (tt, 50 mA) | soft-start: output capacitor current, settling after the release, overshoot | about 50 mA for 0.1 us, then 13 to 23 mA; 1.43 us; 0.83 % |
+| holder_loop_ac (tt, slow, fast) | lowest phase margin of either holder, 7 mA out to 7 mA in | 48.9 degrees at tt, 66.2 and 58.8 degrees at slow with 4.75 and 5.25 V, 54.5 degrees at fast |
+| ladder_holder_load (tt, slow, fast) | domain error with 7 mA out of and into each rail | within 38 mV out of a rail, -40.1 to -64.9 mV into a rail (signoff/pending, holder_sink_error) |
+| ladder_holder_load (tt, fast) | current from VIN with the holders enabled | 591 uA at tt, 982 uA at fast |
+| holder_step (tt, slow, fast) | steps of domain current: last time outside 2 mV | within 301 ns, 650 ns for a slow rise across the dead band at slow and 5.25 V, no growing ringing |
+| controller_wakeup_tran (tt, 50 mA) | settling after the soft-start's release, overshoot | 1.39 us, 0.99 % |
 | gate_drive_edges (5.25 V, tt, ss, ff) | LX at GB's rise at 196 mA, and through a step from 148 to 250 mA | 0.37, 0.04 and 0.51 V; -0.23 to +0.29 V |
 | gate_drive_edges (5.25 V, tt, ss, ff) | worst pair on forced rising edges, valley 0 to +150 mA | PC drain-source 3.01 to 3.55, 3.61 to 3.93 and 2.52 to 3.13 V |
 | p_stack_device (ff, 85 C) | off leakage of a P device at 0.15 um, standard and high threshold | 28 uA/mm and 5 nA/mm |
 | power_on_reset_ramp (tt, 10 us ramp) | reset release, current from VM1 once up | VM1 at 1.03 V, 0.57 uA |
 | clock_buffer_gate (tt, ss, ff) | pulses passed with the gate opened and closed in both clock phases, current when closed | 7 full pulses of 5.04 to 5.05 ns; 0.27 nA at tt, 55 nA at ff and 85 C |
 
-The comparator misses its 0.6 ns target at low common mode, and the error amplifier's gain-bandwidth into the network is about 67 MHz against the plan's 150 MHz. The loop figures above include both.
+The comparator misses the plan's 0.6 ns at low common mode (signoff/pending, comparator_delay). The loop's margin on the converter includes it.
+
+`python3 tools/finger_bins.py` reads every device of 20 um or more in its own finger and in fingers of 1 to 10 um at tt, slow and fast, because the kit's model bin follows the finger width; the bridge's stacks are written in the drawing's 10 um fingers for that reason (design notes, "Schematic fingers as drawn").
 
 ## Running
 
@@ -107,7 +107,7 @@ make sim BENCH=steady CORNER=tt
 make test
 ```
 
-`make test` runs the sequencer's own cases in Icarus (`make sequencer_cases`, which fails on any failed case) and the pytest tests. `make sim` compiles the sequencer and its testbench-side starting states for ngspice's d_cosim and runs one bench through `signoff sim`, by default steady at the point of function_tt (SIMFLAGS sets others). `make signoff` runs the whole sign-off, the bridge's configuration and then the converter's, which is what CI runs. `make crossed` runs one block testbench of each block at the crossings of transistor corner, supply, temperature and passives that the locked corners leave out, which takes about 8 minutes on two cores; it is not part of CI, and its results are in the design notes ("Crossed corners").
+`make test` runs the sequencer's own cases in Icarus (`make sequencer_cases`, which fails on any failed case) and the pytest tests. `make sim` compiles the sequencer and its testbench-side starting states for ngspice's d_cosim and runs one bench through `signoff sim`, by default steady at the point of function_tt (SIMFLAGS sets others). `make signoff` runs the whole sign-off, the bridge's configuration and then the converter's, which is what CI runs. `make crossed` runs one block testbench of each block at the crossings of transistor corner, supply, temperature and passives that the locked corners leave out, which takes about 4 minutes on two cores (8.6 minutes of one core); it is not part of CI, its results are in the design notes ("Crossed corners"), and what fails there stands in signoff/pending.
 
 The bridge has its own layout and sign-off. `make layout` writes build/gds/bridge.gds from layout/bridge.py, `make extracted` extracts it with Magic and merges its parallel fingers (build/extracted/bridge_merged.spice), and `signoff run signoff/bridge.toml` then runs DRC, LVS, extraction, the bridge's stack-resistance row and its planted fault. CI runs it ahead of the converter's sign-off. Each configuration carries a planted fault that the sign-off applies to a copy of the project and must see fail: in signoff/tavstack.toml the gate of a p cascode in the middle level shifter tied to ground instead of VM1 (tests/faults/level_shift_cascode_rail.patch, caught by stress_powerdown), and in signoff/bridge.toml PB's gate drawn onto X1 instead of VM2 (tests/faults/pb_gate_on_x1.patch, caught by LVS). `make layout_png` draws doc/bridge_layout.png with the Python that has the klayout module (PYTHON_EXE).
 
@@ -134,11 +134,11 @@ A power-on reset on VM1 is the sequencer's only asynchronous reset, so EN may be
 |---|---|
 | circuits/ | one SPICE subcircuit a block; circuits/tavstack.sp is the converter top |
 | rtl/ | the sequencer in SystemVerilog |
-| benches/ | the sign-off testbenches, plain ngspice decks, with the regulated starting state in regulated.sp and the sequencer's starting states in sequencer/; benches/blocks/ holds block testbenches and benches/bridge/ the bridge's own |
+| benches/ | the sign-off testbenches, plain ngspice decks, with the regulated starting state in regulated.sp, the power-down starting state in powered_down.sp and the sequencer's starting states in sequencer/; benches/blocks/ holds block testbenches and benches/bridge/ the bridge's own |
 | layout/ | bridge.py, which draws the bridge with gdstk |
-| tavmeas/ | measurement code that the benches run after ngspice (cycle averages, settling, overshoot, ripple, efficiency, loop gain, device stress) |
-| tools/ | sizing_tables.py, which writes the gm/ID, on-resistance, gate-charge and inverter-delay tables in doc/sizing/; crossed_corners.py, which runs the block testbenches at the crossed corners; merge_fingers.py, which merges the extracted bridge's parallel fingers; render_layout.py, which draws a GDS to a PNG |
-| tests/ | pytest tests of the measurement code, the crossed-corner script and the sizing script; faults/ holds the planted faults |
+| tavmeas/ | measurement code that the benches run after ngspice (cycle averages, settling, overshoot, ripple, efficiency, loop gain, device stress), and blocks.py, which reads a block testbench's device stress from its raw file |
+| tools/ | sizing_tables.py, which writes the gm/ID, on-resistance, gate-charge and inverter-delay tables in doc/sizing/; crossed_corners.py, which runs the block testbenches at the crossed corners; merge_fingers.py, which merges the extracted bridge's parallel fingers; finger_bins.py, which checks each wide device's finger width against the kit's model bins; render_layout.py, which draws a GDS to a PNG |
+| tests/ | pytest tests of the measurement code, the crossed-corner, finger and sizing scripts; faults/ holds the planted faults |
 | doc/ | design review, design notes, sizing tables |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 
