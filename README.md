@@ -42,7 +42,7 @@ The figures below are from the whole sign-off of the converter, `signoff run sig
 | loop_phase_margin | at least 45 degrees | 60.1 degrees | fast, crossing at 7.28 MHz (77.9 degrees at 6.12 MHz at tt, 81.1 at 3.64 MHz at slow) | extracted bridge | met |
 | bias_startup | at most 500 ns | 33 ns | slow | schematic (bias cell alone) | met |
 | restart_settle (the project's own row) | at most 3 us | 0.44 us | slow | extracted bridge | met |
-| p_stack_resistance (signoff/bridge.toml) | at most 2.5 ohm | see the bridge's run | | extracted bridge | met |
+| p_stack_resistance (signoff/bridge.toml, SIGNOFF PASS) | at most 2.5 ohm | 2.27 ohm | slow (2.01 ohm at tt, 1.92 ohm at fast) | extracted bridge | met |
 | model_agreement, model_efficiency_20ma | | not built | | | not met |
 | sequencer_bench, _reset, _routing, _slack_slow, _slack_fast | | not built | | | not met |
 
