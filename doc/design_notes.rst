@@ -684,3 +684,8 @@ The follower's gate pole is the diode's transconductance over the follower's gat
 Two faults were met on the way. A weak-inversion sink pair (80/0.5) left itself 0.08 V between drain and source at ss, -40 C and 7 mA, because its gates sit at the top of the domain, so the long pair is kept, and the 8/2 output mirror left gp only 0.35 V above the domain's bottom at 7 mA, so it is now 16/1. With 130 uA folds the fold nodes sat 0.14 to 0.19 V above the rail at ff, 85 C and 4.75 V, and the wider fold cascodes moved VM1's error with 7 mA out of it from 46.9 to 40.8 mV.
 
 The price is in the sink side's error and in current. ladder_holder_load now steps 7 mA into and out of each rail. Every case with current out of a rail stays within 40 mV, but 7 mA into a rail leaves -40.8 and -49.7 mV at tt, -58.5 and -64.9 mV at slow and 4.75 V, -45.4 and -53.9 mV at slow and 5.25 V and -40.1 mV at fast (into VM2 and into VM1), against -32.6 to -51.3 mV before. The holders draw 591 uA from VIN at tt and 982 uA at fast with no load, against 274 and 752 uA before. Three other sink sides were tried (a weak-inversion pair at 120 uA with a 400 um follower, 13.7 degrees at tt; the same with larger loads and mirror and a two-finger diode at 180 uA, 22.5 degrees at tt; the same with 320/1 loads and a 220 um follower, 45.2 degrees at tt but 37.2 degrees at fast and -52.7 mV at slow), and none is kept. At fast the followers still conduct against each other, because at zero load VM2 sits 16.6 mV below the sink's tap but the sink amplifier's output stops 0.28 V below the rail, so the sink follower passes 250 uA. A 32/2 output mirror (998 uA) and 160/2 loads (826 uA, but 18.1 and 22.2 degrees) did not mend it, and cascoded mirrors were not tried, because gp needs its swing down to 0.35 V above the domain's bottom at slow.
+
+Sign-off cost, third pass
+-------------------------
+
+The extracted bridge costs no more than the schematic once the estimated loads are not counted twice and the operating points start where they should. The regulated-state testbenches start from their written state and need no transient operating point, and powerdown, wakeup and idle reach theirs by Newton iteration in seconds. The merged extraction keeps all 321 of its capacitors; the 220 under 10 fF hold 2.2 % of its capacitance and were left in, because no run showed a cost from them. The faster loop let the settled testbenches open their windows at their first or second check (steady at 0.4 to 0.6 us, load_step's step at 0.25 to 0.41 us), and the loop's tones now take 0.6 us. The whole converter sign-off took 72.7 minutes of user and 2.1 of system time, 13.1 minutes on eight cores (run on commit 1330329 of 2026-12-21), and the bridge's 5.8 minutes of user time, against 401 minutes for both before.
