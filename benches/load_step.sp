@@ -14,10 +14,11 @@ vsense sense vout 0
 vload vout load 0
 rload load 0 {1.8/iload}
 
-* step of 50 ma, up at the time held by tstep and back 1 us later, which bounds the settling time that can be shown
+* step of 50 ma, up at the time held by tstep and back 0.5 us later, which bounds the settling time that can be shown;
+* a run that has not settled by then fails rather than reading low
 * tstep starts a second out and is set by the control block once the loops have settled
 vtstep tstep 0 1
-bstep load 0 i = 50m * min(max((time - v(tstep)) / 10n, 0), 1) * (1 - min(max((time - v(tstep) - 1u) / 10n, 0), 1))
+bstep load 0 i = 50m * min(max((time - v(tstep)) / 10n, 0), 1) * (1 - min(max((time - v(tstep) - 0.5u) / 10n, 0), 1))
 
 .option reltol=3e-3 klu
 
@@ -57,7 +58,7 @@ while stop_at < 1.501u
 end
 let step_at = stop_at + 4n
 alter vtstep dc = $&step_at
-let end_at = step_at + 1.2u
+let end_at = step_at + 0.7u
 delete all
 stop when time > $&end_at
 resume
