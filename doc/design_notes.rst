@@ -692,4 +692,4 @@ The extracted bridge costs no more than the schematic once the estimated loads a
 
 The machine's `ngspice` command runs a faster build of ngspice 45 unless FARM_NGSPICE=0, and CI runs the stock build. The two give the same figures to the last printed digit (steady, load_step and wakeup compared run by run, 2026-12-21), but the stock build takes 5 to 6 times as long per run. The whole converter sign-off took 72.7 minutes of user time with the faster build (commit 1330329), and a clean-clone `.ci/run` with the stock build (commit 8f886c9, stopped once 56 of its 60 runs were done) had used 118 minutes for the 28 steady runs, 82 for load_step, 43 for sleep, 20 for loop, 13 for powerdown, 4 for idle and 70 for three of the six wake-ups, about 420 minutes in all once the rest is counted, against the 300 allowed.
 
-Three more ways to cut it were tried on the steady run at tt, 5.0 V and 100 mA (2026-12-21). Looser absolute tolerances (abstol 1e-10, vntol 1e-5) saved nothing and moved the stress peak from 3.02 to 2.97 V; with chgtol 1e-13 as well the run was 20 % shorter, but the ripple read 41.7 mV against 26.8 mV and the stress peak 3.22 V. KLU, which the settled testbenches use, made Newton iteration fail on the power-down state at fast, so the wake-up cannot use it. A regulated start with 4 Ohm of source resistance in place of 1.3 Ohm moved the amplifier's starting level 60 mV high instead of 7 mV low, and the window still opened at 0.4 us, because the output's slow tail after the start comes from the loop's low-frequency doublet either way. The load step's shorter hold is kept.
+Three more ways to cut it were tried on the steady run at tt, 5.0 V and 100 mA (2026-12-21). Looser absolute tolerances (abstol 1e-10, vntol 1e-5) saved nothing and moved the stress peak from 3.02 to 2.97 V; with chgtol 1e-13 as well the run was 20 % shorter, but the ripple read 41.7 mV against 26.8 mV and the stress peak 3.22 V. KLU, which the settled testbenches use, made Newton iteration fail on the power-down state at fast, so the wake-up cannot use it. A regulated start with 4 Ohm of source resistance in place of 1.3 Ohm moved the amplifier's starting level 60 mV high instead of 7 mV low, and the window still opened at 0.4 us, because the output still crept by 10 to 15 mV over the first 0.25 us either way. The load step's shorter hold is kept.
