@@ -621,7 +621,7 @@ Under the sign-off's ngspice settings the kit picks a model bin by finger width.
 Power-down operating point at every corner
 ------------------------------------------
 
-wakeup at tt with 5.0 V and at slow with 4.75 V had no DC starting point. A deck that stops after the operating point reproduces both in 9 to 15 s. The missing guesses were the latch nodes of the gate drive's two level shifters, which hold their state only through their DC branches. With the same nodesets as the holder enables' shifters (input low), Newton iteration converges at both points without gmin or source stepping (scratch operating points, 2026-12-21). Without them, gmin stepping at slow settled in a second DC state with VM1 at 3.1 V and the middle and top domains at 0.8 V each, in which the collapsed middle domain makes the VM1 holder's enable read high and the enabled holder keeps the domain collapsed. A 2 ms transient operating point of the same deck settles near the intended state (VM1 1.595 V, VM2 3.091 V), which the nodesets now reach directly. Two other remedies were tried first. Nodesets on the ramp's bottom node alone mended tt but not slow. A 1 TOhm shunt from every node (rshunt) made Newton iteration or gmin stepping converge at both points, but at slow it reached the second state, and the wake-up then started with VM1 at 2.5 V and did not settle within 3.4 us. The nodesets are now in one include, benches/powered_down.sp, for powerdown, wakeup and idle.
+wakeup at tt with 5.0 V and at slow with 4.75 V had no DC starting point. A deck that stops after the operating point reproduces both in 9 to 15 s. The missing guesses were the latch nodes of the gate drive's two level shifters, which hold their state only through their DC branches. With the same nodesets as the holder enables' shifters (input low), Newton iteration converges at both points without gmin or source stepping (scratch operating points, 2026-12-21). Without them, gmin stepping at slow settled in a second DC state with VM1 at 3.1 V and the middle and top domains at 0.8 V each, in which the collapsed middle domain makes the VM1 holder's enable read high and the enabled holder keeps the domain collapsed. A 2 ms transient operating point of the same deck settles near the intended state (VM1 1.595 V, VM2 3.091 V), which the nodesets now reach directly. Two other remedies were tried first. Nodesets on the ramp's bottom node alone mended tt but not slow. A 1 TOhm shunt from every node (rshunt) made Newton iteration or gmin stepping converge at both points, but at slow it reached the second state, and the wake-up then started with VM1 at 2.5 V and did not settle within 3.4 us. Once the holders were resized (a later entry), Newton iteration failed again at tt with 5.25 V in powerdown and wakeup, and nodesets on the sequencer's output inverters, with every enable low, brought it back at tt, slow and fast with 4.75 and 5.25 V (scratch operating points, 2026-12-21). The nodesets are now in one include, benches/powered_down.sp, for powerdown, wakeup and idle.
 
 The idle testbench grounded REF to hold the duty at zero. With REF at 0 V no nodeset set was found that brings Newton iteration to the power-down state, and gmin stepping reached one with VM1 at 3.5 V. With the faster network of the next entries, the amplifier's output also rose to the ramp floor once released, and the bridge switched 11 times in the last 0.5 us (idle at tt in a whole sign-off run, 2026-12-21). REF now stays at 0.9 V, and the sense pin is held at 2.0 V, above regulation, so the amplifier holds the duty at zero whatever its offset while the controller runs at its own operating point, ramp current included. The idle testbench starts from the DC solution and refuses ngspice's transient fallback like the others. It reads 0.720 mA at tt (signoff sim, 2026-12-21), against 0.92 mA from the transient operating point and grounded REF of the earlier runs. wakeup reads 2.16 us with no overshoot at tt and 5.0 V and 2.49 us with no overshoot at slow and 4.75 V (signoff sim of each, 2026-12-21).
 
@@ -690,6 +690,6 @@ Sign-off cost, third pass
 
 The extracted bridge costs no more than the schematic once the estimated loads are not counted twice and the operating points start where they should. The regulated-state testbenches start from their written state and need no transient operating point, and powerdown, wakeup and idle reach theirs by Newton iteration in seconds. The merged extraction keeps all 321 of its capacitors; the 220 under 10 fF hold 2.2 % of its capacitance and were left in, because no run showed a cost from them. The faster loop lets the settled testbenches open their windows at their first or second check (steady at 0.4 to 0.6 us, load_step's step at 0.25 to 0.41 us), the loop's tones take 0.6 us, and the load step is now held 0.5 us instead of 1 us (settling reads 0.05 to 0.21 us).
 
-The machine's `ngspice` command runs a faster build of ngspice 45 unless FARM_NGSPICE=0, and CI runs the stock build. The two give the same figures to the last printed digit (steady, load_step and wakeup compared run by run, 2026-12-21), but the stock build takes 5 to 6 times as long per run. The whole converter sign-off took 72.7 minutes of user time with the faster build (commit 1330329), and a clean-clone `.ci/run` with the stock build (commit 8f886c9, stopped once 56 of its 60 runs were done) had used 118 minutes for the 28 steady runs, 82 for load_step, 43 for sleep, 20 for loop, 13 for powerdown, 4 for idle and 70 for three of the six wake-ups, about 420 minutes in all once the rest is counted, against the 300 allowed.
+The machine's `ngspice` command runs a faster build of ngspice 45 unless FARM_NGSPICE=0, and CI runs the stock build. The two gave the same figures to the last printed digit in the four runs compared (two of steady, one each of load_step and wakeup, 2026-12-21), but the stock build takes 5 to 6 times as long per run. The whole converter sign-off took 72.7 minutes of user time with the faster build (commit 1330329), and a clean-clone `.ci/run` with the stock build (commit 8f886c9, stopped once 56 of its 60 runs were done) had used 118 minutes for the 28 steady runs, 82 for load_step, 43 for sleep, 20 for loop, 13 for powerdown, 4 for idle and 70 for three of the six wake-ups, about 420 minutes in all once the rest is counted, against the 300 allowed.
 
 Three more ways to cut it were tried on the steady run at tt, 5.0 V and 100 mA (2026-12-21). Looser absolute tolerances (abstol 1e-10, vntol 1e-5) saved nothing and moved the stress peak from 3.02 to 2.97 V; with chgtol 1e-13 as well the run was 20 % shorter, but the ripple read 41.7 mV against 26.8 mV and the stress peak 3.22 V. KLU, which the settled testbenches use, made Newton iteration fail on the power-down state at fast, so the wake-up cannot use it. A regulated start with 4 Ohm of source resistance in place of 1.3 Ohm moved the amplifier's starting level 60 mV high instead of 7 mV low, and the window still opened at 0.4 us, because the output still crept by 10 to 15 mV over the first 0.25 us either way. The load step's shorter hold is kept.
