@@ -35,6 +35,7 @@ xctl vm1 gnd ref vout clk_i bias_en ea_en ss_en pwm controller
 
 * power path
 xgd vin vm2 vm1 gnd pwm drv_en lx top_on mid_up bot_on gate_drive
+* the bridge's wiring and wells come with its extraction, so the power stage's estimates are left out
 xps vin vm2 vm1 gnd lx top_on mid_up bot_on power_stage wiring=0
 
 * estimated wire loads

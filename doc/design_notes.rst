@@ -693,3 +693,8 @@ With the estimated loads no longer counted twice and the operating points starti
 The machine's `ngspice` command runs a faster build of ngspice 45 when FARM_NGSPICE=1 is set, and CI runs the stock build. The two gave the same figures to the last printed digit in the four runs compared (two of steady, one each of load_step and wakeup, 2026-12-21), and the whole converter sign-off gave the same values.csv with both, but the stock build takes 5 to 6 times as long per run. The converter's sign-off took 72.7 minutes of user time with the faster build (commit 1330329) and 349.6 minutes of user and 4.3 of system time with the stock build in a clean-clone `.ci/run` (commit 6b1b9d0), 52.2 minutes on eight cores, with the bridge's 6.3 minutes on top: about 360 minutes against the 300 allowed. The wake-up's six runs took 122 minutes and the 28 steady runs 89.
 
 Three more ways to cut it were tried on the steady run at tt, 5.0 V and 100 mA (2026-12-21). Looser absolute tolerances (abstol 1e-10, vntol 1e-5) saved nothing and moved the stress peak from 3.02 to 2.97 V; with chgtol 1e-13 as well the run was 20 % shorter, but the ripple read 41.7 mV against 26.8 mV and the stress peak 3.22 V. KLU, which the settled testbenches use, made Newton iteration fail on the power-down state at fast, so the wake-up cannot use it. A regulated start with 4 Ohm of source resistance in place of 1.3 Ohm moved the amplifier's starting level 60 mV high instead of 7 mV low, and the window still opened at 0.4 us, because the output still crept by 10 to 15 mV over the first 0.25 us either way. The load step's shorter hold is kept.
+
+Drawn loads on the open-loop edge testbench
+-------------------------------------------
+
+With the power stage's estimates taken from the extraction, gate_drive_edges (5.25 V, step from 148 to 250 mA, run again at tt, ss and ff on 2026-12-21) lets GB rise with LX at 3.04 and 3.85 V at tt, 1.66 and 2.59 V at ss and 2.70 and 3.72 V at ff in the two cycles of the step, against at most 1.28 V with the earlier estimates, and the falling edges reach 2.50 to 2.57 V on NP2's gate-source and 2.27 to 2.75 V on PB's drain-source. The guard divides LX by its 98 fF and 151 fF MIM capacitors, but in the extraction its sense node also carries 0.16 pF to ground, 0.07 pF to the guard's own inverter output and 0.04 pF to GMCN, and the estimates put all of the wiring to ground, so the divider no longer sits near a third of LX and the guard lets GB go at a higher LX. A separate run that proves this split has not been made. In the converter on the extracted bridge LX reads -0.26 to 0.57 V at GB's rise in the loop runs and -0.255 V at worst through the load step at slow, because the converter's current steps are gentler than this testbench's, but the guard's margin is gone on the drawing. Resizing the divider for its wiring, or shielding the sense node, goes with the gate drive's rework for the forced edges, and the rows stand in signoff/pending (gb_guard_latency, gm_tracking).

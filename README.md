@@ -68,7 +68,7 @@ The plan allows 300 minutes of one core for the whole sign-off with the extracte
 
 ## Block testbenches
 
-The block testbenches in benches/blocks/ are plain ngspice decks run by hand while designing, with the sign-off's ngspice settings from benches/blocks/.spiceinit. Those that check device stress read it from their raw file with `python3 -m tavmeas.blocks`. The figures below are schematic figures and are not part of the sign-off. They come from runs at tt, 27 C and VIN 5.0 V (5.25 V where marked) on 2026-12-20, and on 2026-12-21 for the rail holders, the loop network, the soft-start, the gate drive's edges, the P devices, the reset and the clock gate. In the holder rows, slow is ss at -40 C with high resistance and capacitance at 4.75 and 5.25 V, and fast is ff at 85 C with low resistance and capacitance at 5.25 V. The gate-drive rows before the edge rows describe the gate drive as it was on 2026-12-20, before GB's release became predictive, with the bridge's earlier wire estimates.
+The block testbenches in benches/blocks/ are plain ngspice decks run by hand while designing, with the sign-off's ngspice settings from benches/blocks/.spiceinit. Those that check device stress read it from their raw file with `python3 -m tavmeas.blocks`. The figures below are schematic figures and are not part of the sign-off. They come from runs at tt, 27 C and VIN 5.0 V (5.25 V where marked) on 2026-12-20, and on 2026-12-21 for the rail holders, the loop network, the soft-start, the gate drive's edges (with the drawn loads that the power stage now estimates from the extraction), the P devices, the reset and the clock gate. In the holder rows, slow is ss at -40 C with high resistance and capacitance at 4.75 and 5.25 V, and fast is ff at 85 C with low resistance and capacitance at 5.25 V. The gate-drive rows before the edge rows describe the gate drive as it was on 2026-12-20, before GB's release became predictive, with the bridge's earlier wire estimates.
 
 | testbench | figure | value |
 |---|---|---|
@@ -89,8 +89,8 @@ The block testbenches in benches/blocks/ are plain ngspice decks run by hand whi
 | ladder_holder_load (tt, fast) | current from VIN with the holders enabled | 591 uA at tt, 982 uA at fast |
 | holder_step (tt, slow, fast) | steps of domain current: last time outside 2 mV | within 301 ns, 650 ns for a slow rise across the dead band at slow and 5.25 V, no growing ringing |
 | controller_wakeup_tran (tt, 50 mA) | settling after the soft-start's release, overshoot | 1.39 us, 0.99 % |
-| gate_drive_edges (5.25 V, tt, ss, ff) | LX at GB's rise at 196 mA, and through a step from 148 to 250 mA | 0.37, 0.04 and 0.51 V; -0.23 to +0.29 V |
-| gate_drive_edges (5.25 V, tt, ss, ff) | worst pair on forced rising edges, valley 0 to +150 mA | PC drain-source 3.01 to 3.55, 3.61 to 3.93 and 2.52 to 3.13 V |
+| gate_drive_edges (5.25 V, tt, ss, ff, drawn loads) | LX at GB's rise in the two cycles of a step from 148 to 250 mA, then at 250 mA | 3.04 and 3.85 V, 1.66 and 2.59 V, 2.70 and 3.72 V; then 0.49 to 0.53 V, -0.30 to 1.57 V and 0.89 to 1.28 V (signoff/pending, gb_guard_latency) |
+| gate_drive_edges (5.25 V, tt, ss, ff, drawn loads) | worst pair on the rising and falling edges of that step | PC drain-source 3.70, 4.03 and 3.42 V; PB drain-source 2.55 and 2.75 V at tt and ss, NP2 gate-source 2.57 V at ff |
 | p_stack_device (ff, 85 C) | off leakage of a P device at 0.15 um, standard and high threshold | 28 uA/mm and 5 nA/mm |
 | power_on_reset_ramp (tt, 10 us ramp) | reset release, current from VM1 once up | VM1 at 1.03 V, 0.57 uA |
 | clock_buffer_gate (tt, ss, ff) | pulses passed with the gate opened and closed in both clock phases, current when closed | 7 full pulses of 5.04 to 5.05 ns; 0.27 nA at tt, 55 nA at ff and 85 C |
