@@ -690,7 +690,7 @@ Sign-off cost, third pass
 
 With the estimated loads no longer counted twice and the operating points starting where they should, the first steady run on the extracted bridge (tt, 5.0 V, 100 mA) took 1.4 minutes with the faster ngspice build below and sat in no transient operating point. The regulated-state testbenches start from their written state and need no transient operating point, and powerdown, wakeup and idle reach theirs by Newton iteration in seconds. The merged extraction keeps all 321 of its capacitors; the 220 under 10 fF hold 2.2 % of its capacitance and were left in, because no run showed a cost from them. The faster loop lets the settled testbenches open their windows at their first or second check (steady at 0.4 to 0.6 us, load_step's step at 0.25 to 0.41 us), the loop's tones take 0.6 us, and the load step is now held 0.5 us instead of 1 us (settling reads 0.05 to 0.21 us).
 
-The machine's `ngspice` command runs a faster build of ngspice 45 when FARM_NGSPICE=1 is set, and CI runs the stock build. The two gave the same figures to the last printed digit in the four runs compared (two of steady, one each of load_step and wakeup, 2026-12-21), and the whole converter sign-off gave the same values.csv with both, but the stock build takes 5 to 6 times as long per run. The converter's sign-off took 72.7 minutes of user time with the faster build (commit 1330329) and 349.6 minutes of user and 4.3 of system time with the stock build in a clean-clone `.ci/run` (commit 6b1b9d0), 52.2 minutes on eight cores, with the bridge's 6.3 minutes on top: about 360 minutes against the 300 allowed. The wake-up's six runs took 122 minutes and the 28 steady runs 89.
+The machine's `ngspice` command runs a faster build of ngspice 45 when FARM_NGSPICE=1 is set, and CI runs the stock build. The two gave the same figures to the last printed digit in the four runs compared (two of steady, one each of load_step and wakeup, 2026-12-21), and the whole converter sign-off gave the same values.csv with both, but the stock build takes 5 to 6 times as long per run. The converter's sign-off took 72.7 minutes of user time with the faster build (commit 1330329) and 349.6 minutes of user and 4.3 of system time with the stock build in a clean-clone `.ci/run` (commit 6b1b9d0), 52.2 minutes on eight cores, with the bridge's 6.3 minutes on top: about 360 minutes against the 300 allowed. The wake-up's six runs took 122 minutes and the 28 steady runs 89. The next clean-clone run (commit a4d7ede, the same circuits, 2026-12-22) took 225.0 minutes of user and 3.0 of system time for the converter and 5.1 for the bridge, about 233 in all, with the same figures, so the cost moves by half between runs on this machine.
 
 Three more ways to cut it were tried on the steady run at tt, 5.0 V and 100 mA (2026-12-21). Looser absolute tolerances (abstol 1e-10, vntol 1e-5) saved nothing and moved the stress peak from 3.02 to 2.97 V; with chgtol 1e-13 as well the run was 20 % shorter, but the ripple read 41.7 mV against 26.8 mV and the stress peak 3.22 V. KLU, which the settled testbenches use, made Newton iteration fail on the power-down state at fast, so the wake-up cannot use it. A regulated start with 4 Ohm of source resistance in place of 1.3 Ohm moved the amplifier's starting level 60 mV high instead of 7 mV low, and the window still opened at 0.4 us, because the output still crept by 10 to 15 mV over the first 0.25 us either way. The load step's shorter hold is kept.
 

@@ -15,7 +15,7 @@ tavstack is a hard-macro synchronous buck converter for SKY130. It makes a 1.8 V
 
 ## Results
 
-The figures below are from the whole sign-off that `.ci/run` made on a clean clone of commit 6b1b9d0 on 2026-12-21, with an empty HOME and the stock ngspice that CI runs: `signoff run signoff/bridge.toml` ended SIGNOFF PASS and `signoff run signoff/tavstack.toml` SIGNOFF OPEN, with exit 0. A whole run of commit 1330329, whose circuits are the same, gave the same figure at every point. Every converter row is judged with the bridge extracted from its drawing (Magic's netlist with its fingers merged) and every other block as its schematic, at the typical (tt, 5.0 V, 27 C), slow (ss, 4.75 V, -40 C, high resistance and capacitance) and fast (ff, 5.25 V, 85 C, low resistance and capacitance) corners. The worst value over the row's points is given with the point that set it. Rows that are not met are listed with their figures and reasons in signoff/pending.
+The figures below are from the whole sign-off that `.ci/run` made on a clean clone of commit a4d7ede on 2026-12-22 (and of 6b1b9d0 on 2026-12-21, with the same figure at every point), with an empty HOME and the stock ngspice that CI runs: `signoff run signoff/bridge.toml` ended SIGNOFF PASS and `signoff run signoff/tavstack.toml` SIGNOFF OPEN, with exit 0. A whole run of commit 1330329, whose circuits are the same, gave the same figure at every point. Every converter row is judged with the bridge extracted from its drawing (Magic's netlist with its fingers merged) and every other block as its schematic, at the typical (tt, 5.0 V, 27 C), slow (ss, 4.75 V, -40 C, high resistance and capacitance) and fast (ff, 5.25 V, 85 C, low resistance and capacitance) corners. The worst value over the row's points is given with the point that set it. Rows that are not met are listed with their figures and reasons in signoff/pending.
 
 | row | limit | worst figure | where | netlist | status |
 |---|---|---|---|---|---|
@@ -48,23 +48,23 @@ The figures below are from the whole sign-off that `.ci/run` made on a clean clo
 
 At tt, 5.0 V and 100 mA the converter loses 68.6 mW for 174.4 mW out, and the design notes ("Where the power goes at 100 mA") split it block by block: the P stack's forced rising edge about 19 mW, the two rail holders 16 mW, conduction 11 mW and the bridge's output stages 9 mW. The domains stay within 34 mV of a third of VIN while switching at every point. In the wake-up the bias is enabled 24 ns after EN, the drivers are released at 611 ns and the soft-start at 661 ns, at every corner. The stress rows are set by PC's drain-source on the forced rising edge, for which the gate law of the plan's second revision is not built yet (design notes, "Forced rising edge on the revised scheme").
 
-The settled-converter testbenches start from the regulated state (benches/regulated.sp) and run on until their windows have settled, and powerdown, wakeup and idle start from the DC power-down state (benches/powered_down.sp). A run's minutes below are its wall-clock time with eight runs sharing the eight cores of the machine, in the clean-clone run above, as printed by the testbench (run_minutes). The converter's run took 349.6 minutes of user and 4.3 of system time on one core, 52.2 minutes on eight, and the bridge's 6.3 minutes of one core, 3.8 minutes on eight.
+The settled-converter testbenches start from the regulated state (benches/regulated.sp) and run on until their windows have settled, and powerdown, wakeup and idle start from the DC power-down state (benches/powered_down.sp). A run's minutes below are its wall-clock time with eight runs sharing the eight cores of the machine, in the clean-clone run of a4d7ede, as printed by the testbench (run_minutes). The converter's run took 225.0 minutes of user and 3.0 of system time on one core, 35.1 minutes on eight, and the bridge's 5.1 minutes of one core, 3.2 minutes on eight: about 233 minutes in all, within the 300 allowed. The same work on 6b1b9d0 took 349.6 and 4.3 minutes for the converter and 6.3 for the bridge, about 360 in all, on the same machine with nothing else running, so the cost moves by half between runs and signoff/pending keeps the budget open (cpu_budget).
 
 | testbench | simulated | runs | minutes per run | minutes in all |
 |---|---|---|---|---|
-| wakeup | from power-down until the output has stayed in its band for 0.4 us: 2.35 to 2.85 us | 6 | 17.2 to 26.2 | 122.1 |
-| steady | 0.4 to 0.6 us, until the 20-cycle window has settled | 28 | 2.1 to 5.1 | 88.7 |
-| load_step | 0.25 to 0.41 us, then 0.7 us around the step | 6 | 7.7 to 10.9 | 52.3 |
-| sleep | 0.63 to 0.77 us, enable falling at 0.3 us | 6 | 5.2 to 7.4 | 38.0 |
-| loop | 0.25 us, then 0.6 us of tones | 3 | 7.0 to 8.3 | 23.5 |
-| wakeup_restart | 1.35 us, enable low from 0.3 to 0.5 us | 1 | 10.6 | 10.6 |
-| powerdown | operating point, then 2 us with the clock running | 6 | 1.5 to 1.8 | 10.0 |
-| idle | 1.5 us | 1 | 4.2 | 4.2 |
+| wakeup | from power-down until the output has stayed in its band for 0.4 us: 2.35 to 2.85 us | 6 | 10.4 to 16.2 | 75.3 |
+| steady | 0.4 to 0.6 us, until the 20-cycle window has settled | 28 | 1.7 to 3.3 | 65.2 |
+| load_step | 0.25 to 0.41 us, then 0.7 us around the step | 6 | 4.3 to 5.9 | 29.1 |
+| sleep | 0.63 to 0.77 us, enable falling at 0.3 us | 6 | 3.0 to 4.6 | 22.9 |
+| loop | 0.25 us, then 0.6 us of tones | 3 | 4.6 to 5.6 | 15.1 |
+| wakeup_restart | 1.35 us, enable low from 0.3 to 0.5 us | 1 | 7.3 | 7.3 |
+| powerdown | operating point, then 2 us with the clock running | 6 | 0.9 to 1.3 | 6.1 |
+| idle | 1.5 us | 1 | 2.3 | 2.3 |
 | bias_start | 1 us, the bias cell alone | 3 | under 0.1 | 0.1 |
-| planted fault (powerdown, stress_powerdown) | as powerdown | 3 | | about 5 |
-| signoff/bridge.toml | DRC, LVS, extraction, stack resistance, planted LVS fault | | | 6.3 |
+| planted fault (powerdown, stress_powerdown) | as powerdown | 3 | | about 3 |
+| signoff/bridge.toml | DRC, LVS, extraction, stack resistance, planted LVS fault | | | 5.1 |
 
-The plan allows 300 minutes of one core for the whole sign-off with the extracted bridge, and the run above needs about 360, so signoff/pending records it (cpu_budget). The machine's `ngspice` command runs a faster build when FARM_NGSPICE=1 is set, which gave the same figures in about a fifth of the time (72.7 minutes of user time for the converter's run of commit 1330329); CI runs the stock build.
+The machine's `ngspice` command runs a faster build when FARM_NGSPICE=1 is set, which gave the same figures in about a fifth of the time (72.7 minutes of user time for the converter's run of commit 1330329); CI runs the stock build.
 
 ## Block testbenches
 
