@@ -24,6 +24,10 @@
 * the controller's bias held off by its power-down clamps; without it newton iteration fails at tt and 5.0 v
 .nodeset v(xdut.xctl.xbias.pb)={vdd/3} v(xdut.xctl.xbias.nb)=0 v(xdut.xctl.xbias.en_b)={vdd/3}
 
+* the dead time's power-down hold, with e pulled down and hold preset to vm1; without it newton iteration failed in
+* the idle testbench at tt with 5.0 v
+.nodeset v(xdut.xgd.xtiming.drv_off)={vdd/3} v(xdut.xgd.xtiming.hold)={vdd/3} v(xdut.xgd.xtiming.e)=0 v(xdut.bot_on)={vdd/3}
+
 * with every p device of the stack off, newton iteration can take more than the default 100 steps, and the
 * operating point is solved once, because ngspice would otherwise solve it again on any change of a cosimulation pin
 .option itl1=500 noopalter

@@ -6,6 +6,14 @@ Xnan2 nx drv_en gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 
 Xnap1 pn pwm vm1 vm1 sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 $ parallel pull-up
 Xnap2 pn drv_en vm1 vm1 sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 $ as xnap1
 
+* power-down hold
+* with drv_en low, e is pulled down directly and the n stack is held on, whatever level hold has, and hold is
+* preset to vm1, so the release starts from the same delay after any power-up. after a supply ramp from 0 v
+* hold comes up at ground, and the bleed alone charges it in microseconds only once vm1 is near its level
+Xoffn drv_off drv_en gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 $ minimum, drives one gate
+Xoffp drv_off drv_en vm1 vm1 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 $ twice n
+Xpreset hold drv_en vm1 vm1 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 $ minimum, charges 350 ff within the 0.6 us before the drivers' release
+
 * high-side request
 * the starved pull-up holds the rise back by the rising dead time, the fall stays fast
 Xhsn hs pn gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 $ drives the middle shifter input
@@ -17,6 +25,7 @@ Xhss hs gnd hx hx sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 
 Xep e pn vm1 vm1 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 $ slowed to keep the rising dead time of the former four-stage path
 Xen e pn ex gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 $ switch only
 Xes ex hold gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 $ long, so hold moves the delay by hundreds of ps
+Xeoff e drv_off gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 $ minimum, xep is off while drv_en is low
 Xbn bot_on e gnd gnd sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 $ driver_bot and the correction
 Xbp bot_on e vm1 vm1 sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.7 ps=3.7 nrd=0.1726 nrs=0.1726 $ twice n
 

@@ -698,3 +698,10 @@ Drawn loads on the open-loop edge testbench
 -------------------------------------------
 
 With the power stage's estimates taken from the extraction, gate_drive_edges (5.25 V, step from 148 to 250 mA, run again at tt, ss and ff on 2026-12-21) lets GB rise with LX at 3.04 and 3.85 V at tt, 1.66 and 2.59 V at ss and 2.70 and 3.72 V at ff in the two cycles of the step, against at most 1.28 V with the earlier estimates, and the falling edges reach 2.50 to 2.57 V on NP2's gate-source and 2.27 to 2.75 V on PB's drain-source. The guard divides LX by its 98 fF and 151 fF MIM capacitors, but in the extraction its sense node also carries 0.16 pF to ground, 0.07 pF to the guard's own inverter output and 0.04 pF to GMCN, and the estimates put all of the wiring to ground, so the divider no longer sits near a third of LX and the guard lets GB go at a higher LX. A separate run that proves this split has not been made. In the converter on the extracted bridge LX reads -0.26 to 0.57 V at GB's rise in the loop runs and -0.255 V at worst through the load step at slow, because the converter's current steps are gentler than this testbench's, but the guard's margin is gone on the drawing. Resizing the divider for its wiring, or shielding the sense node, goes with the gate drive's rework for the forced edges, and the rows stand in signoff/pending (gb_guard_latency, gm_tracking).
+
+Bottom domain latched low after a supply ramp
+---------------------------------------------
+
+With drv_en low, bot_on rose only once e was pulled down through xes, whose gate is the release delay's control node hold. After a supply ramp from 0 V hold came up at ground, and the bleed that charges it passes only leakage while VM1 is below a threshold. bot_on then stayed low, GB stayed at ground, and PN1 fed Y1, the N stack and the load from VM1. VM1 settled at 0.45 to 0.60 V, below the power-on reset's release, and the upper domains shared the rest of the supply with 2.21 to 2.48 V across 1.8 V devices and 40 uA from VIN at fast (power_up on the circuits of commit 3e83a89, ramps of 2 us to 1 ms at tt with 5.0 V and at tt, ss and ff with 5.25 V and 85 C, signoff sim of 2026-12-22). Every converter testbench had started from an operating point in which hold already sat at VM1.
+
+While drv_en is low, dead_time now pulls e down through a device of its own and presets hold to VM1. The N stack is held on from the first moments of a ramp whatever level hold has, and the release starts from the same delay after any power-up. The same ramps then leave VM1 at 1.57 to 1.75 V with at most 1.89 V across any device and 28.8 uA from VIN at fast (same runs on the mended circuit). The preset also matters with EN high through a ramp, where the drivers are released 0.6 us after the bias while VM1 is still near 1 V and the bleed alone would leave hold near ground, so that the first cycles ran with GB low. benches/blocks/gate_drive_held_off.sp starts the gate drive with hold at ground and GB low, and GB now reaches VM1 within 0.8 ns at tt, against 116 ns through the bleed before.

@@ -288,3 +288,8 @@ The fourth landing, with the bridge drawn, was reviewed again by reading the bri
      - major
      - Kicks sized per corner from the P devices' gate-source, with rails 40 mV off in both directions in the edge testbench. Not built yet.
      - the edge testbench with offset rails
+   * - 49
+     - A supply ramp from 0 V leaves hold at ground, so GB stays low and PN1 drains VM1 to 0.45 to 0.60 V.
+     - major
+     - With drv_en low, e is pulled down and hold preset to VM1.
+     - power_up, power_up_wake

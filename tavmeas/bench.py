@@ -1,8 +1,8 @@
 """Figures of the tavstack testbenches, printed as 'name = number' for the sign-off tool.
 
 Run after a deck, from the project root: python3 -m tavmeas.bench BENCH [RUN_FOLDER].
-The run folder defaults to $SIGNOFF_DIR and must hold BENCH.raw, run.sp and cells.spice, and for powerdown and
-wakeup also the deck's run.log.
+The run folder defaults to $SIGNOFF_DIR and must hold BENCH.raw, run.sp and cells.spice, and for the benches that
+start from an operating point (powerdown, wakeup, idle and the power_up benches) also the deck's run.log.
 """
 
 import os
@@ -34,6 +34,9 @@ BRIDGE = "xdut.xps.xbridge."
 
 # power-down: whole clock cycles averaged after the operating point
 POWERDOWN_CYCLES = 100
+
+# a ramped power-up is read as a static state over its last 50 us
+POWER_UP_WINDOW = 50e-6
 TRANSIENT_FALLBACK = "transient op started"
 
 
@@ -235,7 +238,7 @@ def load_step(run):
 
 
 def idle(run):
-    # the run starts from the power-down operating point
+    # the run starts from the power-down operating point, or from a supply ramp
     check_operating_point(run.folder)
     start = run.time[-1] - 500e-9
     for name in ("xdut.bias_en", "xdut.ea_en", "xdut.drv_en"):
@@ -261,19 +264,55 @@ def settled_and_held(run, vout, event, period):
 def wakeup(run):
     # the run starts from the power-down operating point
     check_operating_point(run.folder)
-    period = run.period()
     enable = _enable_edge(run, +1)
+    _wake_figures(run, enable)
+    peak, _ = run.stress(run.time[0], run.time[-1], None)
+    print_stress(run, "", peak, None)
+
+
+def power_up_wake(run):
+    """A wake-up from the state that a supply ramp from 0 V left, timed from EN's rise once the supply is up.
+
+    With EN high from the start the converter wakes during the ramp, and the times count from the supply being up.
+    """
+    check_operating_point(run.folder)
+    arrived = crossings(run.time, run.wave("vsup"), 0.999 * float(run.wave("vsup")[-1]), +1)
+    if not arrived:
+        raise MeasureError("the supply does not reach its final level")
+    since = 0.0
+    if run.wave("en")[0] > 0.5 * float(run.wave("en").max()):
+        note("EN is high from the start, so the figures count from the supply being up")
+        enable = arrived[0]
+    else:
+        enable = since = _enable_edge(run, +1)
+        if arrived[0] >= enable:
+            raise MeasureError("EN rises before the supply is up")
+    emit("enable_after_supply_us", 1e6 * (enable - arrived[0]))
+    before = run.time <= enable
+    for name in ("xdut.vm1", "xdut.vm2", BRIDGE + "gb", "xdut.xgd.xtiming.hold"):
+        emit(f"{name.split('.')[-1]}_at_enable_v", float(np.interp(enable, run.time, run.wave(name))))
+    quiet = before & (run.time >= enable - 1e-6)
+    held = worst_pair(run.waves, run.devices, quiet)
+    emit("stress_before_enable_v", held.volts)
+    note(f"stress_before_enable_v set by {held.device} ({held.pair}) at {1e6 * held.time:.3f} us")
+    _wake_figures(run, enable, since)
+    peak, _ = run.stress(enable, run.time[-1], None)
+    print_stress(run, "", peak, None)
+
+
+def _wake_figures(run, enable, since=None):
+    """Settling and overshoot from enable, and the sequencer's outputs counted from enable as they first rise after since."""
+    since = enable if since is None else since
+    period = run.period()
     vout = run.wave("vout")
     emit("settle_us", settled_and_held(run, vout, enable, period) * 1e6)
     emit("overshoot_pct", overshoot_percent(run.time, vout, TARGET, enable, period))
     half = 0.5 * float(np.median(run.wave("xdut.vm1")))
     for name in ("bias_en", "drv_en", "ss_en"):
-        rises = [moment for moment in crossings(run.time, run.wave("xdut." + name), half, +1) if moment > enable]
+        rises = [moment for moment in crossings(run.time, run.wave("xdut." + name), half, +1) if moment > since]
         if not rises:
             raise MeasureError(f"{name} never rises")
         emit(f"{name}_ns", (rises[0] - enable) * 1e9)
-    peak, _ = run.stress(run.time[0], run.time[-1], None)
-    print_stress(run, "", peak, None)
 
 
 def wakeup_restart(run):
@@ -348,6 +387,33 @@ def powerdown(run):
                        key=lambda pair: pair[0].volts)
     emit("stress_steady_v", worst.volts)
     note(f"stress_steady_v set by {worst.device} ({worst.pair}) in {where}")
+
+
+def power_up(run):
+    """The power-down state that a supply ramp from 0 V leaves, read over the run's last 50 us."""
+    vin = run.wave("vin")
+    final = float(vin[-1])
+    arrived = crossings(run.time, run.wave("vsup"), 0.999 * final, +1)
+    if not arrived:
+        raise MeasureError("the supply does not reach its final level")
+    start = run.time[-1] - POWER_UP_WINDOW
+    if start <= arrived[0]:
+        raise MeasureError(f"the run ends {1e6 * (run.time[-1] - arrived[0]):.1f} us after VIN is up, "
+                           f"short of the {1e6 * POWER_UP_WINDOW:.0f} us window")
+    emit("after_ramp_us", 1e6 * (run.time[-1] - arrived[0]))
+    last = run.time >= start
+    for name in ("xdut.vm1", "xdut.vm2"):
+        wave = run.wave(name)
+        emit(f"{name.split('.')[-1]}_v", float(wave[-1]))
+        emit(f"{name.split('.')[-1]}_drift_mv", 1e3 * float(wave[-1] - wave[last][0]))
+    emit("rail_error_mv", 1e3 * max((float(wave[-1]) - final / 3 for wave in domain_waves(run)[0].values()), key=abs))
+    emit("supply_current_ua", 1e6 * average(run.time, -run.wave("i(vsup)"), start, run.time[-1]))
+    steady = worst_pair(run.waves, run.devices, last)
+    emit("stress_steady_v", steady.volts)
+    note(f"stress_steady_v set by {steady.device} ({steady.pair}) at {1e6 * steady.time:.1f} us")
+    peak = worst_pair(run.waves, run.devices, np.ones_like(run.time, dtype=bool))
+    emit("stress_peak_v", peak.volts)
+    note(f"stress_peak_v set by {peak.device} ({peak.pair}) at {1e6 * peak.time:.1f} us, VIN {float(np.interp(peak.time, run.time, vin)):.2f} V")
 
 
 def loop(run):
@@ -444,6 +510,9 @@ BENCHES = {
     "wakeup_restart": wakeup_restart,
     "sleep": sleep,
     "powerdown": powerdown,
+    "power_up": power_up,
+    "power_up_wake": power_up_wake,
+    "power_up_idle": idle,
     "loop": loop,
 }
 

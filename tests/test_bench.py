@@ -559,3 +559,108 @@ def test_edge_context_fails_without_the_inductor_current(tmp_path):
     run = edge_run(tmp_path, with_inductor=False)
     with pytest.raises(ValueError, match="i\\(lout\\)"):
         bench.edge_context(run, 1.3e-9)
+
+
+def power_up_folder(path, stop=252e-6, vm1=1.60, vm2=3.40, gb_spike=2.1):
+    """The supply ramps to 5.25 V over 2 us; GB jumps to gb_spike during the ramp and then sits at VM1."""
+    time = np.concatenate([np.linspace(0, 2e-6, 201), np.linspace(2.05e-6, stop, 5000)])
+    supply = 5.25 * np.clip(time / 2e-6, 0, 1)
+    settled = np.clip(time / 2e-6, 0, 1)
+    # VM1 creeps up by 1 mV in each of the last 50 us, the supply draws 20 uA plus 1 uA of charging while it ramps
+    creep = np.where(time > stop - 50e-6, 1e-3 * (time - (stop - 50e-6)) / 50e-6, 0.0)
+    gb = np.where((time > 1.0e-6) & (time < 1.2e-6), gb_spike, vm1 * settled)
+    columns = {
+        "time": time, "v(vsup)": supply, "v(vin)": supply, "i(vsup)": -(20e-6 + 1e-6 * (time < 2e-6)),
+        "v(xdut.vm1)": vm1 * settled + creep, "v(xdut.vm2)": vm2 * settled, "v(lx)": np.zeros_like(time),
+        "v(xdut.gb)": gb,
+    }
+    return write_run(path, "power_up", columns)
+
+
+def test_power_up_known_answers(tmp_path, capsys):
+    assert bench.main(["bench", "power_up", power_up_folder(tmp_path / "low")]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["after_ramp_us"] == pytest.approx(250.0, abs=0.1)
+    assert values["vm1_v"] == pytest.approx(1.601, abs=1e-4)
+    assert values["vm1_drift_mv"] == pytest.approx(1.0, abs=0.05)
+    assert values["supply_current_ua"] == pytest.approx(20.0, rel=1e-3)
+    # a third of 5.25 V is 1.75 V: the bottom domain holds 1.601 V
+    assert values["rail_error_mv"] == pytest.approx(-149.0, abs=0.1)
+    # xgbd holds VM1 from gate to source once the ramp is over, and GB's spike only during it
+    assert values["stress_steady_v"] == pytest.approx(1.601, abs=1e-4)
+    assert values["stress_peak_v"] == pytest.approx(2.1, abs=1e-4)
+
+
+def test_power_up_rail_error_keeps_sign_of_worst_domain(tmp_path, capsys):
+    # bottom -50 mV, middle -150 mV, top +200 mV
+    assert bench.main(["bench", "power_up", power_up_folder(tmp_path / "top", vm1=1.70, vm2=3.30, gb_spike=1.0)]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["rail_error_mv"] == pytest.approx(200.0, abs=0.1)
+    assert values["stress_peak_v"] == pytest.approx(values["stress_steady_v"])
+
+
+def test_power_up_fails_when_the_run_ends_inside_its_window(tmp_path, capsys):
+    assert bench.main(["bench", "power_up", power_up_folder(tmp_path / "short", stop=40e-6)]) == 1
+    assert "short of the 50 us window" in capsys.readouterr().err
+
+
+def test_power_up_fails_without_the_supply_source(tmp_path, capsys):
+    folder = power_up_folder(tmp_path / "nosupply")
+    run = bench.Run(folder, "power_up")
+    columns = {name if name in ("time", "i(vsup)") else f"v({name})": np.real(values)
+               for name, values in run.waves.items() if name != "vsup"}
+    folder = write_run(tmp_path / "nosupply", "power_up", columns)
+    assert bench.main(["bench", "power_up", folder]) == 1
+    assert "vsup" in capsys.readouterr().err
+
+
+def power_up_wake_folder(path, supply_up=2e-6, enabled=False):
+    """The supply is up at supply_up, EN rises 20 us later, and the output rises as in wakeup_folder from 0.6 us after EN."""
+    wake = 22e-6
+    time = np.concatenate([np.linspace(0, wake - 50e-9, 4000), np.arange(wake - 40e-9, wake + 2.5e-6, 25e-12)])
+    supply = 5.0 * np.clip(time / supply_up, 0, 1)
+    after = np.clip(time - wake - 0.6e-6, 0, None)
+    clock = np.where(((time % 10e-9) < 5e-9) & (time > wake - 0.5e-6), 1.8, 0.0)
+    columns = {
+        "v(vsup)": supply, "v(vin)": supply, "v(clk)": clock,
+        "v(en)": np.where((time < wake) & (not enabled), 0.0, 1.8),
+        "v(vout)": np.where(time > wake + 0.6e-6, 1.8 * (1 - np.exp(-after / 0.3e-6)), 0.0),
+        "i(vload)": np.full_like(time, 0.05),
+        "v(xdut.vm1)": 1.667 * np.clip(time / supply_up, 0, 1), "v(xdut.vm2)": 3.333 * np.clip(time / supply_up, 0, 1),
+        "v(xdut.xps.xbridge.gb)": 1.667 * np.clip(time / supply_up, 0, 1),
+        "v(xdut.xgd.xtiming.hold)": 1.6 * np.clip(time / 4e-6, 0, 1),
+        "v(xdut.bias_en)": np.where(time > wake + 20e-9, 1.667, 0.0),
+        "v(xdut.drv_en)": np.where(time > wake + 0.6e-6, 1.667, 0.0),
+        "v(xdut.ss_en)": np.where(time > wake + 0.65e-6, 1.667, 0.0),
+    }
+    folder = converter_folder(path, "power_up_wake", time, columns)
+    with open(os.path.join(folder, "run.log"), "w") as handle:
+        handle.write("Doing analysis at TEMP = 27.000000\n")
+    return folder
+
+
+def test_power_up_wake_known_answers(tmp_path, capsys):
+    assert bench.main(["bench", "power_up_wake", power_up_wake_folder(tmp_path / "wake")]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["enable_after_supply_us"] == pytest.approx(20.0, abs=0.01)
+    assert values["vm1_at_enable_v"] == pytest.approx(1.667, abs=1e-3)
+    assert values["hold_at_enable_v"] == pytest.approx(1.6, abs=1e-3)
+    assert values["settle_us"] == pytest.approx(0.6 + 0.3 * np.log(50), abs=0.02)
+    assert values["drv_en_ns"] == pytest.approx(600, abs=1)
+
+
+def test_power_up_wake_fails_when_enable_comes_before_the_supply(tmp_path, capsys):
+    assert bench.main(["bench", "power_up_wake", power_up_wake_folder(tmp_path / "early", supply_up=30e-6)]) == 1
+    assert "before the supply is up" in capsys.readouterr().err
+
+
+def test_power_up_wake_with_enable_high_counts_from_the_supply(tmp_path, capsys):
+    assert bench.main(["bench", "power_up_wake", power_up_wake_folder(tmp_path / "enabled", enabled=True)]) == 0
+    output = capsys.readouterr().out
+    values = figures(output)
+    assert "EN is high from the start" in output
+    assert values["enable_after_supply_us"] == pytest.approx(0.0, abs=1e-3)
+    # the output starts to rise 20.6 us after the supply is up
+    assert values["settle_us"] == pytest.approx(20.6 + 0.3 * np.log(50), abs=0.02)
+    # the supply counts as up at 99.9 % of its level, 2 ns before the end of its 2 us ramp
+    assert values["drv_en_ns"] == pytest.approx(20602, abs=1)
