@@ -15,60 +15,69 @@ tavstack is a hard-macro synchronous buck converter for SKY130. It makes a 1.8 V
 
 ## Results
 
-The figures below are from the whole sign-off that `.ci/run` made on a clean clone of commit a4d7ede on 2026-12-22 (and of 6b1b9d0 on 2026-12-21, with the same figure at every point), with an empty HOME and the stock ngspice that CI runs: `signoff run signoff/bridge.toml` ended SIGNOFF PASS and `signoff run signoff/tavstack.toml` SIGNOFF OPEN, with exit 0. A whole run of commit 1330329, whose circuits are the same, gave the same figure at every point. Every converter row is judged with the bridge extracted from its drawing (Magic's netlist with its fingers merged) and every other block as its schematic, at the typical (tt, 5.0 V, 27 C), slow (ss, 4.75 V, -40 C, high resistance and capacitance) and fast (ff, 5.25 V, 85 C, low resistance and capacitance) corners. The worst value over the row's points is given with the point that set it. Rows that are not met are listed with their figures and reasons in signoff/pending.
+The figures below are from the whole sign-off that `.ci/run` made on a clean clone of commit 518d098 on 2026-12-22, with an empty HOME and the stock ngspice that CI runs: `signoff run signoff/bridge.toml` ended SIGNOFF PASS and `signoff run signoff/tavstack.toml` SIGNOFF OPEN, with exit 0. Every converter row is judged with the bridge extracted from its drawing (Magic's netlist with its fingers merged) and every other block as its schematic, at the typical (tt, 5.0 V, 27 C), slow (ss, 4.75 V, -40 C, high resistance and capacitance) and fast (ff, 5.25 V, 85 C, low resistance and capacitance) corners. The worst value over the row's points is given with the point that set it. Rows that are not met are listed with their figures and reasons in signoff/pending. The power_up rows are the project's own and start from a ramp of VIN from 0 V with no starting state (Pins, below).
 
 | row | limit | worst figure | where | netlist | status |
 |---|---|---|---|---|---|
-| function_tt (output, 50 mA) | 1.746 to 1.854 V | 1.790 V | tt, 5.0 V | extracted bridge | met |
-| function | 1.746 to 1.854 V | 1.7897 V | tt (1.7897 to 1.7904 V at every corner) | extracted bridge | met |
-| function_mismatch (5 samples) | 1.746 to 1.854 V | 1.785 V | tt, sample 1 (1.785 to 1.790 V) | extracted bridge | met |
+| function_tt (output, 50 mA) | 1.746 to 1.854 V | 1.789 V | tt, 5.0 V | extracted bridge | met |
+| function | 1.746 to 1.854 V | 1.7893 V | tt (1.7893 to 1.7908 V at every corner) | extracted bridge | met |
+| function_mismatch (5 samples) | 1.746 to 1.854 V | 1.785 V | tt, sample 1 (1.785 to 1.791 V) | extracted bridge | met |
 | regulation (5 and 100 mA, 4.75 and 5.25 V) | 1.746 to 1.854 V | 1.786 to 1.802 V | fast, 4.75 V, 100 mA and fast, 5.25 V, 5 mA | extracted bridge | met |
-| efficiency_100ma | at least 65 % | 71.3 % | slow, 5.0 V (72.5 % at tt, 72.7 % at fast) | extracted bridge | met |
-| load_step_dip | at most 180 mV | 93.5 mV | slow (68.9 mV at tt) | extracted bridge | met |
-| load_step_settle | at most 2 us | 0.21 us | slow (0.09 us at tt) | extracted bridge | met |
+| efficiency_100ma | at least 65 % | 71.5 % | slow, 5.0 V (72.5 % at tt, 72.7 % at fast) | extracted bridge | met |
+| load_step_dip | at most 180 mV | 92.7 mV | slow (67.8 mV at tt) | extracted bridge | met |
+| load_step_settle | at most 2 us | 0.22 us | slow (0.09 us at tt) | extracted bridge | met |
 | idle_current | at most 1.5 mA | 0.772 mA | tt | extracted bridge | met |
-| ripple (stretch) | at most 50 mV | 29.1 mV | slow, 5.25 V, 100 mA | extracted bridge | met |
-| rail_error (the project's own row) | -40 to 40 mV | -33.4 mV | fast, 4.75 V, 100 mA | extracted bridge | met |
-| stress_switching_steady | at most 1.98 V | 1.990 V | slow, 5.25 V, 5 mA (1.889 to 1.976 V at the other points) | extracted bridge | not met |
-| stress_switching_peak | at most 2.2 V | 3.278 V | slow, 5.25 V, 100 mA (2.920 V at tt) | extracted bridge | not met |
-| stress_mismatch | at most 2.2 V | 2.940 V | tt, sample 3 | extracted bridge | not met |
-| stress_load_step | at most 2.2 V | 3.394 V | slow, 5.25 V | extracted bridge | not met |
-| stress_wakeup | at most 2.2 V | 3.830 V | slow, 5.25 V | extracted bridge | not met |
-| stress_sleep | at most 2.2 V | 3.259 V | slow, 5.25 V, 100 mA | extracted bridge | not met |
+| ripple (stretch) | at most 50 mV | 28.7 mV | tt, 4.75 V, 100 mA | extracted bridge | met |
+| rail_error (the project's own row) | -40 to 40 mV | -33.3 mV | fast, 4.75 V, 100 mA | extracted bridge | met |
+| stress_switching_steady | at most 1.98 V | 1.979 V | slow, 5.25 V, 100 mA, NB's drain-source 1.0 ns after a rising edge (1.889 to 1.964 V at the other points) | extracted bridge | met |
+| stress_switching_peak | at most 2.2 V | 3.275 V | slow, 5.25 V, 100 mA (2.930 V at tt) | extracted bridge | not met |
+| stress_mismatch | at most 2.2 V | 2.918 V | tt, sample 3 | extracted bridge | not met |
+| stress_load_step | at most 2.2 V | 3.373 V | slow, 5.25 V | extracted bridge | not met |
+| stress_wakeup | at most 2.2 V | 3.836 V | slow, 5.25 V | extracted bridge | not met |
+| stress_sleep | at most 2.2 V | 3.247 V | slow, 5.25 V, 100 mA | extracted bridge | not met |
 | stress_powerdown | at most 1.98 V | 1.926 V | tt, 5.25 V | extracted bridge | met |
 | wakeup_settle | at most 3 us | 2.40 us | slow (2.08 us at tt) | extracted bridge | met |
-| wakeup_overshoot | at most 3 % | 2.32 % | fast (0 % at tt and slow) | extracted bridge | met |
+| wakeup_overshoot | at most 3 % | 2.30 % | fast (0 % at tt, 0.04 % at slow) | extracted bridge | met |
 | powerdown_current | at most 30 uA | 28.7 uA | fast, 85 C (17.8 uA at tt, 14.6 uA at slow) | extracted bridge | met |
-| loop_phase_margin | at least 45 degrees | 60.1 degrees | fast, crossing at 7.28 MHz (77.9 degrees at 6.12 MHz at tt, 81.1 at 3.64 MHz at slow) | extracted bridge | met |
+| loop_phase_margin | at least 45 degrees | 59.5 degrees | fast, crossing at 7.27 MHz (75.5 degrees at 6.32 MHz at tt, 90.0 at 3.83 MHz at slow) | extracted bridge | met |
 | bias_startup | at most 500 ns | 33 ns | slow | schematic (bias cell alone) | met |
 | restart_settle (the project's own row) | at most 3 us | 0.44 us | slow | extracted bridge | met |
+| power_up_stress, power_up_stress_own (2 us, 100 us and 1 ms ramps, EN low and high) | at most 1.98 V | 1.89 V | fast, 5.25 V, 85 C (1.62 to 1.80 V at tt and slow with their own supply) | extracted bridge | met |
+| power_up_current (as power_up_stress) | at most 30 uA | 28.8 uA | fast, 5.25 V, 85 C (17.8 uA at tt, 14.6 uA at slow) | extracted bridge | met |
+| power_up_peak, power_up_peak_own (through the ramp) | at most 2.2 V | 2.452 V | tt, 5.0 V, 2 us ramp (2.15 to 2.27 V with 5.25 V and 85 C; at most 1.89 V through 100 us and 1 ms ramps) | extracted bridge | not met |
+| power_up_settle (EN 20 us after a 2 us ramp) | at most 3 us | 2.41 us | slow (2.09 us at tt, 1.91 us at fast) | extracted bridge | met |
+| power_up_overshoot | at most 3 % | 2.38 % | fast (0 % at tt, 0.01 % at slow) | extracted bridge | met |
+| power_up_idle_current | at most 1.5 mA | 0.772 mA | tt | extracted bridge | met |
 | p_stack_resistance (signoff/bridge.toml, SIGNOFF PASS) | at most 2.5 ohm | 2.27 ohm | slow (2.01 ohm at tt, 1.92 ohm at fast) | extracted bridge | met |
 | model_agreement, model_efficiency_20ma | | not built | | | not met |
 | sequencer_bench, _reset, _routing, _slack_slow, _slack_fast | | not built | | | not met |
 
 At tt, 5.0 V and 100 mA the converter loses 68.6 mW for 174.4 mW out, and the design notes ("Where the power goes at 100 mA") split it block by block: the P stack's forced rising edge about 19 mW, the two rail holders 16 mW, conduction 11 mW and the bridge's output stages 9 mW. The domains stay within 34 mV of a third of VIN while switching at every point. In the wake-up the bias is enabled 24 ns after EN, the drivers are released at 611 ns and the soft-start at 661 ns, at every corner. The stress rows are set by PC's drain-source on the forced rising edge, for which the gate law of the plan's second revision is not built yet (design notes, "Forced rising edge on the revised scheme").
 
-The settled-converter testbenches start from the regulated state (benches/regulated.sp) and run on until their windows have settled, and powerdown, wakeup and idle start from the DC power-down state (benches/powered_down.sp). A run's minutes below are its wall-clock time with eight runs sharing the eight cores of the machine, in the clean-clone run of a4d7ede, as printed by the testbench (run_minutes). The converter's run took 225.0 minutes of user and 3.0 of system time on one core, 35.1 minutes on eight, and the bridge's 5.1 minutes of one core, 3.2 minutes on eight: about 233 minutes in all, within the 300 allowed. The same work on 6b1b9d0 took 349.6 and 4.3 minutes for the converter and 6.3 for the bridge, about 360 in all, on the same machine with nothing else running, so the cost moves by half between runs and signoff/pending keeps the budget open (cpu_budget).
+The settled-converter testbenches start from the regulated state (benches/regulated.sp) and run on until their windows have settled, powerdown, wakeup and idle start from the DC power-down state (benches/powered_down.sp), and the power_up testbenches start from VIN at 0 V. A run's minutes below are its wall-clock time with eight runs sharing the eight cores of the machine, in the clean-clone run of 518d098, as printed by the testbench (run_minutes). The converter's run took 137.8 minutes of user and 3.4 of system time on one core, 23.7 minutes on eight, and the bridge's 4.1 minutes of one core, 2.7 minutes on eight: about 145 minutes in all, within the 300 allowed. The same machine has given 233 and 360 minutes for the earlier sign-off without the power_up testbenches (clean-clone runs of a4d7ede and 6b1b9d0), so the cost moves by more than half between runs and signoff/pending keeps the budget open (cpu_budget).
 
 | testbench | simulated | runs | minutes per run | minutes in all |
 |---|---|---|---|---|
-| wakeup | from power-down until the output has stayed in its band for 0.4 us: 2.35 to 2.85 us | 6 | 10.4 to 16.2 | 75.3 |
-| steady | 0.4 to 0.6 us, until the 20-cycle window has settled | 28 | 1.7 to 3.3 | 65.2 |
-| load_step | 0.25 to 0.41 us, then 0.7 us around the step | 6 | 4.3 to 5.9 | 29.1 |
-| sleep | 0.63 to 0.77 us, enable falling at 0.3 us | 6 | 3.0 to 4.6 | 22.9 |
-| loop | 0.25 us, then 0.6 us of tones | 3 | 4.6 to 5.6 | 15.1 |
-| wakeup_restart | 1.35 us, enable low from 0.3 to 0.5 us | 1 | 7.3 | 7.3 |
-| powerdown | operating point, then 2 us with the clock running | 6 | 0.9 to 1.3 | 6.1 |
-| idle | 1.5 us | 1 | 2.3 | 2.3 |
+| wakeup | from power-down until the output has stayed in its band for 0.4 us: 2.35 to 2.85 us | 6 | 4.6 to 7.0 | 33.7 |
+| steady | 0.4 to 0.6 us, until the 20-cycle window has settled | 28 | 0.8 to 1.5 | 29.7 |
+| power_up_wake | a 2 us ramp, 20 us in power-down, then the wake-up until the output has stayed in its band for 0.4 us | 3 | 6.9 to 7.8 | 22.5 |
+| load_step | 0.25 to 0.41 us, then 0.7 us around the step | 6 | 2.0 to 2.6 | 13.7 |
+| power_up | a ramp of 2 us, 100 us or 1 ms, then 200 us, with EN low or high and the clock stopped | 30 | 0.2 to 0.6 | 12.8 |
+| sleep | 0.63 to 0.77 us, enable falling at 0.3 us | 6 | 1.4 to 2.0 | 9.7 |
+| loop | 0.25 us, then 0.6 us of tones | 3 | 1.9 to 2.2 | 6.1 |
+| wakeup_restart | 1.35 us, enable low from 0.3 to 0.5 us | 1 | 3.4 | 3.4 |
+| power_up_idle | a 2 us ramp, 20 us in power-down, then 1.5 us enabled | 1 | 3.0 | 3.0 |
+| powerdown | operating point, then 2 us with the clock running | 6 | 0.4 to 0.5 | 2.4 |
+| idle | 1.5 us | 1 | 1.1 | 1.1 |
 | bias_start | 1 us, the bias cell alone | 3 | under 0.1 | 0.1 |
-| planted fault (powerdown, stress_powerdown) | as powerdown | 3 | | about 3 |
-| signoff/bridge.toml | DRC, LVS, extraction, stack resistance, planted LVS fault | | | 5.1 |
+| planted fault (powerdown, stress_powerdown) | as powerdown | 3 | | about 1.5 |
+| signoff/bridge.toml | DRC, LVS, extraction, stack resistance, planted LVS fault | | | 4.1 |
 
 The machine's `ngspice` command runs a faster build when FARM_NGSPICE=1 is set, which gave the same figures in about a fifth of the time (72.7 minutes of user time for the converter's run of commit 1330329); CI runs the stock build.
 
 ## Block testbenches
 
-The block testbenches in benches/blocks/ are plain ngspice decks run by hand while designing, with the sign-off's ngspice settings from benches/blocks/.spiceinit. Those that check device stress read it from their raw file with `python3 -m tavmeas.blocks`. The figures below are schematic figures and are not part of the sign-off. They come from runs at tt, 27 C and VIN 5.0 V (5.25 V where marked) on 2026-12-20, and on 2026-12-21 for the rail holders, the loop network, the soft-start, the gate drive's edges (with the drawn loads that the power stage now estimates from the extraction), the P devices, the reset and the clock gate. In the holder rows, slow is ss at -40 C with high resistance and capacitance at 4.75 and 5.25 V, and fast is ff at 85 C with low resistance and capacitance at 5.25 V. The gate-drive rows before the edge rows describe the gate drive as it was on 2026-12-20, before GB's release became predictive, with the bridge's earlier wire estimates.
+The block testbenches in benches/blocks/ are plain ngspice decks run by hand while designing, with the sign-off's ngspice settings from benches/blocks/.spiceinit. Those that check device stress read it from their raw file with `python3 -m tavmeas.blocks`. The figures below are schematic figures and are not part of the sign-off. They come from runs at tt, 27 C and VIN 5.0 V (5.25 V where marked) on 2026-12-20, and on 2026-12-21 for the rail holders, the loop network, the soft-start, the gate drive's edges (with the drawn loads that the power stage now estimates from the extraction), the P devices, the reset and the clock gate, and on 2026-12-22 for gate_drive_held_off. The other gate-drive rows were run before the dead time gained its power-down hold (three devices, about 0.5 fF more on its node e) and were not run again. In the holder rows, slow is ss at -40 C with high resistance and capacitance at 4.75 and 5.25 V, and fast is ff at 85 C with low resistance and capacitance at 5.25 V. The gate-drive rows before the edge rows describe the gate drive as it was on 2026-12-20, before GB's release became predictive, with the bridge's earlier wire estimates.
 
 | testbench | figure | value |
 |---|---|---|
@@ -94,6 +103,7 @@ The block testbenches in benches/blocks/ are plain ngspice decks run by hand whi
 | p_stack_device (ff, 85 C) | off leakage of a P device at 0.15 um, standard and high threshold | 28 uA/mm and 5 nA/mm |
 | power_on_reset_ramp (tt, 10 us ramp) | reset release, current from VM1 once up | VM1 at 1.03 V, 0.57 uA |
 | clock_buffer_gate (tt, ss, ff) | pulses passed with the gate opened and closed in both clock phases, current when closed | 7 full pulses of 5.04 to 5.05 ns; 0.27 nA at tt, 55 nA at ff and 85 C |
+| gate_drive_held_off (5.25 V; tt, ss, ff at 27 C) | GB with drv_en low, started with hold and GB at ground and e high | at VM1 within 0.81, 0.92 and 0.70 ns |
 
 The comparator misses the plan's 0.6 ns at low common mode (signoff/pending, comparator_delay). The loop's margin on the converter includes it.
 
@@ -127,7 +137,9 @@ The sign-off command `signoff` is a tool that the project needs; it is installed
 | EN | input | 0 to 1.8 V | high runs the converter, low is power-down |
 | PGOOD | output | 0 to VM1 | asserted once the wake-up sequence has completed |
 
-A power-on reset on VM1 is the sequencer's only asynchronous reset, so EN may be high or low while VIN ramps. EN should still stay low for about 20 us after VIN is up, while the ladder charges the holders' reference taps. CLK must run whenever EN is high and until a power-down sequence has finished. Its input buffer is gated off otherwise, so a clock left running in power-down draws no current from VM1.
+A power-on reset on VM1 is the sequencer's only asynchronous reset. While EN is low, the gate drive holds the N stack on (GB at VM1, so PN1 is off) from the first moments of a supply ramp, and the ladder brings the domains to thirds of VIN. Ramps of VIN from 0 V over 2 us, 100 us and 1 ms, with EN low or high and CLK stopped, were shown at tt with 5.0 V and 27 C, at slow with 4.75 V and -40 C, and at tt, slow and fast with 5.25 V and 85 C (power_up). 200 us after the ramp VM1 stands at 1.57 to 1.75 V, no device holds more than 1.89 V, and VIN draws at most 28.8 uA. EN must stay low until 20 us after VIN is up, while the ladder charges the holders' reference taps, or, with EN high through the ramp, CLK must stay stopped until then. A wake-up with EN raised 20 us after a 2 us ramp meets the wake-up rows at every corner (power_up_wake, settled within 2.41 us with at most 2.38 % overshoot), and the idle current from that state is the same 0.772 mA at tt as from the DC power-down state. Otherwise CLK must run whenever EN is high and until a power-down sequence has finished. Its input buffer is gated off otherwise, so a clock left running in power-down draws no current from VM1.
+
+Two power-up cases fail and are listed in signoff/pending. Through a 2 us ramp the top level shifter holds GT at VM2 until VIN passes about 2.9 V, so PA and PB conduct and PC's drain-source reaches 2.45 V at tt with 5.0 V and 2.15 to 2.27 V with 5.25 V and 85 C, against 2.2 V (power_up_peak). A 20 us ramp read 2.01 V at tt with 5.0 V. With EN high and CLK running through a 2 us ramp, the converter starts as soon as the reset releases, while the ladder's taps still lag the ramp. When VIN is up VM1 stands at 0.99 V at fast, with 3.04 V across the top level shifter's latch PMOS, and at 1.23 V at tt, although the output still settles within 2 % 0.9 to 2.3 us after VIN is up (power_up_enabled_ramp). Slower ramps with EN high and CLK running were not shown.
 
 ## Layout of the repository
 
@@ -135,7 +147,7 @@ A power-on reset on VM1 is the sequencer's only asynchronous reset, so EN may be
 |---|---|
 | circuits/ | one SPICE subcircuit a block; circuits/tavstack.sp is the converter top |
 | rtl/ | the sequencer in SystemVerilog |
-| benches/ | the sign-off testbenches, plain ngspice decks, with the regulated starting state in regulated.sp, the power-down starting state in powered_down.sp and the sequencer's starting states in sequencer/; benches/blocks/ holds block testbenches and benches/bridge/ the bridge's own |
+| benches/ | the sign-off testbenches, plain ngspice decks, with the board in board.sp and board_pins.sp, the regulated starting state in regulated.sp, the power-down starting state in powered_down.sp and the sequencer's starting states in sequencer/; the power_up testbenches ramp VIN from 0 V and use no starting state; benches/blocks/ holds block testbenches and benches/bridge/ the bridge's own |
 | layout/ | bridge.py, which draws the bridge with gdstk |
 | tavmeas/ | measurement code that the benches run after ngspice (cycle averages, settling, overshoot, ripple, efficiency, loop gain, device stress), and blocks.py, which reads a block testbench's device stress from its raw file |
 | tools/ | sizing_tables.py, which writes the gm/ID, on-resistance, gate-charge and inverter-delay tables in doc/sizing/; crossed_corners.py, which runs the block testbenches at the crossed corners; merge_fingers.py, which merges the extracted bridge's parallel fingers; finger_bins.py, which checks each wide device's finger width against the kit's model bins; render_layout.py, which draws a GDS to a PNG |
