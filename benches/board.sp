@@ -1,9 +1,9 @@
 * board around the macro: supply, off-chip passives, reference and clock
 
-* supply with 50 mohm of source resistance, 33 nf with 70 mohm at the pin
+* supply
 vsup vsup 0 {vdd}
 
-* 100 mhz clock through 50 ohm with 200 ps edges
+* 100 mhz clock with 200 ps edges
 vclk clk_source 0 pulse(0 {vio} 1n 0.2n 0.2n 4.8n 10n)
 
 .include board_pins.sp

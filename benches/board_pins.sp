@@ -1,4 +1,4 @@
-* what the supply and clock sources feed: pin impedances, off-chip passives and the reference
+* supply's 50 mohm of source resistance, 33 nf with 70 mohm at the pin
 rsup vsup vin 50m
 cin vin cin_esr 33n
 rcin cin_esr 0 70m
@@ -13,6 +13,7 @@ rcout cout_esr 0 110m
 vref ref_source 0 {vref*refon}
 rref ref_source ref 1k
 
+* clock through 50 ohm
 rclk clk_source clk 50
 
 * pgood into a pin

@@ -704,4 +704,4 @@ Bottom domain latched low after a supply ramp
 
 With drv_en low, bot_on rose only once e was pulled down through xes, whose gate is the release delay's control node hold. After a supply ramp from 0 V hold came up at ground, and the bleed that charges it passes only leakage while VM1 is below a threshold. bot_on then stayed low, GB stayed at ground, and PN1 fed Y1, the N stack and the load from VM1. VM1 settled at 0.45 to 0.60 V, below the power-on reset's release, and the upper domains shared the rest of the supply with 2.21 to 2.48 V across 1.8 V devices and 40 uA from VIN at fast (power_up on the circuits of commit 3e83a89, ramps of 2 us to 1 ms at tt with 5.0 V and at tt, ss and ff with 5.25 V and 85 C, signoff sim of 2026-12-22). Every converter testbench had started from an operating point in which hold already sat at VM1.
 
-While drv_en is low, dead_time now pulls e down through a device of its own and presets hold to VM1. The N stack is held on from the first moments of a ramp whatever level hold has, and the release starts from the same delay after any power-up. The same ramps then leave VM1 at 1.57 to 1.75 V with at most 1.89 V across any device and 28.8 uA from VIN at fast (same runs on the mended circuit). The preset also matters with EN high through a ramp, where the drivers are released 0.6 us after the bias while VM1 is still near 1 V and the bleed alone would leave hold near ground, so that the first cycles ran with GB low. benches/blocks/gate_drive_held_off.sp starts the gate drive with hold at ground and GB low, and GB now reaches VM1 within 0.8 ns at tt, against 116 ns through the bleed before.
+While drv_en is low, dead_time now pulls e down through a device of its own and presets hold to VM1. The N stack is held on from the first moments of a ramp whatever level hold has, and the release starts from the same delay after any power-up. The same ramps then leave VM1 at 1.57 to 1.75 V with at most 1.89 V across any device and 28.8 uA from VIN at fast (power_up in the clean-clone .ci/run of 518d098). The preset also matters with EN high through a ramp, where the drivers are released 0.6 us after the bias while VM1 is still near 1 V and the bleed alone would leave hold near ground, so that the first cycles ran with GB low. benches/blocks/gate_drive_held_off.sp starts the gate drive with hold at ground and GB low, and GB now reaches VM1 within 0.81 ns at tt, 0.92 ns at ss and 0.70 ns at ff (5.25 V, 27 C, 2026-12-22), against 116 ns through the bleed at tt before.
