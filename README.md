@@ -37,7 +37,7 @@ The figures below are from the whole sign-off that `.ci/run` made on a clean clo
 | stress_sleep | at most 2.2 V | 3.247 V | slow, 5.25 V, 100 mA | extracted bridge | not met |
 | stress_powerdown | at most 1.98 V | 1.926 V | tt, 5.25 V | extracted bridge | met |
 | wakeup_settle | at most 3 us | 2.40 us | slow (2.08 us at tt) | extracted bridge | met |
-| wakeup_overshoot | at most 3 % | 2.30 % | fast (0 % at tt, 0.04 % at slow) | extracted bridge | met |
+| wakeup_overshoot (on the output averaged over one clock period) | at most 3 % | 2.30 % | fast (0 % at tt, 0.04 % at slow) | extracted bridge | met |
 | powerdown_current | at most 30 uA | 28.7 uA | fast, 85 C (17.8 uA at tt, 14.6 uA at slow) | extracted bridge | met |
 | loop_phase_margin | at least 45 degrees | 59.5 degrees | fast, crossing at 7.27 MHz (75.5 degrees at 6.32 MHz at tt, 90.0 at 3.83 MHz at slow) | extracted bridge | met |
 | bias_startup | at most 500 ns | 33 ns | slow | schematic (bias cell alone) | met |
@@ -46,11 +46,13 @@ The figures below are from the whole sign-off that `.ci/run` made on a clean clo
 | power_up_current (as power_up_stress) | at most 30 uA | 28.8 uA | fast, 5.25 V, 85 C (17.8 uA at tt, 14.6 uA at slow) | extracted bridge | met |
 | power_up_peak, power_up_peak_own (through the ramp) | at most 2.2 V | 2.452 V | tt, 5.0 V, 2 us ramp (2.15 to 2.27 V with 5.25 V and 85 C; at most 1.89 V through 100 us and 1 ms ramps) | extracted bridge | not met |
 | power_up_settle (EN 20 us after a 2 us ramp) | at most 3 us | 2.41 us | slow (2.09 us at tt, 1.91 us at fast) | extracted bridge | met |
-| power_up_overshoot | at most 3 % | 2.38 % | fast (0 % at tt, 0.01 % at slow) | extracted bridge | met |
+| power_up_overshoot (as wakeup_overshoot) | at most 3 % | 2.38 % | fast (0 % at tt, 0.01 % at slow) | extracted bridge | met |
 | power_up_idle_current | at most 1.5 mA | 0.772 mA | tt | extracted bridge | met |
 | p_stack_resistance (signoff/bridge.toml, SIGNOFF PASS) | at most 2.5 ohm | 2.27 ohm | slow (2.01 ohm at tt, 1.92 ohm at fast) | extracted bridge | met |
 | model_agreement, model_efficiency_20ma | | not built | | | not met |
 | sequencer_bench, _reset, _routing, _slack_slow, _slack_fast | | not built | | | not met |
+
+The settling rows (load_step_settle, wakeup_settle, restart_settle and power_up_settle) and the overshoot rows (wakeup_overshoot and power_up_overshoot) are read on the output averaged over one clock period, which leaves the switching ripple out, so the instantaneous output is not what these rows judge; load_step_dip is read on the instantaneous output. The REF source that the results assume is in the pin table (Pins, below).
 
 At tt, 5.0 V and 100 mA the converter loses 68.6 mW for 174.4 mW out, and the design notes ("Where the power goes at 100 mA") split it block by block: the P stack's forced rising edge about 19 mW, the two rail holders 16 mW, conduction 11 mW and the bridge's output stages 9 mW. The domains stay within 34 mV of a third of VIN while switching at every point. In the wake-up the bias is enabled 24 ns after EN, the drivers are released at 611 ns and the soft-start at 661 ns, at every corner. The stress rows are set by PC's drain-source on the forced rising edge, for which the gate law of the plan's second revision is not built yet (design notes, "Forced rising edge on the revised scheme").
 
@@ -132,7 +134,7 @@ The sign-off command `signoff` is a tool that the project needs; it is installed
 | GND | supply | 0 V | ground and substrate |
 | LX | output | 0 to VIN | switch node to the inductor |
 | VOUT | input | 1.8 V | output sense for the feedback divider |
-| REF | input | 0.9 V | reference |
+| REF | input | 0.9 V | reference, into a 200 kOhm divider to GND; the results are for 0.9 V through 1 kOhm, as every converter testbench drives it, which by division sets the output about 9 mV lower than a stiff 0.9 V source would (a stiff source was not run) |
 | CLK | input | 0 to 1.8 V, 100 MHz | switching clock, also clocks the sequencer |
 | EN | input | 0 to 1.8 V | high runs the converter, low is power-down |
 | PGOOD | output | 0 to VM1 | asserted once the wake-up sequence has completed |
