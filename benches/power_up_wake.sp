@@ -7,7 +7,7 @@ power_up_wake: vin ramped from 0 v with no nodeset or initial condition, then a 
 
 * supply ramp from 0 v, then the enable wait after the supply is up with 200 ps edges
 * the clock starts 0.5 us ahead of the enable; until then its buffer is gated and a running clock would only cost steps.
-* with enable=1, EN is high and the clock runs from the start, and the converter wakes once the power-on reset releases
+* with enable=1, EN is high and the clock runs from the start, and the converter wakes once the sequencer is out of reset and its synchroniser has passed EN
 vsup vsup 0 pwl(0 0 {rise} {vdd})
 vclk clk_source 0 pulse(0 {vio} {enable > 0.5 ? 1n : rise+wait-0.5u} 0.2n 0.2n 4.8n 10n)
 .include board_pins.sp

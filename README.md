@@ -15,7 +15,7 @@ tavstack is a hard-macro synchronous buck converter for SKY130. It makes a 1.8 V
 
 ## Results
 
-The figures below are from the whole sign-off that `.ci/run` made on a clean clone of commit 518d098 on 2026-12-22, with an empty HOME and the stock ngspice that CI runs: `signoff run signoff/bridge.toml` ended SIGNOFF PASS and `signoff run signoff/tavstack.toml` SIGNOFF OPEN, with exit 0. Every converter row is judged with the bridge extracted from its drawing (Magic's netlist with its fingers merged) and every other block as its schematic, at the typical (tt, 5.0 V, 27 C), slow (ss, 4.75 V, -40 C, high resistance and capacitance) and fast (ff, 5.25 V, 85 C, low resistance and capacitance) corners. The worst value over the row's points is given with the point that set it. Rows that are not met are listed with their figures and reasons in signoff/pending. The power_up rows are the project's own and start from a ramp of VIN from 0 V with no starting state (Pins, below).
+The figures below are from the whole sign-off that `.ci/run` made on a clean clone of commit 518d098 on 2026-12-22, with an empty HOME and the stock ngspice that CI runs: `signoff run signoff/bridge.toml` ended SIGNOFF PASS and `signoff run signoff/tavstack.toml` SIGNOFF OPEN, with exit 0. Every converter row is judged with the bridge extracted from its drawing (Magic's netlist with its fingers merged) and every other block as its schematic, at the typical (tt, 5.0 V, 27 C), slow (ss, 4.75 V, -40 C, high resistance and capacitance) and fast (ff, 5.25 V, 85 C, low resistance and capacitance) corners. The worst value over the row's points is given with the point that set it. Rows that are not met are listed with their figures and reasons in signoff/pending. The power_up rows are the project's own and start from a ramp of VIN from 0 V with no analog starting state, and with the sequencer started in its off state with its reset released, so these runs do not show the power-on reset setting the logic from an unknown state (Pins, below).
 
 | row | limit | worst figure | where | netlist | status |
 |---|---|---|---|---|---|
@@ -139,9 +139,9 @@ The sign-off command `signoff` is a tool that the project needs; it is installed
 | EN | input | 0 to 1.8 V | high runs the converter, low is power-down |
 | PGOOD | output | 0 to VM1 | asserted once the wake-up sequence has completed |
 
-A power-on reset on VM1 is the sequencer's only asynchronous reset. While EN is low, the gate drive holds the N stack on (GB at VM1, so PN1 is off) from the first moments of a supply ramp, and the ladder brings the domains to thirds of VIN. Ramps of VIN from 0 V over 2 us, 100 us and 1 ms, with EN low or high and CLK stopped, were shown at tt with 5.0 V and 27 C, at slow with 4.75 V and -40 C, and at tt, slow and fast with 5.25 V and 85 C (power_up). 200 us after the ramp VM1 stands at 1.57 to 1.75 V, no device holds more than 1.89 V, and VIN draws at most 28.8 uA. EN must stay low until 20 us after VIN is up, while the ladder charges the holders' reference taps, or, with EN high through the ramp, CLK must stay stopped until then. A wake-up with EN raised 20 us after a 2 us ramp meets the wake-up rows at every corner (power_up_wake, settled within 2.41 us with at most 2.38 % overshoot), and the idle current from that state is the same 0.772 mA at tt as from the DC power-down state. Otherwise CLK must run whenever EN is high and until a power-down sequence has finished. Its input buffer is gated off otherwise, so a clock left running in power-down draws no current from VM1.
+A power-on reset on VM1 is the sequencer's only asynchronous reset. While EN is low, the gate drive holds the N stack on (GB at VM1, so PN1 is off) from the first moments of a supply ramp, and the ladder brings the domains to thirds of VIN. Ramps of VIN from 0 V over 2 us, 100 us and 1 ms, with EN low or high and CLK stopped, were shown at tt with 5.0 V and 27 C, at slow with 4.75 V and -40 C, and at tt, slow and fast with 5.25 V and 85 C (power_up). 200 us after the ramp VM1 stands at 1.57 to 1.75 V, no device holds more than 1.89 V, and VIN draws at most 28.8 uA. EN must stay low until 20 us after VIN is up, while the ladder charges the holders' reference taps, or, with EN high through the ramp, CLK must stay stopped until then; that case was run with the sequencer started in its off state (power_on_reset in signoff/pending says why, at fast, a simulation that relies on the power-on reset does not show PGOOD valid before CLK runs). A wake-up with EN raised 20 us after a 2 us ramp meets the wake-up rows at every corner (power_up_wake, settled within 2.41 us with at most 2.38 % overshoot), and the idle current from that state is the same 0.772 mA at tt as from the DC power-down state. Otherwise CLK must run whenever EN is high and until a power-down sequence has finished. Its input buffer is gated off otherwise, so a clock left running in power-down draws no current from VM1.
 
-Two power-up cases fail and are listed in signoff/pending. Through a 2 us ramp the top level shifter holds GT at VM2 until VIN passes about 2.9 V, so PA and PB conduct and PC's drain-source reaches 2.45 V at tt with 5.0 V and 2.15 to 2.27 V with 5.25 V and 85 C, against 2.2 V (power_up_peak). A 20 us ramp read 2.01 V at tt with 5.0 V. With EN high and CLK running through a 2 us ramp, the converter starts as soon as the reset releases, while the ladder's taps still lag the ramp. When VIN is up VM1 stands at 0.99 V at fast, with 3.04 V across the top level shifter's latch PMOS, and at 1.23 V at tt, although the output still settles within 2 % 0.9 to 2.3 us after VIN is up (power_up_enabled_ramp). Slower ramps with EN high and CLK running were not shown.
+Two power-up cases fail and are listed in signoff/pending. Through a 2 us ramp the top level shifter holds GT at VM2 until VIN passes about 2.9 V, so PA and PB conduct and PC's drain-source reaches 2.45 V at tt with 5.0 V and 2.15 to 2.27 V with 5.25 V and 85 C, against 2.2 V (power_up_peak). A 20 us ramp read 2.01 V at tt with 5.0 V. With EN high and CLK running through a 2 us ramp, the converter starts part-way up the ramp, as soon as the sequencer's reset has released and its synchroniser has passed EN, while the ladder's taps still lag the ramp. When VIN is up VM1 stands at 0.99 V at fast, with 3.04 V across the top level shifter's latch PMOS, and at 1.23 V at tt, although the output still settles within 2 % 0.9 to 2.3 us after VIN is up (power_up_enabled_ramp). Slower ramps with EN high and CLK running were not shown.
 
 ## Layout of the repository
 
@@ -149,7 +149,7 @@ Two power-up cases fail and are listed in signoff/pending. Through a 2 us ramp t
 |---|---|
 | circuits/ | one SPICE subcircuit a block; circuits/tavstack.sp is the converter top |
 | rtl/ | the sequencer in SystemVerilog |
-| benches/ | the sign-off testbenches, plain ngspice decks, with the board in board.sp and board_pins.sp, the regulated starting state in regulated.sp, the power-down starting state in powered_down.sp and the sequencer's starting states in sequencer/; the power_up testbenches ramp VIN from 0 V and use no starting state; benches/blocks/ holds block testbenches and benches/bridge/ the bridge's own |
+| benches/ | the sign-off testbenches, plain ngspice decks, with the board in board.sp and board_pins.sp, the regulated starting state in regulated.sp, the power-down starting state in powered_down.sp and the sequencer's starting states in sequencer/; the power_up testbenches ramp VIN from 0 V with no analog starting state and start the sequencer in its off state with its reset released (build/rtl/sequencer_off.vvp), so they do not show the power-on reset setting the logic from an unknown state; benches/blocks/ holds block testbenches and benches/bridge/ the bridge's own |
 | layout/ | bridge.py, which draws the bridge with gdstk |
 | tavmeas/ | measurement code that the benches run after ngspice (cycle averages, settling, overshoot, ripple, efficiency, loop gain, device stress), and blocks.py, which reads a block testbench's device stress from its raw file |
 | tools/ | sizing_tables.py, which writes the gm/ID, on-resistance, gate-charge and inverter-delay tables in doc/sizing/; crossed_corners.py, which runs the block testbenches at the crossed corners; merge_fingers.py, which merges the extracted bridge's parallel fingers; finger_bins.py, which checks each wide device's finger width against the kit's model bins; render_layout.py, which draws a GDS to a PNG |
